@@ -1,0 +1,38 @@
+# ---------------------------------------------------------------------------
+# Makefile  tests, sign-off and benches of pocmix
+# ---------------------------------------------------------------------------
+
+CONFIG  := signoff/pocmix.toml
+PYTHON  ?= python3
+CORNER  ?= tt
+
+.PHONY: all test signoff check chain bench clean
+
+all: check
+
+# ---------------------------------------------------------------------------
+# Checks
+# ---------------------------------------------------------------------------
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run $(CONFIG)
+
+check: test signoff
+
+# ---------------------------------------------------------------------------
+# Benches while designing
+# ---------------------------------------------------------------------------
+
+# whole chain at one corner, printing gain and harmonic rejection
+chain:
+	signoff sim $(CONFIG) gain hr --corner $(CORNER)
+
+# any bench of the configuration: make bench BENCH=loop CORNER=ss_cold
+bench:
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+clean:
+	rm -rf build

@@ -1,0 +1,4 @@
+* corner_ss.spice  kit models at the ss corner, for runs by hand
+.lib cornerMOSlv.lib mos_ss
+.lib cornerRES.lib res_wcs
+.lib cornerCAP.lib cap_wcs

@@ -1,0 +1,145 @@
+lna_block  LNA block testbench
+* ---------------------------------------------------------------------------
+* lna_block.sp  LNA gain, match, noise and loop with its bias
+* ---------------------------------------------------------------------------
+
+.include corner_tt.spice
+.include ../cells/lna.spice
+.include ../cells/bias.spice
+
+.param vdd=1.2
+.options method=gear reltol=1e-4
+
+* ---------------------------------------------------------------------------
+* Supplies and bias
+* ---------------------------------------------------------------------------
+
+* The ramp and the settle pulse act in the transient only, so every small-signal
+* run sees settle low.
+vddlna   vdd_lna  0        dc {vdd} pwl(0 0 200n {vdd})
+vddbias  vdd_bias 0        dc {vdd} pwl(0 0 200n {vdd})
+iibias   vdd_bias ibias    20u
+vsettle  settle   0        dc 0 pwl(0 0 200n {vdd} 1.28u {vdd} 1.30u 0)
+
+xbias    ibias settle vcm vbn vbp ib_lna ib_i ib_q vdd_bias 0 bias
+xdi      ib_i     ib_i     0    0  sg13_lv_nmos w=2u l=1u ng=2
+xdq      ib_q     ib_q     0    0  sg13_lv_nmos w=2u l=1u ng=2
+
+* ---------------------------------------------------------------------------
+* RF source, board capacitor and input probe
+* ---------------------------------------------------------------------------
+
+vs       src      0        dc 0 ac 1
+rsource  src      board    50
+xcboard  board    probe    cap_cmim w=1211u l=1211u
+vprobe   probe    rf_in    0
+
+* ---------------------------------------------------------------------------
+* LNA and slice load
+* ---------------------------------------------------------------------------
+
+xlna     rf_in rf_out ib_lna settle vdd_lna 0 lna
+xcload   rf_out   0        cap_cmim w=28.28u l=28.28u
+xwload   rf_out   0        cparasitic c=100f
+
+* Return ratio of the stage transconductances: 1 A into rf_out, T = 1/(1 - gm_n v(rf_in) - gm_p v(gate_p)) - 1.
+itest    0        rf_out   dc 0 ac 0
+
+.control
+set noaskquit
+
+* ---------------------------------------------------------------------------
+* Operating point
+* ---------------------------------------------------------------------------
+
+op
+let lna_current_ma = -i(vddlna)*1e3
+let lna_power_mw   = -i(vddlna)*v(vdd_lna)*1e3
+let rf_dc          = v(rf_out)
+let rf_in_dc       = v(rf_in)
+let gate_p_dc      = v(xlna.gate_p)
+let load_ac_dc     = v(xlna.load_ac)
+let gm_n           = @n.xlna.xmn.nsg13_lv_nmos[gm]
+let gm_p           = @n.xlna.xmp.nsg13_lv_pmos[gm]
+let lna_gm_ms      = (gm_n + gm_p)*1e3
+echo "lna_current_ma = $&lna_current_ma"
+echo "lna_power_mw = $&lna_power_mw"
+echo "rf_dc = $&rf_dc"
+echo "lna_gm_ms = $&lna_gm_ms"
+
+* ---------------------------------------------------------------------------
+* Gain, match and bandwidth
+* ---------------------------------------------------------------------------
+
+ac dec 40 10meg 30g
+let zin    = v(rf_in)/i(vprobe)
+let s11    = db((zin - 50)/(zin + 50))
+let gain   = db(v(rf_out)/v(rf_in))
+let source = db(v(rf_out)/v(src))
+meas ac m_gain_100 find gain at=100e6
+meas ac m_gain_300 find gain at=300e6
+meas ac m_source_300 find source at=300e6
+meas ac m_s11_worst max s11 from=50e6 to=1.5e9
+meas ac m_s11_band max s11 from=50e6 to=312e6
+let gain_drop   = gain - m_gain_300
+let source_drop = source - m_source_300
+meas ac m_bw when gain_drop=-3 cross=last
+meas ac m_bw_source when source_drop=-3 cross=last
+let lna_gain_100_db   = m_gain_100
+let lna_gain_300_db   = m_gain_300
+let lna_gain_db       = min(m_gain_100, m_gain_300)
+let s11_worst_db      = m_s11_worst
+let s11_band_db       = m_s11_band
+let lna_bw_ghz        = m_bw/1e9
+let lna_bw_source_ghz = m_bw_source/1e9
+echo "lna_gain_db = $&lna_gain_db"
+echo "lna_gain_100_db = $&lna_gain_100_db"
+echo "lna_gain_300_db = $&lna_gain_300_db"
+echo "s11_worst_db = $&s11_worst_db"
+echo "s11_band_db = $&s11_band_db"
+echo "lna_bw_ghz = $&lna_bw_ghz"
+echo "lna_bw_source_ghz = $&lna_bw_source_ghz"
+
+* ---------------------------------------------------------------------------
+* Noise figure, ratio of total to source output noise in a 200 kHz band
+* ---------------------------------------------------------------------------
+
+noise v(rf_out) vs lin 2 99.9meg 100.1meg 1
+let lna_nf_100_db = 20*log10(onoise_total/onoise_total_rsource)
+noise v(rf_out) vs lin 2 299.9meg 300.1meg 1
+let lna_nf_300_db = 20*log10(onoise_total/onoise_total_rsource)
+let lna_nf_db = max(noise2.lna_nf_100_db, lna_nf_300_db)
+echo "lna_nf_db = $&lna_nf_db"
+echo "lna_nf_100_db = $&noise2.lna_nf_100_db"
+echo "lna_nf_300_db = $&lna_nf_300_db"
+
+* ---------------------------------------------------------------------------
+* Feedback loop
+* ---------------------------------------------------------------------------
+
+alter @vs[acmag] = 0
+alter @itest[acmag] = 1
+ac dec 40 100k 30g
+let t     = 1/(1 - op1.gm_n*v(rf_in) - op1.gm_p*v(xlna.gate_p)) - 1
+let t_db  = db(t)
+let t_deg = 180/pi*cph(t)
+meas ac m_lna_ugf when t_db=0 cross=last
+meas ac m_lna_phase find t_deg when t_db=0 cross=last
+let lna_pm_deg = 180 + m_lna_phase
+echo "lna_pm_deg = $&lna_pm_deg"
+
+* ---------------------------------------------------------------------------
+* Start-up: ramp ends at 200 ns, settle falls at 1.28 us
+* ---------------------------------------------------------------------------
+
+alter @itest[acmag] = 0
+tran 2n 4u 0 2n
+let late = (abs(v(rf_out)-op1.rf_dc) gt 0.01*op1.rf_dc) | (abs(v(rf_in)-op1.rf_in_dc) gt 0.01*op1.rf_in_dc)
+let late = late | (abs(v(xlna.gate_p)-op1.gate_p_dc) gt 0.01*op1.gate_p_dc)
+let late = late | (abs(v(xlna.load_ac)-op1.load_ac_dc) gt 0.01*op1.load_ac_dc)
+let late = late | (abs(-i(vddlna)*1e3-op1.lna_current_ma) gt 0.01*op1.lna_current_ma)
+let lna_settle_us = (vecmax(time*late) - 200n)*1e6
+echo "lna_settle_us = $&lna_settle_us"
+.endc
+
+.end

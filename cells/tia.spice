@@ -1,0 +1,96 @@
+* ---------------------------------------------------------------------------
+* tia.spice  fully differential transimpedance amplifier
+* ---------------------------------------------------------------------------
+* A current into sum_p pulls out_n down through its feedback resistor, so
+* v(out_p) - v(out_n) = +R_F * (i(sum_p) - i(sum_n)).
+.subckt tia sum_p sum_n out_p out_n vcm ib vdd vss
+
+* ---------------------------------------------------------------------------
+* bias
+* ---------------------------------------------------------------------------
+xmn_bias    ib     ib     vss    vss    sg13_lv_nmos w=4u    l=1u   ng=2   $ 20 uA reference diode, long for matching
+xmn_pbias   pb     ib     vss    vss    sg13_lv_nmos w=6u    l=1u   ng=3   $ 1.5x mirror, about 32 uA into pb
+xmp_bias    pb     pb     vdd    vdd    sg13_lv_pmos w=10u   l=0.5u ng=4   $ 2.5u unit finger at about 8 uA, low overdrive for tail headroom
+
+* ---------------------------------------------------------------------------
+* input pair
+* ---------------------------------------------------------------------------
+xmp_tail    tail   pb     vdd    vdd    sg13_lv_pmos w=150u  l=0.5u ng=60   $ 60 units, about 470 uA, wide to stay saturated at 1.14 V
+xmp_in_p    xa     sum_p  tail   tail   sg13_lv_pmos w=240u  l=1u   ng=24  $ moderate inversion, vsg below 0.6 V at ss_cold, own well
+xmp_in_n    xb     sum_n  tail   tail   sg13_lv_pmos w=240u  l=1u   ng=24  $ as xmp_in_p
+* The steering devices return the tail current to the first stage when the
+* inputs are pulled high, so the output stage still gets drive in that state.
+xmp_steer_p xa     vcm    tail   tail   sg13_lv_pmos w=30u   l=1u   ng=3   $ 1/8 of the pair, takes 11 % in normal operation
+xmp_steer_n xb     vcm    tail   tail   sg13_lv_pmos w=30u   l=1u   ng=3   $ as xmp_steer_p
+
+* ---------------------------------------------------------------------------
+* first-stage loads
+* ---------------------------------------------------------------------------
+* Self-cascoded loads with their gates on the sensed common mode of xa and xb
+* hold that common mode at one gate-source voltage and keep a high
+* differential resistance.
+xmn_cas_p   xa     mid    xs_p   vss    sg13_lv_nmos w=384u  l=1u   ng=48  $ wide upper device sets the small drop across the lower one
+xmn_cas_n   xb     mid    xs_n   vss    sg13_lv_nmos w=384u  l=1u   ng=48  $ as xmn_cas_p
+xmn_load_p  xs_p   mid    vss    vss    sg13_lv_nmos w=96u   l=2u   ng=24  $ long lower device, composite gds near 17 uS
+xmn_load_n  xs_n   mid    vss    vss    sg13_lv_nmos w=96u   l=2u   ng=24  $ as xmn_load_p
+xrc_p       xa     mid    vss    rppd   w=0.5u  l=384u                      $ 200 kohm, above the 16 kohm stage resistance
+xrc_n       xb     mid    vss    rppd   w=0.5u  l=384u                      $ as xrc_p
+xcc1_p      xa     mid    cap_cmim      w=26u   l=26u                       $ 1 pF, carries the sensing above the mid-node pole
+xcc1_n      xb     mid    cap_cmim      w=26u   l=26u                       $ as xcc1_p
+
+* ---------------------------------------------------------------------------
+* output stage
+* ---------------------------------------------------------------------------
+xmn_out_p   out_p  xa     vss    vss    sg13_lv_nmos w=120u  l=0.5u ng=12  $ about 0.93 mA at the load gate voltage, gm near 10 mS
+xmn_out_n   out_n  xb     vss    vss    sg13_lv_nmos w=120u  l=0.5u ng=12  $ as xmn_out_p
+* The whole pull-up current is set by the common-mode loop, so the pull-up
+* turns off when the outputs start high and the NMOS devices pull them down.
+xrd_p       vdd    sp_p   vss    rppd   w=4u    l=2.8u                      $ 200 ohm, cuts the common-mode loop gm by 2.7
+xrd_n       vdd    sp_n   vss    rppd   w=4u    l=2.8u                      $ as xrd_p
+xmp_out_p   out_p  cmo    sp_p   sp_p   sg13_lv_pmos w=300u  l=0.5u ng=120 $ 0.93 mA, wide to keep cmo above 0.3 V at ss_cold
+xmp_out_n   out_n  cmo    sp_n   sp_n   sg13_lv_pmos w=300u  l=0.5u ng=120 $ as xmp_out_p
+
+* ---------------------------------------------------------------------------
+* Miller compensation
+* ---------------------------------------------------------------------------
+xrz_p       xa     zc_p   vss    rppd   w=4u    l=2u                        $ 150 ohm, zero moved into the left half plane
+xrz_n       xb     zc_n   vss    rppd   w=4u    l=2u                        $ as xrz_p
+xcm_p       zc_p   out_p  cap_cmim      w=23u   l=23u                       $ 0.8 pF, differential crossover near 70 MHz
+xcm_n       zc_n   out_n  cap_cmim      w=23u   l=23u                       $ as xcm_p
+
+* ---------------------------------------------------------------------------
+* common-mode feedback
+* ---------------------------------------------------------------------------
+xrs_p       out_p  cm_sense vss  rppd   w=0.5u  l=96u                       $ 50 kohm, light differential load
+xrs_n       out_n  cm_sense vss  rppd   w=0.5u  l=96u                       $ as xrs_p
+xcs_p       out_p  cm_sense cap_cmim    w=11.5u l=11.5u                     $ 0.2 pF, swamps the sense gate capacitance
+xcs_n       out_n  cm_sense cap_cmim    w=11.5u l=11.5u                     $ as xcs_p
+xmp_cm_tail cmt    pb     vdd    vdd    sg13_lv_pmos w=2.5u  l=0.5u ng=1   $ one unit, 8 uA, sets the loop crossover
+xmp_cm_sen  cmd    cm_sense cmt  cmt    sg13_lv_pmos w=20u   l=0.5u ng=2   $ weak inversion, headroom at 0.40 V input
+xmp_cm_ref  cmo    vcm    cmt    cmt    sg13_lv_pmos w=20u   l=0.5u ng=2   $ as xmp_cm_sen
+* Self-cascoded mirror, so the drain voltage step between cmd and cmo leaves
+* little systematic offset on the output common mode.
+xmn_cmc_sen cmd    cmd    cmds   vss    sg13_lv_nmos w=16u   l=1u   ng=2   $ wide upper device of the composite
+xmn_cm_sen  cmds   cmd    vss    vss    sg13_lv_nmos w=4u    l=2u   ng=1   $ long lower device, mirror diode
+xmn_cmc_ref cmo    cmd    cmos   vss    sg13_lv_nmos w=16u   l=1u   ng=2   $ as xmn_cmc_sen
+xmn_cm_ref  cmos   cmd    vss    vss    sg13_lv_nmos w=4u    l=2u   ng=1   $ as xmn_cm_sen
+xccm        cmo    czd    cap_cmim      w=60u   l=60u                       $ 5.4 pF dominant pole, crossover near 6 MHz
+xrzd        czd    vdd    vss    rppd   w=1u    l=16u                       $ 4.2 kohm, 7 MHz zero against the first-stage common-mode lag
+
+* ---------------------------------------------------------------------------
+* feedback network
+* ---------------------------------------------------------------------------
+xrf_p       out_p  sum_n  vss    rppd   w=4u    l=7.45u                     $ 500 ohm R_F
+xrf_n       out_n  sum_p  vss    rppd   w=4u    l=7.45u                     $ as xrf_p
+xcf_p       out_p  sum_n  cap_cmim      w=46u   l=46u                       $ 3.2 pF, 100 MHz pole, damps the loop
+xcf_n       out_n  sum_p  cap_cmim      w=46u   l=46u                       $ as xcf_p
+
+* ---------------------------------------------------------------------------
+* wire loads
+* ---------------------------------------------------------------------------
+xw_xa       xa     vss    cparasitic c=20f
+xw_xb       xb     vss    cparasitic c=20f
+xw_out_p    out_p  vss    cparasitic c=50f
+xw_out_n    out_n  vss    cparasitic c=50f
+
+.ends tia

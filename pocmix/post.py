@@ -1,0 +1,162 @@
+# ---------------------------------------------------------------------------
+# post.py  figures of the whole-chain benches from their waveforms
+# ---------------------------------------------------------------------------
+
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from pocmix import measure, toneplan
+
+
+
+def setting(name):
+    value = os.environ.get(f"SIGNOFF_{name.upper()}")
+    if value in (None, ""):
+        raise measure.MeasureError(f"SIGNOFF_{name.upper()} is not set")
+    return float(value)
+
+
+def window(table, length):
+    time = measure.column(table, "time")
+    return time, time[-1] - length, time[-1]
+
+
+def report(figures):
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise measure.MeasureError(f"{name} is not finite")
+        print(f"{name} = {value:.6g}")
+
+
+# ---------------------------------------------------------------------------
+# Benches
+# ---------------------------------------------------------------------------
+
+def gain(folder, flo, vdd):
+    table = measure.read_table(folder / "gain.txt")
+    time, start, stop = window(table, 25 / flo)
+    fbb, frf = flo / 25, flo * 26 / 25
+    rf = measure.tone_phasor(time, measure.column(table, "rf"), frf, start, stop)
+    in_phase = measure.tone_phasor(time, measure.column(table, "vi"), fbb, start, stop)
+    quadrature = measure.tone_phasor(time, measure.column(table, "vq"), fbb, start, stop)
+    inside = (time >= start) & (time <= stop)
+
+    def mean(name):
+        return float(np.trapezoid(measure.column(table, name)[inside], time[inside]) / (stop - start))
+
+    currents = {block: mean(f"i_{block}") for block in ("rf", "mix", "bb", "lo", "bias")}
+    figures = {
+        "gain_db": measure.ratio_db(abs(in_phase), abs(rf)),
+        "q_gain_db": measure.ratio_db(abs(quadrature), abs(rf)),
+        "iq_phase_deg": math.degrees(np.angle(quadrature / in_phase)),
+        "power_mw": 1e3 * vdd * sum(currents.values()),
+        "i_lna_ma": 1e3 * currents["rf"],
+        "i_slices_ma": 1e3 * currents["mix"],
+        "i_baseband_ma": 1e3 * currents["bb"],
+        "i_lo_ma": 1e3 * currents["lo"],
+    }
+    figures["switch_overdrive_v"] = switch_overdrive(table, inside)
+    report(figures)
+
+
+def switch_overdrive(table, inside):
+    """Least V_GS - V_th of the three switches that lo0 closes, while lo0 is high.
+
+    lo0 closes set A onto node 1, set B onto node 0 and set C onto node 7. The source
+    of each is whichever of its two terminals is lower at that instant.
+    """
+    gate = measure.column(table, "lo0")[inside]
+    threshold = measure.column(table, "vth")[inside]
+    on = gate > 0.9 * gate.max()
+    if not on.any():
+        raise measure.MeasureError("lo0 never rose above 90 % of its peak in the window")
+    least = np.inf
+    for group, node in (("sa", "bb1"), ("sb", "bb0"), ("sc", "bb7")):
+        source = np.minimum(measure.column(table, group)[inside], measure.column(table, node)[inside])
+        least = min(least, float(np.min((gate - source - threshold)[on])))
+    return least
+
+
+def hr(folder):
+    table = measure.read_table(folder / "hr.txt")
+    time, start, stop = window(table, toneplan.WINDOW_S)
+    figures = {}
+    for branch, name in (("i", "vi"), ("q", "vq")):
+        signal = measure.column(table, name)
+        tone = {key: measure.tone_amplitude(time, signal, offset, start, stop) for key, (_, offset) in toneplan.OFFSETS.items()}
+        figures[f"hr3_{branch}_db"] = measure.ratio_db(tone["ref"], tone["hr3"])
+        figures[f"hr5_{branch}_db"] = measure.ratio_db(tone["ref"], tone["hr5"])
+    figures["hr_worst_db"] = measure.least(dict(figures))[1]
+    report(figures)
+
+
+def printed(log, name):
+    """The last value that ngspice printed as 'name = number' in a log."""
+    found = re.findall(rf"(?m)^{re.escape(name)}\s*=\s*(\S+)\s*$", log)
+    if not found:
+        raise measure.MeasureError(f"the run printed no {name}")
+    try:
+        return float(found[-1])
+    except ValueError:
+        raise measure.MeasureError(f"{name} = {found[-1]} is not a number") from None
+
+
+def contributors(path, count=5):
+    """The largest noise sources at the output, as (name, share of the output power)."""
+    if not path.is_file():
+        raise measure.MeasureError(f"{path} was not written")
+    parts = {}
+    for line in path.read_text().splitlines():
+        match = re.match(r"\s*onoise_(\S+?)\s*=\s*(\S+)\s*$", line)
+        if match and match[1] not in ("spectrum", "total"):
+            parts[match[1]] = float(match[2]) ** 2
+    if not parts:
+        raise measure.MeasureError(f"{path} lists no noise source")
+    total = sum(parts.values())
+    return sorted(((name, power / total) for name, power in parts.items()), key=lambda pair: -pair[1])[:count]
+
+
+def noise(folder, flo, temp):
+    log = (folder / "run.log").read_text()
+    static_nf = measure.noise_figure_db(printed(log, "inoise_spectrum") ** 2, 50.0, temp)
+    static_gain = printed(log, "static_gain")
+    table = measure.read_table(folder / "noise_tran.txt")
+    time, start, stop = window(table, 25 / flo)
+    rf = measure.tone_amplitude(time, measure.column(table, "rf"), flo * 26 / 25, start, stop)
+    converted = measure.tone_amplitude(time, measure.column(table, "vi"), flo / 25, start, stop)
+    conversion_gain = converted / rf
+    report({
+        "nf_static_db": static_nf,
+        "static_gain_db": measure.ratio_db(static_gain, 1.0),
+        "conversion_gain_db": measure.ratio_db(conversion_gain, 1.0),
+        "nf_db": static_nf + measure.ratio_db(static_gain, conversion_gain),
+    })
+    for rank, (name, share) in enumerate(contributors(folder / "noise_parts.txt"), start=1):
+        print(f"contributor {rank}: {name} {100 * share:.1f} % of the output noise power")
+
+
+BENCHES = {
+    "gain": lambda folder: gain(folder, setting("flo"), setting("vdd")),
+    "hr": hr,
+    "noise": lambda folder: noise(folder, setting("flo"), setting("temp")),
+}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        raise SystemExit(f"usage: python3 -m pocmix.post {'|'.join(BENCHES)}")
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        BENCHES[argv[1]](folder)
+    except measure.MeasureError as error:
+        print(f"Error: {error}", file=sys.stderr)
+        raise SystemExit(1) from None
+
+
+if __name__ == "__main__":
+    main(sys.argv)

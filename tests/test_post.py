@@ -1,0 +1,170 @@
+# ---------------------------------------------------------------------------
+# test_post.py  tests of the whole-chain bench figures
+# ---------------------------------------------------------------------------
+
+import math
+
+import numpy as np
+import pytest
+
+from pocmix import measure, post
+
+FLO = 300e6
+
+
+def write(path, columns):
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    lines = [" ".join(names)] + [" ".join(f"{value:.12e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def figures(text):
+    found = {}
+    for line in text.splitlines():
+        name, _, value = line.partition(" = ")
+        if value:
+            found[name] = float(value)
+    return found
+
+
+# ---------------------------------------------------------------------------
+# gain
+# ---------------------------------------------------------------------------
+
+def gain_run(tmp_path, quadrature_sign=1.0, group_peaks=(0.45, 0.40, 0.40)):
+    time = np.linspace(0, 50e-9 + 25 / FLO, 40001)
+    frf, fbb = FLO * 26 / 25, FLO / 25
+    gate = np.where(np.sin(2 * np.pi * FLO * time) > 0.9, 1.2, 0.0)
+    columns = {
+        "time": time,
+        "rf": 3e-3 * np.cos(2 * np.pi * frf * time),
+        "vi": 0.03 * np.cos(2 * np.pi * fbb * time),
+        "vq": quadrature_sign * 0.015 * np.sin(2 * np.pi * fbb * time),
+        "i_rf": np.full_like(time, 12e-3),
+        "i_mix": np.full_like(time, 3.5e-3),
+        "i_bb": np.full_like(time, 5e-3),
+        "i_lo": np.full_like(time, 1e-3),
+        "i_bias": np.full_like(time, 20e-6),
+        "lo0": gate,
+        "vth": np.full_like(time, 0.5),
+    }
+    for (group, node), peak in zip((("sa", "bb1"), ("sb", "bb0"), ("sc", "bb7")), group_peaks):
+        # a closed switch carries the ripple to both of its terminals
+        columns[group] = np.where(gate > 0, peak, 0.4)
+        columns[node] = np.where(gate > 0, peak + 0.01, 0.4)
+    write(tmp_path / "gain.txt", columns)
+
+
+def test_gain_figures_of_a_known_chain(tmp_path, capsys):
+    gain_run(tmp_path)
+    post.gain(tmp_path, FLO, 1.2)
+    found = figures(capsys.readouterr().out)
+    assert found["gain_db"] == pytest.approx(20.0, abs=0.01)
+    assert found["q_gain_db"] == pytest.approx(20 * math.log10(5), abs=0.01)
+    assert found["iq_phase_deg"] == pytest.approx(-90, abs=0.1)
+    assert found["power_mw"] == pytest.approx(1.2 * 21.52, rel=1e-4)
+    assert found["i_lna_ma"] == pytest.approx(12.0, rel=1e-4)
+    assert found["switch_overdrive_v"] == pytest.approx(1.2 - 0.45 - 0.5, abs=1e-6)
+
+
+def test_gain_sees_a_swapped_quadrature(tmp_path, capsys):
+    gain_run(tmp_path, quadrature_sign=-1.0)
+    post.gain(tmp_path, FLO, 1.2)
+    assert figures(capsys.readouterr().out)["iq_phase_deg"] == pytest.approx(90, abs=0.1)
+
+
+@pytest.mark.parametrize("peaks, least", [((0.45, 0.40, 0.40), 0.25), ((0.40, 0.40, 0.47), 0.23), ((0.40, 0.46, 0.40), 0.24)])
+def test_switch_overdrive_takes_the_worst_group(tmp_path, capsys, peaks, least):
+    gain_run(tmp_path, group_peaks=peaks)
+    post.gain(tmp_path, FLO, 1.2)
+    assert figures(capsys.readouterr().out)["switch_overdrive_v"] == pytest.approx(least, abs=1e-6)
+
+
+def test_gain_without_waveforms_fails(tmp_path):
+    with pytest.raises(measure.MeasureError, match="not written"):
+        post.gain(tmp_path, FLO, 1.2)
+
+
+# ---------------------------------------------------------------------------
+# hr
+# ---------------------------------------------------------------------------
+
+def hr_run(tmp_path, i_levels, q_levels):
+    time = np.linspace(0, 30e-9 + 1 / 3e6, 60001)
+
+    def branch(levels):
+        return sum(level * np.cos(2 * np.pi * freq * time + 0.3) for level, freq in zip(levels, (12e6, 9e6, 6e6)))
+
+    write(tmp_path / "hr.txt", {"time": time, "vi": branch(i_levels), "vq": branch(q_levels)})
+
+
+def test_hr_reads_each_tone_on_its_own_bin(tmp_path, capsys):
+    hr_run(tmp_path, (0.1, 1e-4, 1e-5), (0.1, 1e-5, 1e-4))
+    post.hr(tmp_path)
+    found = figures(capsys.readouterr().out)
+    assert found["hr3_i_db"] == pytest.approx(60, abs=0.05)
+    assert found["hr5_i_db"] == pytest.approx(80, abs=0.05)
+    assert found["hr3_q_db"] == pytest.approx(80, abs=0.05)
+    assert found["hr5_q_db"] == pytest.approx(60, abs=0.05)
+    assert found["hr_worst_db"] == pytest.approx(60, abs=0.05)
+
+
+@pytest.mark.parametrize("i_levels, q_levels, worst", [
+    ((0.1, 1e-4, 1e-6), (0.1, 1e-6, 3e-4), 20 * math.log10(0.1 / 3e-4)),
+    ((0.1, 1e-6, 3e-4), (0.1, 1e-4, 1e-6), 20 * math.log10(0.1 / 3e-4)),
+])
+def test_hr_worst_in_either_branch(tmp_path, capsys, i_levels, q_levels, worst):
+    hr_run(tmp_path, i_levels, q_levels)
+    post.hr(tmp_path)
+    assert figures(capsys.readouterr().out)["hr_worst_db"] == pytest.approx(worst, abs=0.05)
+
+
+def test_hr_with_a_garbled_table_fails(tmp_path):
+    (tmp_path / "hr.txt").write_text(" time vi vq\n 0 1 2\n 1e-9 abc 2\n")
+    with pytest.raises(measure.MeasureError):
+        post.hr(tmp_path)
+
+
+# ---------------------------------------------------------------------------
+# noise
+# ---------------------------------------------------------------------------
+
+def noise_run(tmp_path, input_noise, static_gain, conversion_gain):
+    (tmp_path / "run.log").write_text(f"inoise_spectrum = {input_noise:.6e}\nonoise_spectrum = 1e-8\nstatic_gain = {static_gain:.6e}\n")
+    time = np.linspace(0, 100e-9 + 25 / FLO, 40001)
+    write(tmp_path / "noise_tran.txt", {
+        "time": time,
+        "rf": 3e-3 * np.sin(2 * np.pi * FLO * 26 / 25 * time),
+        "vi": conversion_gain * 3e-3 * np.sin(2 * np.pi * FLO / 25 * time),
+    })
+    (tmp_path / "noise_parts.txt").write_text(
+        "onoise_rsource = 2e-9\nonoise_n.xdut.xlna.xrf.nr1 = 1e-9\nonoise_spectrum = 3e-9\nonoise_n.xdut.xlna.xmn.nsg13 = 4e-9\n")
+
+
+def test_noise_estimate_adds_the_gain_ratio(tmp_path, capsys):
+    source = 4 * measure.BOLTZMANN * 300.15 * 50
+    excess = 4 * measure.BOLTZMANN * 290 * 50
+    noise_run(tmp_path, math.sqrt(source + excess), 20.0, 10.0)
+    post.noise(tmp_path, FLO, 27.0)
+    output = capsys.readouterr().out
+    found = figures(output)
+    assert found["nf_static_db"] == pytest.approx(10 * math.log10(2), abs=1e-3)
+    assert found["nf_db"] == pytest.approx(10 * math.log10(2) + 20 * math.log10(2), abs=0.01)
+    assert found["conversion_gain_db"] == pytest.approx(20.0, abs=0.01)
+    assert "contributor 1: n.xdut.xlna.xmn.nsg13 76.2 %" in output
+    assert "contributor 3: n.xdut.xlna.xrf.nr1" in output
+
+
+def test_noise_without_its_figures_fails(tmp_path):
+    noise_run(tmp_path, 1e-9, 20.0, 10.0)
+    (tmp_path / "run.log").write_text("onoise_spectrum = 1e-8\n")
+    with pytest.raises(measure.MeasureError, match="no inoise_spectrum"):
+        post.noise(tmp_path, FLO, 27.0)
+
+
+def test_post_exits_nonzero_on_a_missing_run(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SystemExit) as stop:
+        post.main(["post", "hr"])
+    assert stop.value.code == 1

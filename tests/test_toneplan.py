@@ -1,0 +1,25 @@
+# ---------------------------------------------------------------------------
+# test_toneplan.py  intermodulation search of the hr tone plan
+# ---------------------------------------------------------------------------
+
+import pytest
+
+from pocmix import toneplan
+
+
+@pytest.mark.parametrize("flo", [100e6, 200e6, 300e6])
+def test_no_product_reaches_the_hr_bins(flo):
+    assert toneplan.collisions(flo) == []
+
+
+def test_search_finds_the_product_of_the_first_plan():
+    # HR5 on 15 MHz: 2 (LO + 12 MHz) - (3 LO + 9 MHz) lands there through LO itself
+    first = {"ref": (1, 12e6), "hr3": (3, 9e6), "hr5": (5, 15e6)}
+    hits = toneplan.collisions(300e6, plan=first)
+    assert ("hr5", (2, -1, 0), 1) in hits or ("hr5", (-2, 1, 0), 1) in hits
+
+
+def test_bins_fit_whole_periods_of_the_window():
+    for _, offset in toneplan.OFFSETS.values():
+        periods = offset * toneplan.WINDOW_S
+        assert periods == pytest.approx(round(periods), abs=1e-9)
