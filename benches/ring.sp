@@ -16,11 +16,11 @@ ring: phase_gen clock gap and restart
 .param vclk      = 0.6
 .param tramp     = 200p
 .param tstart    = 1n
-.param nrun      = 48
-.param ngap      = 1u
+.param nrun      = 56
+.param tgap      = 1u
 .param nrestart  = 32
 .param trelease  = {tstart + 6.3*tclk}
-.param trestart  = {tstart + nrun*tclk + ngap}
+.param trestart  = {tstart + nrun*tclk + tgap}
 .param tstop     = {trestart + nrestart*tclk + 0.2n}
 
 .csparam supply   = {vdd}
@@ -98,7 +98,7 @@ xw7  lo7 0 cparasitic c=60f
 * The maximum step is large for the clock gap. While the clock runs, the
 * pulse breakpoints and the truncation error control hold the step near 1 ps.
 .options method=gear reltol=1e-4
-.tran 1p {tstop} 0 {TMAXPLACEHOLDER}
+.tran 1p {tstop} 0 2n
 
 .control
 save v(lo0) v(lo1) v(lo2) v(lo3) v(lo4) v(lo5) v(lo6) v(lo7) v(xpg.clk) i(vsupply)
@@ -109,8 +109,8 @@ let vhalf = 0.5*supply
 let vlow  = 0.2*supply
 let vhigh = 0.8*supply
 
-* steady-state window, mid-pulse of lo0 after 24 clocks
-let tfirst = t_start + 24*tc
+* steady-state window, mid-pulse of lo0 after 32 clocks
+let tfirst = t_start + 32*tc
 meas tran tphase when v(lo0)=$&vhalf rise=1 td=$&tfirst
 let tback = tphase - tc
 meas tran tclock when v(xpg.clk)=$&vhalf rise=1 td=$&tback

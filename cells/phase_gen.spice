@@ -6,102 +6,72 @@
 * TSPC flip-flop, positive edge
 * ===========================================================================
 * qn is the dynamic third stage, NOT d, and drives the phase driver
-* directly. q feeds the restore logic. qd is a late copy of q for the next
-* flip-flop, delayed so that the next x falls only after its y and qn
-* have settled. d0 comes late through the restore logic, and an early d
-* in the other flip-flops would couple into y and move their edges.
-.subckt pg_dff d clk rst qn q qd vdd vss
+* directly. Reset is applied at d, which keeps two PMOS in the input stack
+* for ss_cold at 3 GHz.
+.subckt pg_dff d clk qn vdd vss
 
-* input latch, x = NOR(d, rst) while clk is low
-xp1  n1 rst vdd vdd sg13_lv_pmos w=4u   l=0.13u ng=1  $ three in series, x rises in a short clk low
-xp2  n2 d   n1  vdd sg13_lv_pmos w=4u   l=0.13u ng=1
-xp3  x  clk n2  vdd sg13_lv_pmos w=4u   l=0.13u ng=1
-xn1  x  d   vss vss sg13_lv_nmos w=2u   l=0.13u ng=1  $ x low well before clk falls
-xn2  x  rst vss vss sg13_lv_nmos w=2u   l=0.13u ng=1
+* input latch, x = NOT d while clk is low
+xp1  n1 d   vdd vdd sg13_lv_pmos w=6u   l=0.13u ng=2  $ x rises within a short clk low
+xp2  x  clk n1  vdd sg13_lv_pmos w=6u   l=0.13u ng=2  $ same as xp1, series pair
+xn1  x  d   vss vss sg13_lv_nmos w=2u   l=0.13u ng=1  $ x falls within clk high
 
 * precharged stage
-xp4  y  clk vdd vdd sg13_lv_pmos w=4u   l=0.13u ng=1  $ precharge within half a 3 GHz period
-xn3  y  x   n3  vss sg13_lv_nmos w=8u   l=0.13u ng=2  $ y low before the next d reaches x
-xn4  n3 clk vss vss sg13_lv_nmos w=8u   l=0.13u ng=2
+xp3  y  clk vdd vdd sg13_lv_pmos w=4u   l=0.13u ng=1  $ precharge within half a 3 GHz period
+xn2  y  x   n2  vss sg13_lv_nmos w=8u   l=0.13u ng=2  $ fast y fall, y low before d moves
+xn3  n2 clk vss vss sg13_lv_nmos w=8u   l=0.13u ng=2  $ same as xn2, series pair
 
 * output stage
-* Clocked NMOS is placed at qn so that n4 is already low at the rising clk
+* Clocked NMOS is placed at qn so that n3 is already low at the rising clk
 * and the qn fall does not wait for charge sharing.
-xp5  qn y   vdd vdd sg13_lv_pmos w=16u  l=0.13u ng=4  $ qn rise into the driver input
-xn5  qn clk n4  vss sg13_lv_nmos w=8u   l=0.13u ng=2  $ qn fall, one stage after clk
-xn6  n4 y   vss vss sg13_lv_nmos w=8u   l=0.13u ng=2
-
-* static copy for the restore logic
-xp6  q  qn  vdd vdd sg13_lv_pmos w=2u   l=0.13u ng=1  $ small, keeps qn load low
-xn7  q  qn  vss vss sg13_lv_nmos w=1u   l=0.13u ng=1
-
-* late copy for the next flip-flop
-xp7  qa qn  vdd vdd sg13_lv_pmos w=2u   l=0.13u ng=1
-xn8  qa qn  vss vss sg13_lv_nmos w=1u   l=0.13u ng=1
-xp8  qb qa  vdd vdd sg13_lv_pmos w=2u   l=0.13u ng=1
-xn9  qb qa  vss vss sg13_lv_nmos w=1u   l=0.13u ng=1
-xp9  qd qb  vdd vdd sg13_lv_pmos w=4u   l=0.13u ng=1  $ same drive as the d0 inverter
-xn10 qd qb  vss vss sg13_lv_nmos w=2u   l=0.13u ng=1
+xp4  qn y   vdd vdd sg13_lv_pmos w=16u  l=0.13u ng=4  $ qn rise into the driver input
+xn4  qn clk n3  vss sg13_lv_nmos w=8u   l=0.13u ng=2  $ qn fall, one stage after clk
+xn5  n3 y   vss vss sg13_lv_nmos w=8u   l=0.13u ng=2  $ same as xn4, series pair
 
 .ends pg_dff
 
 * ===========================================================================
 * Non-overlap phase driver
 * ===========================================================================
-* Two inverters. The first stage is skewed with a strong PMOS and a weak
-* NMOS, so the lo fall leads the lo rise of the next phase. Together with
-* the extra stage of the TSPC qn rise this sets the non-overlap gap.
+* Two inverters. The gap comes from the TSPC, where qn falls one stage
+* after clk and qn rises two stages after it. The first stage ratio trims
+* that gap at the line to about 15 ps at tt.
 .subckt pg_drv in out vdd vss
-xp1  mid in  vdd vdd sg13_lv_pmos w=20u  l=0.13u ng=4
-xn1  mid in  vss vss sg13_lv_nmos w=12u  l=0.13u ng=4
+xp1  mid in  vdd vdd sg13_lv_pmos w=20u  l=0.13u ng=4  $ mid rise sets the lo fall, gap trim
+xn1  mid in  vss vss sg13_lv_nmos w=12u  l=0.13u ng=4  $ fanout 4 into the last stage
 xp2  out mid vdd vdd sg13_lv_pmos w=64u  l=0.13u ng=16 $ 300 fF line, rise below 40 ps at ss
 xn2  out mid vss vss sg13_lv_nmos w=32u  l=0.13u ng=8  $ area for edge matching
 .ends pg_drv
 
 * ===========================================================================
-* Small gates for the ring restore logic
+* Small gates for d and the ring restore logic
 * ===========================================================================
-* Every input is one 2u PMOS and one 4u NMOS, so q0..q7 see equal gates.
-* The path from q0 to d0 must settle while clk is still high, otherwise
-* ff0 starts its next clk low with x high and its qn fall lags the others.
-.subckt pg_nand4 a b c d out vdd vss
-xp1  out a   vdd vdd sg13_lv_pmos w=2u   l=0.13u ng=1
-xp2  out b   vdd vdd sg13_lv_pmos w=2u   l=0.13u ng=1
-xp3  out c   vdd vdd sg13_lv_pmos w=2u   l=0.13u ng=1
-xp4  out d   vdd vdd sg13_lv_pmos w=2u   l=0.13u ng=1
-xn1  out a   n1  vss sg13_lv_nmos w=4u   l=0.13u ng=1  $ four in series
-xn2  n1  b   n2  vss sg13_lv_nmos w=4u   l=0.13u ng=1
-xn3  n2  c   n3  vss sg13_lv_nmos w=4u   l=0.13u ng=1
-xn4  n3  d   vss vss sg13_lv_nmos w=4u   l=0.13u ng=1
-.ends pg_nand4
-
-.subckt pg_nand3 a b c out vdd vss
-xp1  out a   vdd vdd sg13_lv_pmos w=2u   l=0.13u ng=1
-xp2  out b   vdd vdd sg13_lv_pmos w=2u   l=0.13u ng=1
-xp3  out c   vdd vdd sg13_lv_pmos w=2u   l=0.13u ng=1
-xn1  out a   n1  vss sg13_lv_nmos w=4u   l=0.13u ng=1
-xn2  n1  b   n2  vss sg13_lv_nmos w=4u   l=0.13u ng=1
-xn3  n2  c   vss vss sg13_lv_nmos w=4u   l=0.13u ng=1
-.ends pg_nand3
-
 .subckt pg_nand2 a b out vdd vss
-xp1  out a   vdd vdd sg13_lv_pmos w=2u   l=0.13u ng=1
-xp2  out b   vdd vdd sg13_lv_pmos w=2u   l=0.13u ng=1
-xn1  out a   n1  vss sg13_lv_nmos w=4u   l=0.13u ng=1
-xn2  n1  b   vss vss sg13_lv_nmos w=4u   l=0.13u ng=1
+xp1  out a   vdd vdd sg13_lv_pmos w=4u   l=0.13u ng=1  $ d rise, x falls within clk high
+xp2  out b   vdd vdd sg13_lv_pmos w=4u   l=0.13u ng=1  $ same as xp1
+xn1  out a   n1  vss sg13_lv_nmos w=8u   l=0.13u ng=2  $ d falls early in clk low
+xn2  n1  b   vss vss sg13_lv_nmos w=8u   l=0.13u ng=2  $ series pair
 .ends pg_nand2
 
-.subckt pg_nor2 a b out vdd vss
-xp1  n1  a   vdd vdd sg13_lv_pmos w=6u   l=0.13u ng=2  $ two in series
-xp2  out b   n1  vdd sg13_lv_pmos w=6u   l=0.13u ng=2
-xn1  out a   vss vss sg13_lv_nmos w=2u   l=0.13u ng=1
-xn2  out b   vss vss sg13_lv_nmos w=2u   l=0.13u ng=1
-.ends pg_nor2
-
 .subckt pg_inv in out vdd vss
-xp1  out in  vdd vdd sg13_lv_pmos w=4u   l=0.13u ng=1
-xn1  out in  vss vss sg13_lv_nmos w=2u   l=0.13u ng=1
+xp1  out in  vdd vdd sg13_lv_pmos w=4u   l=0.13u ng=1  $ drives one 8u PMOS or nine resets
+xn1  out in  vss vss sg13_lv_nmos w=2u   l=0.13u ng=1  $ balanced with xp1
 .ends pg_inv
+
+* Ratioed OR of the seven inverted phases, d0 = OR(qn0..qn6), high in reset.
+* Any low input pulls d0 up through one PMOS, so the token in ff0 raises d0
+* within two gate delays of its qn. A CMOS tree takes four, which is too
+* slow for ss_cold at 3 GHz.
+.subckt pg_any a b c d e f g rstb out vdd vss
+xp0  out a    vdd vdd sg13_lv_pmos w=8u   l=0.13u ng=2  $ each input alone holds d0 near vdd
+xp1  out b    vdd vdd sg13_lv_pmos w=8u   l=0.13u ng=2  $ same as xp0
+xp2  out c    vdd vdd sg13_lv_pmos w=8u   l=0.13u ng=2  $ same as xp0
+xp3  out d    vdd vdd sg13_lv_pmos w=8u   l=0.13u ng=2  $ same as xp0
+xp4  out e    vdd vdd sg13_lv_pmos w=8u   l=0.13u ng=2  $ same as xp0
+xp5  out f    vdd vdd sg13_lv_pmos w=8u   l=0.13u ng=2  $ same as xp0
+xp6  out g    vdd vdd sg13_lv_pmos w=8u   l=0.13u ng=2  $ same as xp0
+xpr  out rstb vdd vdd sg13_lv_pmos w=8u   l=0.13u ng=2  $ reset holds d0 high
+xnl  out vdd  vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1  $ pull-down, d0 low in 100 ps at ss
+.ends pg_any
 
 * ===========================================================================
 * phase_gen
@@ -118,45 +88,60 @@ xrdn  g1 vss vss rppd w=0.5u l=48u                     $ 25 kohm, one fifth of t
 xpi1  s1 g1 vdd vdd sg13_lv_pmos w=24u  l=0.2u  ng=4   $ L 0.2 for gain at the trip point
 xni1  s1 g1 vss vss sg13_lv_nmos w=12u  l=0.2u  ng=2   $ drives 100 fF of s2
 xpi2  s2 s1 vdd vdd sg13_lv_pmos w=32u  l=0.2u  ng=8   $ same ratio and L as s1, trips track
-xni2  s2 s1 vss vss sg13_lv_nmos w=16u  l=0.2u  ng=4
+xni2  s2 s1 vss vss sg13_lv_nmos w=16u  l=0.2u  ng=4   $ fanout 3 into the clock driver
 
 * shared clock net
 xpi3  clk s2 vdd vdd sg13_lv_pmos w=64u  l=0.13u ng=16 $ about 400 fF of clock gates and wire
-xni3  clk s2 vss vss sg13_lv_nmos w=32u  l=0.13u ng=8
+xni3  clk s2 vss vss sg13_lv_nmos w=32u  l=0.13u ng=8  $ balanced with xpi3
 xwclk clk vss cparasitic c=50f                         $ clock spine past eleven flip-flops
 
 * reset synchroniser
 * The second stage takes the inverted output of the first, so its own qn
 * sits low outside reset. A TSPC qn that stays high dips at every rising
 * clk, and that dip would reach the reset of the ring.
-xsync1 lo_rst  clk vss sync1n sync1 sync1d vdd vss pg_dff
-xsync2 sync1n  clk vss sync2n sync2 sync2d vdd vss pg_dff
-xrbuf  sync2   rst vdd vss pg_inv                      $ nine reset inputs
+xsync1 lo_rst  clk sync1n vdd vss pg_dff
+xsync2 sync1n  clk sync2n vdd vss pg_dff
+xrbuf  sync2n  rstb vdd vss pg_inv                     $ nine d gates
 
 * ring, token on qn high
-xff0  d0  clk rst qn0 q0 d1 vdd vss pg_dff
-xff1  d1  clk rst qn1 q1 d2 vdd vss pg_dff
-xff2  d2  clk rst qn2 q2 d3 vdd vss pg_dff
-xff3  d3  clk rst qn3 q3 d4 vdd vss pg_dff
-xff4  d4  clk rst qn4 q4 d5 vdd vss pg_dff
-xff5  d5  clk rst qn5 q5 d6 vdd vss pg_dff
-xff6  d6  clk rst qn6 q6 d7 vdd vss pg_dff
-xff7  d7  clk rst qn7 q7 d8 vdd vss pg_dff
+* d1..d7 come from equal NAND2 gates with rstb, so reset holds d high.
+xff0  d0  clk qn0 vdd vss pg_dff
+xff1  d1  clk qn1 vdd vss pg_dff
+xff2  d2  clk qn2 vdd vss pg_dff
+xff3  d3  clk qn3 vdd vss pg_dff
+xff4  d4  clk qn4 vdd vss pg_dff
+xff5  d5  clk qn5 vdd vss pg_dff
+xff6  d6  clk qn6 vdd vss pg_dff
+xff7  d7  clk qn7 vdd vss pg_dff
 
-* dummy load on q7 and d8
-* The dummy flip-flop is held in reset, so it never takes the token and
-* adds the same clk load on every edge. A live dummy would switch on the
-* edges after phase 7 and shift those two edges.
-xffd  d8  clk vdd qnd qd qdd vdd vss pg_dff
-xnd   q7  vdd ndum vdd vss pg_nand2
+xdd1  qn0  rstb d1 vdd vss pg_nand2
+xdd2  qn1  rstb d2 vdd vss pg_nand2
+xdd3  qn2  rstb d3 vdd vss pg_nand2
+xdd4  qn3  rstb d4 vdd vss pg_nand2
+xdd5  qn4  rstb d5 vdd vss pg_nand2
+xdd6  qn5  rstb d6 vdd vss pg_nand2
+xdd7  qn6  rstb d7 vdd vss pg_nand2
 
-* restore, d0 = NAND(q0..q6) = OR(qn0..qn6)
-* A token enters ff0 only while qn0..qn6 are all low, so any state is
-* one-hot again within eight clocks.
-xna   q0 q1 q2 q3 na vdd vss pg_nand4
-xnb   q4 q5 q6 nb vdd vss pg_nand3
-xnc   na nb nc vdd vss pg_nor2
-xnd0  nc d0 vdd vss pg_inv
+* restore, a token enters ff0 only while qn0..qn6 are all low
+* Any state is one-hot again within eight clocks. Every qn drives one
+* equal inverter, so the restore logic loads all phases alike.
+xinv0 qn0 r0 vdd vss pg_inv
+xinv1 qn1 r1 vdd vss pg_inv
+xinv2 qn2 r2 vdd vss pg_inv
+xinv3 qn3 r3 vdd vss pg_inv
+xinv4 qn4 r4 vdd vss pg_inv
+xinv5 qn5 r5 vdd vss pg_inv
+xinv6 qn6 r6 vdd vss pg_inv
+xinv7 qn7 r7 vdd vss pg_inv
+xany  r0 r1 r2 r3 r4 r5 r6 rstb d0 vdd vss pg_any
+
+* dummy loads on qn7 and r7
+* The dummy flip-flop has its clk tied high, so its d presents the same
+* gates but it never switches. A clocked dummy would take the token after
+* phase 7 and slow the two clk edges that follow.
+xdd8  qn7  rstb d8 vdd vss pg_nand2
+xffd  d8   vdd qnd vdd vss pg_dff
+xpdum vdd r7 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2     $ one pg_any input
 
 * phase drivers
 xdrv0 qn0 lo0 vdd vss pg_drv

@@ -81,7 +81,7 @@ def _nodes(words):
 
 
 def instrument(netlist, loop):
-    """(netlist, sides): probe pairs in the cuts of one loop, and the (a, b) nodes of each cut.
+    """(netlist, splits): probe pairs in the cuts of one loop, and the new node of each cut.
 
     Every cut gets a series voltage and a shunt current, whose AC values are the
     parameters probe_v<k> and probe_i<k>. The subcircuit is copied under a new name,
@@ -103,7 +103,7 @@ def instrument(netlist, loop):
             inside = first != ".ends"
     if len(bodies) != 1:
         raise measure.MeasureError(f"the netlist defines subcircuit {subcircuit} {len(bodies)} times")
-    probed, sides = _cut(bodies[0], loop.cuts, copy)
+    probed, splits = _cut(bodies[0], loop.cuts, copy)
 
     result, inside, swapped = [], None, False
     for line in lines:
@@ -124,7 +124,7 @@ def instrument(netlist, loop):
             inside = None
     if not swapped:
         raise measure.MeasureError(f"no instance {child} in subcircuit {parent}")
-    return "\n".join(result) + "\n", sides
+    return "\n".join(result) + "\n", splits
 
 
 def _cut(body, cuts, name):
@@ -148,7 +148,7 @@ def _cut(body, cuts, name):
         body[index] = " ".join(words)
         body.insert(index + 1, f"vprobe{number} {side_b} {side_a} dc 0 ac {{probe_v{number}}}")
         body.insert(index + 2, f"iprobe{number} 0 {side_b} dc 0 ac {{probe_i{number}}}")
-        sides.append((side_a, side_b))
+        sides.append(split)
     return body, sides
 
 
@@ -175,7 +175,23 @@ def loop_gain(voltage_run, current_run, signs):
 # The loops of pocmix
 # ---------------------------------------------------------------------------
 
-LOOPS = ()
+def _tia(name, path):
+    return (
+        Loop(f"{name}_dm", path, "tia", (Cut("xmp_in_p", 1, False), Cut("xmp_in_n", 1, False)), (1, -1)),
+        Loop(f"{name}_cm", path, "tia", (Cut("xmp_cm_sen", 1, False),)),
+        Loop(f"{name}_stage1_cm", path, "tia", tuple(Cut(device, 1, False) for device in
+                                                     ("xmn_cas_p", "xmn_cas_n", "xmn_load_p", "xmn_load_n")), (1, 1, 1, 1)),
+    )
+
+
+# Each loop is cut where its signal enters a gate, so every parallel path of the
+# feedback network stays on side a.
+LOOPS = (
+    Loop("lna", "pocmix.xlna", "lna", (Cut("xmn", 1, False), Cut("xcc", 0, False)), (1, 1)),
+    *_tia("tia_i", "pocmix.xtia_i"),
+    *_tia("tia_q", "pocmix.xtia_q"),
+    Loop("servo", "pocmix.xbias", "bias", (Cut("xsb", 1, False),)),
+)
 
 # Static chain: clock held, lo_rst asserted so that one phase closes its switches.
 STIMULUS = """\
@@ -198,13 +214,18 @@ def deck(header, cells, loop, mode, loaded):
     fixture = _without_includes(ROOT / "benches" / "chain.spice")
     if not loaded:
         fixture = LOADS.sub("", fixture)
-    text, sides = instrument(cells + "\n" + top, loop)
+    text, splits = instrument(cells + "\n" + top, loop)
     where = "xdut." + loop.path.split(".", 1)[1]
     lines = [f"* loop {loop.name}, {'loaded' if loaded else 'unloaded'}, {mode} injection", header, text, fixture, STIMULUS]
     lets, names = [], []
-    for number, (sign, (side_a, side_b)) in enumerate(zip(loop.signs, sides)):
+    for number, (sign, cut, split) in enumerate(zip(loop.signs, loop.cuts, splits)):
         lines.append(f".param probe_v{number}={sign if mode == 'v' else 0} probe_i{number}={sign if mode == 'i' else 0}")
-        lets += [f"let a{number} = v({where}.{side_a})", f"let b{number} = v({where}.{side_b})",
+        # The new node is inside the probed copy; the other side may be a port, so it
+        # is found across the probe, v(b) = v(a) + v_t.
+        step = sign if mode == "v" else 0
+        here, there = ("a", "b") if cut.leaves_instance else ("b", "a")
+        lets += [f"let {here}{number} = v({where}.{split})",
+                 f"let {there}{number} = {here}{number} {'+' if here == 'a' else '-'} {step}",
                  f"let i{number} = i(v.{where}.vprobe{number})"]
         names += [f"a{number}", f"b{number}", f"i{number}"]
     lines += [".control", "ac dec 25 1k 20g", "set wr_singlescale", "set wr_vecnames", *lets,
@@ -221,7 +242,13 @@ def run(folder, name, text):
         raise measure.MeasureError(f"ngspice failed on {path}; see {name}.log")
 
 
+def _check(loop):
+    if len(loop.signs) != len(loop.cuts):
+        raise measure.MeasureError(f"loop {loop.name} has {len(loop.cuts)} cuts and {len(loop.signs)} signs")
+
+
 def margin(folder, header, cells, loop, loaded):
+    _check(loop)
     label = f"{loop.name}_{'loaded' if loaded else 'unloaded'}"
     runs = {}
     for mode in ("v", "i"):

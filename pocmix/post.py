@@ -91,8 +91,25 @@ def hr(folder):
         tone = {key: measure.tone_amplitude(time, signal, offset, start, stop) for key, (_, offset) in toneplan.OFFSETS.items()}
         figures[f"hr3_{branch}_db"] = measure.ratio_db(tone["ref"], tone["hr3"])
         figures[f"hr5_{branch}_db"] = measure.ratio_db(tone["ref"], tone["hr5"])
-    figures["hr_worst_db"] = measure.least(dict(figures))[1]
+    worst = measure.least(dict(figures))[1]
+    # A mismatch sample stands for the drawn core only, so on the schematic core
+    # its worst figure is printed under another name and the row stays unmet.
+    if os.environ.get("SIGNOFF_SEED") and core_is_schematic(folder / "cells.spice"):
+        figures["hr_worst_schematic_db"] = worst
+        print("note: hr_core is the schematic in this mismatch sample, so hr_worst_db is not printed")
+    else:
+        figures["hr_worst_db"] = worst
     report(figures)
+
+
+def core_is_schematic(netlist):
+    """Whether the hr_core of a run still carries the schematic's estimated wire loads."""
+    if not netlist.is_file():
+        raise measure.MeasureError(f"{netlist} was not written")
+    body = re.search(r"(?ims)^\.subckt\s+hr_core\b(.*?)^\.ends", netlist.read_text())
+    if not body:
+        raise measure.MeasureError(f"{netlist} holds no hr_core")
+    return re.search(r"(?im)^x\S*\s.*\bcparasitic\b", body[1]) is not None
 
 
 def printed(log, name):

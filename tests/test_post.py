@@ -12,6 +12,11 @@ from pocmix import measure, post
 FLO = 300e6
 
 
+@pytest.fixture(autouse=True)
+def plain_run(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_SEED", raising=False)
+
+
 def write(path, columns):
     names = list(columns)
     rows = np.column_stack([columns[name] for name in names])
@@ -168,3 +173,29 @@ def test_post_exits_nonzero_on_a_missing_run(tmp_path, monkeypatch):
     with pytest.raises(SystemExit) as stop:
         post.main(["post", "hr"])
     assert stop.value.code == 1
+
+
+SCHEMATIC_CORE = ".subckt hr_core rf vss\nxwrf rf vss cparasitic c=120f\n.ends hr_core\n"
+EXTRACTED_CORE = ".subckt hr_core rf vss\nc1 rf vss 1.2e-13\n.ends hr_core\n"
+
+
+@pytest.mark.parametrize("seed, core, printed", [
+    ("", SCHEMATIC_CORE, "hr_worst_db"),
+    ("10001", EXTRACTED_CORE, "hr_worst_db"),
+    ("10001", SCHEMATIC_CORE, "hr_worst_schematic_db"),
+])
+def test_hr_of_a_mismatch_sample_needs_the_extracted_core(tmp_path, capsys, monkeypatch, seed, core, printed):
+    monkeypatch.setenv("SIGNOFF_SEED", seed)
+    (tmp_path / "cells.spice").write_text(core)
+    hr_run(tmp_path, (0.1, 1e-4, 1e-5), (0.1, 1e-5, 1e-4))
+    post.hr(tmp_path)
+    found = figures(capsys.readouterr().out)
+    assert found[printed] == pytest.approx(60, abs=0.05)
+    assert ("hr_worst_db" in found) == (printed == "hr_worst_db")
+
+
+def test_hr_sample_without_its_netlist_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_SEED", "10001")
+    hr_run(tmp_path, (0.1, 1e-4, 1e-5), (0.1, 1e-5, 1e-4))
+    with pytest.raises(measure.MeasureError, match="not written"):
+        post.hr(tmp_path)
