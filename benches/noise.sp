@@ -34,7 +34,6 @@ vlo_rst lo_rst 0 pulse({vdd} 0 {thold+6.3*tclk} 50p 50p 1 2)
 noise v(i_p,i_n) vrf lin 1 $&fbb $&fbb 1
 setplot noise1
 print inoise_spectrum onoise_spectrum
-setplot noise2
 print all > noise_parts.txt
 ac lin 1 $&fbb $&fbb
 let static_gain = mag(v(i_p,i_n) / v(rf_in))

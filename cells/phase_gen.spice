@@ -8,7 +8,7 @@
 * qn is the dynamic third stage, NOT d, and drives the phase driver
 * directly. Reset is applied at d, which keeps two PMOS in the input stack
 * for ss_cold at 3 GHz.
-.subckt pg_dff d clk qn vdd vss
+.subckt pg_dff d clk qn set_b clear vdd vss
 
 * input latch, x = NOT d while clk is low
 xp1  n1 d   vdd vdd sg13_lv_pmos w=6u   l=0.13u ng=2  $ x rises within a short clk low
@@ -26,6 +26,13 @@ xn3  n2 clk vss vss sg13_lv_nmos w=8u   l=0.13u ng=2  $ same as xn2, series pair
 xp4  qn y   vdd vdd sg13_lv_pmos w=16u  l=0.13u ng=4  $ qn rise into the driver input
 xn4  qn clk n3  vss sg13_lv_nmos w=8u   l=0.13u ng=2  $ qn fall, one stage after clk
 xn5  n3 y   vss vss sg13_lv_nmos w=8u   l=0.13u ng=2  $ same as xn4, series pair
+
+* static reset of qn
+* lo_rst holds clk low, so y is precharged and both output devices are off.
+* These two then set qn alone, and every node is defined in DC. Each
+* flip-flop carries both, one tied off, so every qn sees the same load.
+xp6  qn set_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1  $ holds only, never fights
+xn6  qn clear vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1  $ as xp6
 
 .ends pg_dff
 
@@ -87,32 +94,42 @@ xrfb  g1 s1 vss rppd w=0.5u l=10u                      $ 5 kohm, bias settles in
 xrdn  g1 vss vss rppd w=0.5u l=48u                     $ 25 kohm, one fifth of the feedback current
 xpi1  s1 g1 vdd vdd sg13_lv_pmos w=24u  l=0.2u  ng=4   $ L 0.2 for gain at the trip point
 xni1  s1 g1 vss vss sg13_lv_nmos w=12u  l=0.2u  ng=2   $ drives 100 fF of s2
+* s2 is a NAND with the static reset, so lo_rst holds s2 high and clk low.
 xpi2  s2 s1 vdd vdd sg13_lv_pmos w=32u  l=0.2u  ng=8   $ same ratio and L as s1, trips track
-xni2  s2 s1 vss vss sg13_lv_nmos w=16u  l=0.2u  ng=4   $ fanout 3 into the clock driver
+xpg2  s2 hold_b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 $ holds s2 high in reset
+xni2  s2 s1 ng2 vss sg13_lv_nmos w=32u  l=0.2u  ng=8   $ twice the inverter width, series pair
+xng2  ng2 hold_b vss vss sg13_lv_nmos w=32u l=0.13u ng=8 $ as xni2, on outside reset
 
 * shared clock net
 xpi3  clk s2 vdd vdd sg13_lv_pmos w=64u  l=0.13u ng=16 $ about 400 fF of clock gates and wire
 xni3  clk s2 vss vss sg13_lv_nmos w=32u  l=0.13u ng=8  $ balanced with xpi3
 xwclk clk vss cparasitic c=50f                         $ clock spine past eleven flip-flops
 
+* static reset
+* lo_rst acts at once on the clock and on every qn, so the LO lines hold
+* phase 0 while it is high, in DC too. The synchroniser still times the
+* release of the ring.
+xhold1 lo_rst hold_b vdd vss pg_inv
+xhold2 hold_b hold   vdd vss pg_inv                     $ eleven clear gates
+
 * reset synchroniser
 * The second stage takes the inverted output of the first, so its own qn
 * sits low outside reset. A TSPC qn that stays high dips at every rising
 * clk, and that dip would reach the reset of the ring.
-xsync1 lo_rst  clk sync1n vdd vss pg_dff
-xsync2 sync1n  clk sync2n vdd vss pg_dff
+xsync1 lo_rst  clk sync1n vdd    hold vdd vss pg_dff
+xsync2 sync1n  clk sync2n hold_b vss  vdd vss pg_dff
 xrbuf  sync2n  rstb vdd vss pg_inv                     $ nine d gates
 
 * ring, token on qn high
 * d1..d7 come from equal NAND2 gates with rstb, so reset holds d high.
-xff0  d0  clk qn0 vdd vss pg_dff
-xff1  d1  clk qn1 vdd vss pg_dff
-xff2  d2  clk qn2 vdd vss pg_dff
-xff3  d3  clk qn3 vdd vss pg_dff
-xff4  d4  clk qn4 vdd vss pg_dff
-xff5  d5  clk qn5 vdd vss pg_dff
-xff6  d6  clk qn6 vdd vss pg_dff
-xff7  d7  clk qn7 vdd vss pg_dff
+xff0  d0  clk qn0 hold_b vss  vdd vss pg_dff
+xff1  d1  clk qn1 vdd    hold vdd vss pg_dff
+xff2  d2  clk qn2 vdd    hold vdd vss pg_dff
+xff3  d3  clk qn3 vdd    hold vdd vss pg_dff
+xff4  d4  clk qn4 vdd    hold vdd vss pg_dff
+xff5  d5  clk qn5 vdd    hold vdd vss pg_dff
+xff6  d6  clk qn6 vdd    hold vdd vss pg_dff
+xff7  d7  clk qn7 vdd    hold vdd vss pg_dff
 
 xdd1  qn0  rstb d1 vdd vss pg_nand2
 xdd2  qn1  rstb d2 vdd vss pg_nand2
@@ -140,7 +157,7 @@ xany  r0 r1 r2 r3 r4 r5 r6 rstb d0 vdd vss pg_any
 * gates but it never switches. A clocked dummy would take the token after
 * phase 7 and slow the two clk edges that follow.
 xdd8  qn7  rstb d8 vdd vss pg_nand2
-xffd  d8   vdd qnd vdd vss pg_dff
+xffd  d8   vdd qnd vdd    hold vdd vss pg_dff
 xpdum vdd r7 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2     $ one pg_any input
 
 * phase drivers

@@ -12,10 +12,16 @@ xmn_bias    ib     ib     vss    vss    sg13_lv_nmos w=4u    l=1u   ng=2   $ 20 
 xmn_pbias   pb     ib     vss    vss    sg13_lv_nmos w=6u    l=1u   ng=3   $ 1.5x mirror, about 32 uA into pb
 xmp_bias    pb     pb     vdd    vdd    sg13_lv_pmos w=10u   l=0.5u ng=4   $ 2.5u unit finger at about 8 uA, low overdrive for tail headroom
 
+* The tail gates take pb through a low-pass filter. Its noise is common mode,
+* but the one-phase noise run loads the two inputs unequally and turns it
+* into output noise.
+xrpb        pb     pbf    vss    rppd   w=0.5u  l=96u                       $ 50 kohm, 0.64 MHz corner with xcpb
+xcpb        vdd    pbf    vdd    vdd    sg13_lv_pmos w=125u  l=4u  ng=10    $ MOS capacitor, about 5 pF, settles in 1.2 us
+
 * ---------------------------------------------------------------------------
 * input pair
 * ---------------------------------------------------------------------------
-xmp_tail    tail   pb     vdd    vdd    sg13_lv_pmos w=150u  l=0.5u ng=60   $ 60 units, about 470 uA, wide to stay saturated at 1.14 V
+xmp_tail    tail   pbf    vdd    vdd    sg13_lv_pmos w=150u  l=0.5u ng=60   $ 60 units, about 470 uA, wide to stay saturated at 1.14 V
 xmp_in_p    xa     sum_p  tail   tail   sg13_lv_pmos w=240u  l=1u   ng=24  $ moderate inversion, vsg below 0.6 V at ss_cold, own well
 xmp_in_n    xb     sum_n  tail   tail   sg13_lv_pmos w=240u  l=1u   ng=24  $ as xmp_in_p
 * The steering devices return the tail current to the first stage when the
@@ -65,7 +71,7 @@ xrs_p       out_p  cm_sense vss  rppd   w=0.5u  l=96u                       $ 50
 xrs_n       out_n  cm_sense vss  rppd   w=0.5u  l=96u                       $ as xrs_p
 xcs_p       out_p  cm_sense cap_cmim    w=11.5u l=11.5u                     $ 0.2 pF, swamps the sense gate capacitance
 xcs_n       out_n  cm_sense cap_cmim    w=11.5u l=11.5u                     $ as xcs_p
-xmp_cm_tail cmt    pb     vdd    vdd    sg13_lv_pmos w=2.5u  l=0.5u ng=1   $ one unit, 8 uA, sets the loop crossover
+xmp_cm_tail cmt    pbf    vdd    vdd    sg13_lv_pmos w=2.5u  l=0.5u ng=1   $ one unit, 8 uA, sets the loop crossover
 xmp_cm_sen  cmd    cm_sense cmt  cmt    sg13_lv_pmos w=20u   l=0.5u ng=2   $ weak inversion, headroom at 0.40 V input
 xmp_cm_ref  cmo    vcm    cmt    cmt    sg13_lv_pmos w=20u   l=0.5u ng=2   $ as xmp_cm_sen
 * Self-cascoded mirror, so the drain voltage step between cmd and cmo leaves

@@ -129,9 +129,12 @@ def contributors(path, count=5):
         raise measure.MeasureError(f"{path} was not written")
     parts = {}
     for line in path.read_text().splitlines():
-        match = re.match(r"\s*onoise_(\S+?)\s*=\s*(\S+)\s*$", line)
+        match = re.match(r"\s*onoise_(.+?)\s*=\s*(\S+)\s*$", line)
         if match and match[1] not in ("spectrum", "total"):
             parts[match[1]] = float(match[2]) ** 2
+    # A device's parts are listed after its total, as the total's name with a suffix.
+    parts = {name: power for name, power in parts.items()
+             if not any(name != other and name.startswith(other) and name[len(other)] in "_ " for other in parts)}
     if not parts:
         raise measure.MeasureError(f"{path} lists no noise source")
     total = sum(parts.values())
@@ -157,7 +160,27 @@ def noise(folder, flo, temp):
         print(f"contributor {rank}: {name} {100 * share:.1f} % of the output noise power")
 
 
+TWO_TONE = {"tones": (12e6, 18e6), "products": (6e6, 24e6), "window_s": 1 / 6e6, "tone_dbm": -25.0}
+
+
+def intercept_dbm(tone_dbm, fundamental, product):
+    """Input third-order intercept from one tone's output and its third-order product."""
+    return tone_dbm + measure.ratio_db(fundamental, product) / 2
+
+
+def iip3(folder):
+    table = measure.read_table(folder / "iip3.txt")
+    time, start, stop = window(table, TWO_TONE["window_s"])
+    signal = measure.column(table, "vi")
+    tones = [measure.tone_amplitude(time, signal, freq, start, stop) for freq in TWO_TONE["tones"]]
+    products = [measure.tone_amplitude(time, signal, freq, start, stop) for freq in TWO_TONE["products"]]
+    lower = intercept_dbm(TWO_TONE["tone_dbm"], tones[0], products[0])
+    upper = intercept_dbm(TWO_TONE["tone_dbm"], tones[1], products[1])
+    report({"iip3_lower_dbm": lower, "iip3_upper_dbm": upper, "iip3_dbm": min(lower, upper)})
+
+
 BENCHES = {
+    "iip3": iip3,
     "gain": lambda folder: gain(folder, setting("flo"), setting("vdd")),
     "hr": hr,
     "noise": lambda folder: noise(folder, setting("flo"), setting("temp")),

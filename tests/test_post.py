@@ -199,3 +199,44 @@ def test_hr_sample_without_its_netlist_fails(tmp_path, monkeypatch):
     hr_run(tmp_path, (0.1, 1e-4, 1e-5), (0.1, 1e-5, 1e-4))
     with pytest.raises(measure.MeasureError, match="not written"):
         post.hr(tmp_path)
+
+
+# ---------------------------------------------------------------------------
+# iip3
+# ---------------------------------------------------------------------------
+
+def test_intercept_of_a_product_30_db_down_is_15_db_up():
+    assert post.intercept_dbm(-25.0, 1.0, 10 ** (-30 / 20)) == pytest.approx(-10.0)
+
+
+def cubic_output(tmp_path, cubic, extra=(0.0, 0.0)):
+    """Two baseband tones through y = x - cubic x^3, with amplitudes as at the source.
+
+    extra adds a further tone on the lower and upper product bins.
+    """
+    time = np.linspace(0, 30e-9 + 1 / 6e6, 60001)
+    amplitude = 1.0
+    x = amplitude * (np.cos(2 * np.pi * 12e6 * time) + np.cos(2 * np.pi * 18e6 * time))
+    y = x - cubic * x ** 3 + extra[0] * np.cos(2 * np.pi * 6e6 * time) + extra[1] * np.cos(2 * np.pi * 24e6 * time)
+    write(tmp_path / "iip3.txt", {"time": time, "vi": y})
+    return amplitude
+
+
+def test_iip3_of_a_known_cubic(tmp_path, capsys):
+    cubic = 1e-3
+    amplitude = cubic_output(tmp_path, cubic)
+    # the intercept amplitude is sqrt(4 / (3 cubic)); in dB above the tone amplitude
+    expected = -25.0 + 20 * math.log10(math.sqrt(4 / (3 * cubic)) / amplitude)
+    post.iip3(tmp_path)
+    found = figures(capsys.readouterr().out)
+    assert found["iip3_dbm"] == pytest.approx(expected, abs=0.05)
+    assert found["iip3_lower_dbm"] == pytest.approx(found["iip3_upper_dbm"], abs=0.05)
+
+
+@pytest.mark.parametrize("extra, worse", [((0.0, 2e-3), "iip3_upper_dbm"), ((2e-3, 0.0), "iip3_lower_dbm")])
+def test_iip3_takes_the_worse_product_in_either_order(tmp_path, capsys, extra, worse):
+    cubic_output(tmp_path, 1e-3, extra)
+    post.iip3(tmp_path)
+    found = figures(capsys.readouterr().out)
+    assert found["iip3_dbm"] == pytest.approx(found[worse])
+    assert found["iip3_lower_dbm"] != pytest.approx(found["iip3_upper_dbm"], abs=0.1)

@@ -1,0 +1,38 @@
+iip3  in-band two-tone intermodulation of the whole chain
+* ---------------------------------------------------------------------------
+* iip3.sp  whole-chain in-band IIP3 testbench
+* ---------------------------------------------------------------------------
+
+.include corner_tt.spice
+.include chain.spice
+
+* Trapezoidal steps at the default tolerance, because the whole chain then runs
+* about three times faster than with gear at reltol 1e-4.
+.options method=trap reltol=1e-3
+
+.param vdd   = 1.2
+.param flo   = 300e6
+.param fclk  = {8*flo}
+.param tclk  = {1/fclk}
+.param tedge = {0.1/fclk}
+.param tstop = {30n + 1/6e6}
+.csparam tstop = {tstop}
+
+* Two tones at LO + 12 and LO + 18 MHz, -25 dBm available each. Their third-order
+* products land on 6 and 24 MHz, and a 167 ns window holds every tone whole.
+.param vtone = 35.57m
+vrf1    rf_source rf_2 dc 0 sin(0 {vtone} {flo+12e6})
+vrf2    rf_2      0    dc 0 sin(0 {vtone} {flo+18e6})
+
+vclock  clock_source 0 pulse({-0.6} 0.6 0 {tedge} {tedge} {0.5*tclk-tedge} {tclk})
+vsettle settle 0 0
+vlo_rst lo_rst 0 pulse({vdd} 0 {6.3*tclk} 50p 50p 1 2)
+
+.control
+save v(i_p) v(i_n)
+tran 10p $&tstop
+set wr_singlescale
+set wr_vecnames
+let vi = v(i_p) - v(i_n)
+wrdata iip3.txt vi
+.endc
