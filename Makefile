@@ -6,7 +6,7 @@ CONFIG  := signoff/pocmix.toml
 PYTHON  ?= python3
 CORNER  ?= tt
 
-.PHONY: all test signoff check chain bench clean
+.PHONY: all test signoff check chain bench block clean
 
 all: check
 
@@ -33,6 +33,12 @@ chain:
 # any bench of the configuration: make bench BENCH=loop CORNER=ss_cold
 bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# a block testbench by hand at tt: make block DECK=lna_block
+block:
+	mkdir -p build/block/$(DECK)
+	cd benches && SPICE_USERINIT_DIR=$(CURDIR)/benches ngspice -b $(DECK).sp > ../build/block/$(DECK)/run.log
+	grep -E '^[a-z_0-9]+ += ' build/block/$(DECK)/run.log
 
 clean:
 	rm -rf build

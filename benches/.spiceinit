@@ -1,4 +1,6 @@
-* .spiceinit  ngspice start-up for running benches by hand
+* ---------------------------------------------------------------------------
+* .spiceinit  ngspice start-up for testbenches run by hand
+* ---------------------------------------------------------------------------
 set num_threads=1
 set ng_nomodcheck
 osdi '$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi'

@@ -20,5 +20,6 @@ let zin = v(rf_in) / (-i(vrf))
 let s11 = db((zin - 50) / (zin + 50))
 meas ac s11_band_db max s11 from=100e6 to=312e6
 meas ac s11_wide_db max s11 from=50e6 to=1.5e9
-meas ac zin_real_ohm find re(zin) at=200e6
+let zin_real = real(zin)
+meas ac zin_real_ohm find zin_real at=200e6
 .endc

@@ -92,13 +92,13 @@ xnl  out vdd  vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1  $ pull-down, d0 low in 1
 xcin  clk_in g1 cap_cmim w=18u l=18u                   $ 0.49 pF, 133 ohm at 2.4 GHz
 xrfb  g1 s1 vss rppd w=0.5u l=10u                      $ 5 kohm, bias settles in 2.5 ns
 xrdn  g1 vss vss rppd w=0.5u l=48u                     $ 25 kohm, one fifth of the feedback current
+* lo_rst pulls g1 to vdd, so s1 is low and the clock net is held low. Only
+* the bias resistors oppose it, and the clock path itself is unchanged.
+xpg1  g1 hold_b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 $ about 0.3 mA against 5 kohm in reset
 xpi1  s1 g1 vdd vdd sg13_lv_pmos w=24u  l=0.2u  ng=4   $ L 0.2 for gain at the trip point
 xni1  s1 g1 vss vss sg13_lv_nmos w=12u  l=0.2u  ng=2   $ drives 100 fF of s2
-* s2 is a NAND with the static reset, so lo_rst holds s2 high and clk low.
 xpi2  s2 s1 vdd vdd sg13_lv_pmos w=32u  l=0.2u  ng=8   $ same ratio and L as s1, trips track
-xpg2  s2 hold_b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 $ holds s2 high in reset
-xni2  s2 s1 ng2 vss sg13_lv_nmos w=32u  l=0.2u  ng=8   $ twice the inverter width, series pair
-xng2  ng2 hold_b vss vss sg13_lv_nmos w=32u l=0.13u ng=8 $ as xni2, on outside reset
+xni2  s2 s1 vss vss sg13_lv_nmos w=16u  l=0.2u  ng=4   $ fanout 3 into the clock driver
 
 * shared clock net
 xpi3  clk s2 vdd vdd sg13_lv_pmos w=64u  l=0.13u ng=16 $ about 400 fF of clock gates and wire

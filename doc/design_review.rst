@@ -107,29 +107,78 @@ found the cases below.
        stage turns off and CMFB on the first-stage loads has no current to steer. A
        start-up row that measures settling to the node's own final value passes.
      - serious
-     - See the closing section of this document.
-     - See the closing section of this document.
+     - The CMFB sets the whole output pull-up current, so the pull-up turns off when
+       the outputs start high and the output NMOS devices pull them down. Steering
+       devices return the tail current to the first stage when the inputs are high.
+     - tia_block bench starts with both outputs at vdd at every corner, row
+       tia_latch_recovered. The startup bench, which must also start one run with the
+       outputs at vdd, is not built yet.
    * - S2
      - The binding HR row can pass on the schematic core, though it asks for the
-       extracted one.
+       extracted one, and a drawn core with one heavier LO line would go unseen.
      - serious
-     - See the closing section of this document.
-     - See the closing section of this document.
+     - A mismatch sample of the hr bench prints hr_worst_db only when hr_core comes
+       without the schematic's wire-load estimates, so the row stays unmet until the
+       extracted core is simulated.
+     - test_post covers the rule. The configuration of kind analog for hr_core and
+       a check of the 0.5 % LO line capacitance rule come with the layout and are
+       not built yet.
    * - S3
      - pocmix_ctrl can end settle and raise ready before the bias has settled, since the
        frequency of clk is not given.
      - serious
-     - See the closing section of this document.
-     - See the closing section of this document.
+     - pocmix_ctrl must specify its highest clk frequency and count settle for more
+       than 2 us at it. The startup bench must use that shortest settle pulse.
+     - Not built yet. The rule stands with pocmix_ctrl on the pending list.
    * - S4
      - No bench measures the 50 ohm match, and the noise row pushes R_F up and away
        from it.
      - serious
-     - See the closing section of this document.
-     - See the closing section of this document.
+     - The match bench prints the worst S11 at the RF pin from 0.1 to 0.312 GHz at
+       every corner, and the 0.05 to 1.5 GHz figure of the plan as a stretch row.
+     - rows s11_band_db and s11_wide_db.
    * - S5
      - The load on the outputs is not specified, so TIA stability is shown for an
        arbitrary load.
      - serious
-     - See the closing section of this document.
-     - See the closing section of this document.
+     - The rated load of each output pin is at most 2 pF to ground and at least
+       10 kohm to the common mode. Every whole-chain bench applies it.
+     - loop bench runs every loop with the rated load and unloaded, row
+       phase_margin_deg.
+
+3 Found in simulation
+=====================
+
+The first whole-chain runs showed the cases below, which neither review found.
+Each has a note with its cause among the design failures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 9 26 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - Noise run at tt: the LNA gains 3.7 dB more at 12 MHz than at 312 MHz, because
+       its load capacitor has its corner near 17 MHz, so the static gain and the
+       estimate grow by that much. At 4 MHz the excess is 7.7 dB.
+     - serious
+     - Open. The LNA load must stay low in impedance down to 4 MHz.
+     - noise bench, row nf_db, on the pending list.
+   * - F2
+     - Noise and loop benches: with lo_rst held and the clock stopped, every LO line
+       sat high in the operating point, and at ss_cold the operating point of
+       phase_gen did not converge.
+     - serious
+     - lo_rst holds the clock net low and sets every qn through small static
+       devices, so lo0 alone is high in DC.
+     - noise, loop and match benches at every corner.
+   * - F3
+     - Clock stopped for 1 us at ff_hot: several LO lines are high at once while the
+       ring recovers, which joins baseband nodes through their switches.
+     - minor
+     - Open. The ring is one-hot again within eight clocks of the restart.
+     - ring bench, row ring_onehot_cycles.

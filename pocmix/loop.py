@@ -216,7 +216,10 @@ def deck(header, cells, loop, mode, loaded):
         fixture = LOADS.sub("", fixture)
     text, splits = instrument(cells + "\n" + top, loop)
     where = "xdut." + loop.path.split(".", 1)[1]
-    lines = [f"* loop {loop.name}, {'loaded' if loaded else 'unloaded'}, {mode} injection", header, text, fixture, STIMULUS]
+    # A 1 Tohm shunt on every node lets the operating point converge at ss_cold,
+    # where it otherwise fails with the probes in place and no output load.
+    lines = [f"* loop {loop.name}, {'loaded' if loaded else 'unloaded'}, {mode} injection", header, text, fixture, STIMULUS,
+             ".options rshunt=1e12"]
     lets, names = [], []
     for number, (sign, cut, split) in enumerate(zip(loop.signs, loop.cuts, splits)):
         lines.append(f".param probe_v{number}={sign if mode == 'v' else 0} probe_i{number}={sign if mode == 'i' else 0}")

@@ -10,4 +10,6 @@ A TSPC flip-flop has nodes with no DC path. With the clock stopped, the operatin
 
 ## Fix
 
-lo_rst now acts at once. It holds the clock net low through a NAND at the second clock stage, which precharges every y node and turns off both output devices of each flip-flop, and a small PMOS or NMOS on each qn then sets qn0 high and qn1 to qn7 low. Every node of phase_gen is defined in DC, and the operating point converges at all three corners with lo0 high and the other seven lines low. The synchroniser still times the release of the ring.
+lo_rst now acts at once. A small PMOS pulls the AC-coupled clock input node to vdd, so the clock net is held low, which precharges every y node and turns off both output devices of each flip-flop. A small PMOS or NMOS on each qn then sets qn0 high and qn1 to qn7 low. Every node of phase_gen is defined in DC, and the operating point converges at all three corners with lo0 high and the other seven lines low. The synchroniser still times the release of the ring.
+
+A first version held the clock low with a NAND at the second clock stage. Its series NMOS slowed that stage, and at ss_cold and 3 GHz the ring bench then found the ring never one-hot after the clock stop, so the gate moved to the input node, where the clock path is unchanged.
