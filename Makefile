@@ -28,7 +28,7 @@ check: test signoff
 
 # whole chain at one corner, printing gain and harmonic rejection
 chain:
-	signoff sim $(CONFIG) gain hr --corner $(CORNER)
+	signoff sim $(CONFIG) gain hr --corner $(CORNER) --samples 0
 
 # any bench of the configuration: make bench BENCH=loop CORNER=ss_cold
 bench:

@@ -14,6 +14,10 @@ vclock  clock_source 0 dc -0.6
 vsettle settle 0 0
 vlo_rst lo_rst 0 {vdd}
 
+* A 1 Tohm shunt on every node lets the one-phase operating point converge at
+* ss_cold, where gmin and source stepping otherwise fail.
+.options rshunt=1e12
+
 .control
 ac lin 286 50e6 1.5e9
 let zin = v(rf_in) / (-i(vrf))

@@ -30,6 +30,10 @@ vclock  clock_source 0 pulse({-0.6} 0.6 {thold} {tedge} {tedge} {0.5*tclk-tedge}
 vsettle settle 0 0
 vlo_rst lo_rst 0 pulse({vdd} 0 {thold+6.3*tclk} 50p 50p 1 2)
 
+* A 1 Tohm shunt on every node lets the one-phase operating point converge at
+* ss_cold, where gmin and source stepping otherwise fail.
+.options rshunt=1e12
+
 .control
 noise v(i_p,i_n) vrf lin 1 $&fbb $&fbb 1
 setplot noise1
