@@ -47,7 +47,8 @@ the fault now, or says that nothing covers it yet.
      - serious
      - LNA at about 240 mS with its gain set by an rppd load to a decoupled replica
        of its self-bias level.
-     - noise bench nf_db. The model's IIP3 is not built yet.
+     - noise bench nf_db, not met yet (case F1 below). The model's IIP3 is not
+       built yet.
    * - R5
      - Gain at ss_cold: inverter current set only by vdd - Vtn - abs(Vtp) leaves 0.01
        to 0.1 V of overdrive and the gain can fall below 18 dB.
@@ -78,14 +79,15 @@ the fault now, or says that nothing covers it yet.
      - serious
      - Edge skew below 0.15 ps random and 0.1 ps systematic, at most two stages from
        flip-flop to switch, sigmas from the kit.
-     - ring bench skew_ps for the systematic part. The model and a mismatch skew run
-       are not built yet.
+     - ring bench, row ring_skew_ps, for the systematic part, which is not met yet
+       (0.19 ps at tt). The model and a mismatch skew run are not built yet.
    * - R10
      - CI on 2 cores: 26 whole-chain transients of up to 8 CPU minutes take about
        80 minutes.
      - minor
      - Short transients in the noise and model benches, CPU time of each bench recorded.
-     - CPU times in the README.
+     - CPU times in the README. The hr run takes about 15 minutes of one core, so
+       the 8-minute budget is not met for it.
 
 2 Second review
 ===============

@@ -16,11 +16,39 @@ pocmix is a wideband harmonic-rejection downconverter for the IHP SG13G2 receive
 
 ## 1 Results
 
-The table below gives the figures of the sign-off run `signoff run signoff/pocmix.toml` of RESULTS_RUN. Every figure comes from the schematic netlists with estimated wire loads, since no block is drawn yet. The worst corner is named where a row runs at several.
+The table below gives the figures of `.ci/run` on a clean clone of commit a670e36, which ran `signoff run signoff/pocmix.toml` on 2026-12-20 and ended SIGNOFF OPEN. Every figure is from a transistor simulation of the schematic netlists with estimated wire loads, since no block is drawn yet. No figure comes from a model, because the model is not built yet. Where a row runs at several corners or frequencies, the worst figure is given with the range of all of them.
 
-RESULTS_TABLE
+| Row | Limit | Worst | Unit | At | Status |
+|---|---|---|---|---|---|
+| Conversion gain, RF pin to differential I, tone at LO + LO/25 | at least 18 | 23.951 (23.951 to 27.832) | dB | ff_hot 0.3 GHz LO | met |
+| Worst of HR3 and HR5 at 0.3 GHz LO, five mismatch seeds, extracted core | at least 45 | - | dB | - | not measured |
+| Worst of HR3 and HR5 at 0.3 GHz LO, five mismatch seeds, stretch | at least 60 | - | dB | - | not measured (stretch) |
+| Worst of HR3 and HR5 at 0.3 GHz LO, nominal devices | at least 45 | 72.531 | dB | tt 0.3 GHz LO | met |
+| Worst of HR3 and HR5 at 0.3 GHz LO, nominal devices, every corner | at least 45 | 66.01 (66.01 to 74.126) | dB | ss_cold 0.3 GHz LO | met |
+| Noise figure from 50 ohm, static .noise scaled by conversion over static gain | at most 7 | 17.422 (12.216 to 17.422) | dB | ff_hot 0.1 GHz LO | missed |
+| Supply power at 0.3 GHz LO | at most 40 | 31.328 | mW | tt 0.3 GHz LO | met |
+| In-band IIP3 at 0.3 GHz LO, model | at least -10 | - | dBm | - | not measured |
+| Median HR3 over 200 draws, two-stage less single-stage of equal unit area, model | at least 15 | - | dB | - | not measured |
+| Model against transistor conversion gain, magnitude of the difference | at most 1 | - | dB | - | not measured |
+| Least phase margin of every feedback loop, with its real loads | at least 45 | 58.84 (58.84 to 61.51) | deg | ss_cold | met |
+| Supply ramp end to every bias node within 1% of its final value | at most 2 | - | us | - | not measured |
+| Self-checking and reset benches of the control logic, failed checks | at most 0 | - |  | - | not measured |
+| Worst setup slack of the routed control logic, slow and fast, 5% derate | at least 0 | - | ns | - | not measured |
+| Worst hold slack of the routed control logic, slow and fast, 5% derate | at least 0 | - | ns | - | not measured |
+| Violations left by the router in the control logic | at most 0 | - |  | - | not measured |
+| Worst S11 at the RF pin, 0.1 to 0.312 GHz | at most -10 | -12.065 (-12.441 to -12.065) | dB | ss_cold | met |
+| Worst S11 at the RF pin, 0.05 to 1.5 GHz, the plan's LNA budget | at most -10 | -4.4487 (-4.6117 to -4.4487) | dB | ff_hot | missed (stretch) |
+| Clock cycles to one-hot after a 1 us clock stop | at most 8 | 8 (1 to 8) |  | ff_hot 3 GHz clock | met |
+| Least non-overlap gap between adjacent phases | at least 5, at most 25 | -4.66 (-4.66 to 24.84) | ps | ss_cold 3 GHz clock | missed |
+| Slowest 20 to 80 % edge at the switch gates | at most 40 | 32.171 (21.137 to 32.171) | ps | ss_cold 3 GHz clock | met |
+| Largest systematic deviation of the phase spacing | at most 0.1 | 2.8133 (0.18667 to 2.8133) | ps | ss_cold 3 GHz clock | missed |
+| TIA returns to its operating point from outputs at vdd | at least 1 | 1 |  | tt | met |
+| In-band IIP3 of the transistor chain at 0.3 GHz LO, two-tone transient | at least -10 | -15.197 | dBm | tt 0.3 GHz LO | missed (stretch) |
 
-The rows still open, with their reasons, are in `signoff/pending`, which CI prints after every run.
+The five mismatch seeds of the hr row ran on the schematic core and gave 55.5 to 66.7 dB, which the bench prints as hr_worst_schematic_db and not as the row's figure. The noise figure is an estimate from .noise with phase 0 held, scaled by the ratio of the static gain to the conversion gain, because ngspice has no periodic noise analysis.
+
+The rows still open, with their reasons, are in `signoff/pending`, which CI prints after every run. That run took 41 minutes on eight cores, 38 of them in the specification rows, against the 30 minutes that CI aims at.
+
 
 ## 2 Pins
 
@@ -50,7 +78,7 @@ On a new machine, with the IHP SG13G2 PDK under `PDK_ROOT`, ngspice 45 and the `
 make chain
 ```
 
-which prints the conversion gain, power and block currents and the harmonic rejection at 0.3 GHz LO. The tests and the sign-off run with
+which prints the conversion gain, power and block currents at both LO ends and the harmonic rejection at 0.3 GHz LO, in about 16 minutes on three cores. The tests and the sign-off run with
 
 ```
 make check
@@ -62,11 +90,20 @@ which is the command that CI runs (`.ci/run` installs the Python packages first 
 
 ## 4 Testbenches
 
-Each whole-chain bench includes `benches/chain.spice`, which feeds the RF through 50 ohm and 2.2 nF, the clock through 50 ohm with 10 % edges, and loads every output with its rated load. The following table lists the benches with the CPU time of one run at tt.
+Each whole-chain bench includes `benches/chain.spice`, which feeds the RF through 50 ohm and 2.2 nF, the clock through 50 ohm with 10 % edges, and loads every output pin with its rated load. lo_rst and settle are driven with 50 ps edges in place of pocmix_ctrl. The following table lists the benches with the time of one run at tt on one core, read from the same run, where eight single-thread runs shared eight cores.
 
-CPU_TABLE
+| Bench | Kind | What it prints | Minutes at tt |
+|---|---|---|---|
+| gain | deck, transient at LO + LO/25 | gain_db on I, Q gain, I/Q phase, power_mw, each supply current, least switch overdrive | 5.6 at 0.3 GHz LO, 8.8 at 0.1 GHz LO |
+| hr | deck, transient with tones at LO + 12, 3 LO + 9 and 5 LO + 6 MHz | hr3 and hr5 on I and Q, hr_worst_db | 16.3 |
+| noise | deck, .noise and .ac with phase 0 held, then a transient | nf_static_db, static and conversion gain, nf_db, five largest contributors | 7.4 at 0.3 GHz LO, 10.9 at 0.1 GHz LO |
+| loop | command, Tian's two injections at a cut inside each loop | phase margin and crossover of every loop, loaded and unloaded, pm_worst_deg | 2.9 |
+| ring | deck, phase_gen alone with a 1 us clock stop | onehot_cycles, gap_ps, edge_ps, skew_ps, phase_gen current | 2.6 |
+| match | deck, .ac with phase 0 held | worst S11 in band and to 1.5 GHz | 0.1 |
+| iip3 | deck, two tones at LO + 12 and LO + 18 MHz, -25 dBm each | iip3_dbm from the products at 6 and 24 MHz | 8.0 |
+| tia_block | deck, one TIA with its equivalent source and rated load | open-loop gain, bandwidth, margins, latch recovery from outputs at vdd | 0.1 |
 
-The block benches `lna_block`, `bias_block` and `tia_block` run by hand with `make block DECK=lna_block`. `tia_block` also runs in sign-off for its latch test.
+The hr run exceeds the 8 CPU minutes budgeted for one whole-chain transient, because every clock edge of phase_gen holds the time step near 4 ps. The block benches `lna_block` and `bias_block` run by hand with `make block DECK=lna_block`.
 
 ## 5 Documents
 
