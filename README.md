@@ -78,7 +78,7 @@ On a new machine, with the IHP SG13G2 PDK under `PDK_ROOT`, ngspice 45 and the `
 make chain
 ```
 
-which prints the conversion gain, power and block currents at both LO ends and the harmonic rejection at 0.3 GHz LO, in about 16 minutes on three cores. The tests and the sign-off run with
+which prints the conversion gain, power and block currents at both LO ends and the harmonic rejection at 0.3 GHz LO, as three runs that took 5.6, 8.8 and 16.3 minutes of one core each in the sign-off run of section 1. The tests and the sign-off run with
 
 ```
 make check
