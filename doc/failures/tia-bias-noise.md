@@ -2,7 +2,7 @@
 
 ## Failure
 
-The first static noise run gave a noise figure of about 6.1 dB at 12 MHz. Near half of the output noise came from the bias diodes of the two TIAs and from the reference mirrors of the bias block that feed them.
+The first static noise run (`signoff sim` of the noise bench at tt and 0.3 GHz LO) gave a noise figure of about 6.1 dB at 12 MHz. Near half of the output noise came from the bias diodes of the two TIAs and from the reference mirrors of the bias block that feed them.
 
 ## Cause
 
@@ -10,4 +10,4 @@ Tail current noise is common mode, but with one phase held the I TIA sees the sl
 
 ## Fix
 
-The tail and CMFB tail gates now take the bias through a 50 kohm and 5 pF low-pass filter, with its corner at 0.64 MHz. The static noise figure fell to 3.3 dB, and the bias devices dropped out of the five largest contributors.
+The tail and CMFB tail gates now take the bias through a 50 kohm and 5 pF low-pass filter, with its corner at 0.64 MHz. The same run repeated gave a static noise figure of 3.3 dB, and the bias devices dropped out of the five largest contributors.
