@@ -10,27 +10,62 @@ hr  harmonic rejection of the third and fifth LO harmonics
 * about three times faster than with gear at reltol 1e-4.
 .options method=trap reltol=1e-3
 
+* A 1 Tohm shunt on every node lets the one-phase operating point of the .ac
+* runs converge at ss_cold.
+.options rshunt=1e12
+
 .param vdd   = 1.2
 .param flo   = 300e6
 .param fclk  = {8*flo}
 .param tclk  = {1/fclk}
 .param tedge = {0.1/fclk}
 .param vtone = 6.325m
-.param tstop = {30n + 1/3e6}
+.param tstop = {30n + 1/6e6}
+.param fref  = {flo+12e6}
+.param fhr3  = {3*flo-18e6}
+.param fhr5  = {5*flo+6e6}
 .csparam tstop = {tstop}
+.csparam fref  = {fref}
+.csparam fhr3  = {fhr3}
+.csparam fhr5  = {fhr5}
 
-* Reference at LO + 12 MHz, third harmonic at 3 LO + 9 MHz, fifth at 5 LO + 6 MHz.
-* No product of the three up to fifth order reaches the 9 or 6 MHz bin through
-* LO harmonics 1, 7 or 9. Each tone is -40 dBm available.
-vrf1    rf_source rf_3  dc 0 sin(0 {vtone} {flo+12e6})
-vrf3    rf_3      rf_5  dc 0 sin(0 {vtone} {3*flo+9e6})
-vrf5    rf_5      0     dc 0 sin(0 {vtone} {5*flo+6e6})
+* Reference at LO + 12 MHz, third harmonic at 3 LO - 18 MHz, fifth at 5 LO + 6 MHz,
+* on a 6 MHz grid. No product of the three up to fifth order reaches the 18 or
+* 6 MHz bin through LO harmonics 1, 7 or 9. Each tone is -40 dBm available.
+vrf1    rf_source rf_3  dc 0 ac 1 sin(0 {vtone} {fref})
+vrf3    rf_3      rf_5  dc 0 sin(0 {vtone} {fhr3})
+vrf5    rf_5      0     dc 0 sin(0 {vtone} {fhr5})
 
 vclock  clock_source 0 pulse({-0.6} 0.6 0 {tedge} {tedge} {0.5*tclk-tedge} {tclk})
 vsettle settle 0 0
 vlo_rst lo_rst 0 pulse({vdd} 0 {6.3*tclk} 50p 50p 1 2)
 
+* Baseband probe for the held .ac only, zero in the transient. Node 2 has no
+* switch closed in phase 0, so the slices do not load it.
+ibb     0 xdut.bb2 dc 0 ac 0
+
 .control
+* front end at the three tones, and the baseband response at the three bins,
+* with lo_rst holding phase 0
+ac lin 1 $&fref $&fref
+let front_ref = mag(v(xdut.xcore.gnb1)/v(rf_source))
+ac lin 1 $&fhr3 $&fhr3
+let front_hr3 = mag(v(xdut.xcore.gnb1)/v(rf_source))
+let front_hr3_db = 20*log10(front_hr3/ac1.front_ref)
+ac lin 1 $&fhr5 $&fhr5
+let front_hr5 = mag(v(xdut.xcore.gnb1)/v(rf_source))
+let front_hr5_db = 20*log10(front_hr5/ac1.front_ref)
+alter @vrf1[acmag] = 0
+alter @ibb[acmag] = 1
+ac lin 3 6e6 18e6
+let response = mag(v(q_p) - v(q_n))
+let baseband_6_db = 20*log10(response[0]/response[1])
+let baseband_18_db = 20*log10(response[2]/response[1])
+echo "front_hr3_db = $&ac2.front_hr3_db"
+echo "front_hr5_db = $&ac3.front_hr5_db"
+echo "baseband_6_db = $&baseband_6_db"
+echo "baseband_18_db = $&baseband_18_db"
+
 save v(i_p) v(i_n) v(q_p) v(q_n)
 tran 10p $&tstop
 set wr_singlescale

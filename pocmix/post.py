@@ -84,14 +84,24 @@ def switch_overdrive(table, inside):
 
 def hr(folder):
     table = measure.read_table(folder / "hr.txt")
+    log = (folder / "run.log").read_text()
     time, start, stop = window(table, toneplan.WINDOW_S)
     figures = {}
     for branch, name in (("i", "vi"), ("q", "vq")):
         signal = measure.column(table, name)
-        tone = {key: measure.tone_amplitude(time, signal, offset, start, stop) for key, (_, offset) in toneplan.OFFSETS.items()}
+        tone = {key: measure.tone_amplitude(time, signal, abs(offset), start, stop)
+                for key, (_, offset) in toneplan.OFFSETS.items()}
         figures[f"hr3_{branch}_db"] = measure.ratio_db(tone["ref"], tone["hr3"])
         figures[f"hr5_{branch}_db"] = measure.ratio_db(tone["ref"], tone["hr5"])
     worst = measure.least(dict(figures))[1]
+
+    # The front end passes the harmonic tones weaker than the reference, so the
+    # mixer's own rejection is the measured one less that roll-off.
+    front = {order: printed(log, f"front_hr{order}_db") for order in (3, 5)}
+    for branch in ("i", "q"):
+        for order in (3, 5):
+            figures[f"hr{order}_{branch}_mixer_db"] = figures[f"hr{order}_{branch}_db"] + front[order]
+
     # A mismatch sample stands for the drawn core only, so on the schematic core
     # its worst figure is printed under another name and the row stays unmet.
     if os.environ.get("SIGNOFF_SEED") and core_is_schematic(folder / "cells.spice"):
@@ -160,7 +170,8 @@ def noise(folder, flo, temp):
         print(f"contributor {rank}: {name} {100 * share:.1f} % of the output noise power")
 
 
-TWO_TONE = {"tones": (12e6, 18e6), "products": (6e6, 24e6), "window_s": 1 / 6e6, "tone_dbm": -25.0}
+TWO_TONE = {"tones": (12e6, 18e6), "products": (6e6, 24e6), "window_s": 1 / 6e6}
+SMALL_DBM, LARGE_DBM = -40.0, -25.0
 
 
 def intercept_dbm(tone_dbm, fundamental, product):
@@ -168,19 +179,31 @@ def intercept_dbm(tone_dbm, fundamental, product):
     return tone_dbm + measure.ratio_db(fundamental, product) / 2
 
 
-def iip3(folder):
-    table = measure.read_table(folder / "iip3.txt")
-    time, start, stop = window(table, TWO_TONE["window_s"])
-    signal = measure.column(table, "vi")
-    tones = [measure.tone_amplitude(time, signal, freq, start, stop) for freq in TWO_TONE["tones"]]
-    products = [measure.tone_amplitude(time, signal, freq, start, stop) for freq in TWO_TONE["products"]]
-    lower = intercept_dbm(TWO_TONE["tone_dbm"], tones[0], products[0])
-    upper = intercept_dbm(TWO_TONE["tone_dbm"], tones[1], products[1])
-    report({"iip3_lower_dbm": lower, "iip3_upper_dbm": upper, "iip3_dbm": min(lower, upper)})
+def two_tone(time, signal, tone_dbm, shift=0.0):
+    """Lower and upper intercept of a two-tone record, with the tones shifted up by shift."""
+    start, stop = time[-1] - TWO_TONE["window_s"], time[-1]
+    tones = [measure.tone_amplitude(time, signal, shift + freq, start, stop) for freq in TWO_TONE["tones"]]
+    products = [measure.tone_amplitude(time, signal, shift + freq, start, stop) for freq in TWO_TONE["products"]]
+    return [intercept_dbm(tone_dbm, tone, product) for tone, product in zip(tones, products)]
+
+
+def iip3(folder, flo):
+    small = measure.read_table(folder / "iip3.txt")
+    large = measure.read_table(folder / "iip3_large.txt")
+    time = measure.column(small, "time")
+    lower, upper = two_tone(time, measure.column(small, "vi"), SMALL_DBM)
+    figures = {"iip3_lower_dbm": lower, "iip3_upper_dbm": upper, "iip3_dbm": min(lower, upper)}
+
+    # where the intercept is lost: LNA output at the RF, capacitor nodes at baseband
+    figures["iip3_lna_dbm"] = min(two_tone(time, measure.column(small, "lna"), SMALL_DBM, shift=flo))
+    figures["iip3_nodes_dbm"] = min(two_tone(time, measure.column(small, "nodes"), SMALL_DBM))
+
+    figures["iip3_large_dbm"] = min(two_tone(measure.column(large, "time"), measure.column(large, "vi"), LARGE_DBM))
+    report(figures)
 
 
 BENCHES = {
-    "iip3": iip3,
+    "iip3": lambda folder: iip3(folder, setting("flo")),
     "gain": lambda folder: gain(folder, setting("flo"), setting("vdd")),
     "hr": hr,
     "noise": lambda folder: noise(folder, setting("flo"), setting("temp")),

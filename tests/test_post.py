@@ -95,13 +95,14 @@ def test_gain_without_waveforms_fails(tmp_path):
 # hr
 # ---------------------------------------------------------------------------
 
-def hr_run(tmp_path, i_levels, q_levels):
-    time = np.linspace(0, 30e-9 + 1 / 3e6, 60001)
+def hr_run(tmp_path, i_levels, q_levels, front=(-3.0, -6.0)):
+    time = np.linspace(0, 30e-9 + 1 / 6e6, 60001)
 
     def branch(levels):
-        return sum(level * np.cos(2 * np.pi * freq * time + 0.3) for level, freq in zip(levels, (12e6, 9e6, 6e6)))
+        return sum(level * np.cos(2 * np.pi * freq * time + 0.3) for level, freq in zip(levels, (12e6, 18e6, 6e6)))
 
     write(tmp_path / "hr.txt", {"time": time, "vi": branch(i_levels), "vq": branch(q_levels)})
+    (tmp_path / "run.log").write_text(f"front_hr3_db = {front[0]}\nfront_hr5_db = {front[1]}\n")
 
 
 def test_hr_reads_each_tone_on_its_own_bin(tmp_path, capsys):
@@ -125,8 +126,26 @@ def test_hr_worst_in_either_branch(tmp_path, capsys, i_levels, q_levels, worst):
     assert figures(capsys.readouterr().out)["hr_worst_db"] == pytest.approx(worst, abs=0.05)
 
 
+def test_hr_of_the_mixer_takes_out_the_front_end_roll_off(tmp_path, capsys):
+    hr_run(tmp_path, (0.1, 1e-4, 1e-5), (0.1, 1e-5, 1e-4), front=(-3.0, -6.0))
+    post.hr(tmp_path)
+    found = figures(capsys.readouterr().out)
+    assert found["hr3_i_mixer_db"] == pytest.approx(57, abs=0.05)
+    assert found["hr5_i_mixer_db"] == pytest.approx(74, abs=0.05)
+    assert found["hr5_q_mixer_db"] == pytest.approx(54, abs=0.05)
+    assert found["hr_worst_db"] == pytest.approx(60, abs=0.05)
+
+
+def test_hr_without_the_front_end_figures_fails(tmp_path):
+    hr_run(tmp_path, (0.1, 1e-4, 1e-5), (0.1, 1e-5, 1e-4))
+    (tmp_path / "run.log").write_text("front_hr3_db = -3\n")
+    with pytest.raises(measure.MeasureError, match="no front_hr5_db"):
+        post.hr(tmp_path)
+
+
 def test_hr_with_a_garbled_table_fails(tmp_path):
     (tmp_path / "hr.txt").write_text(" time vi vq\n 0 1 2\n 1e-9 abc 2\n")
+    (tmp_path / "run.log").write_text("front_hr3_db = -3\nfront_hr5_db = -6\n")
     with pytest.raises(measure.MeasureError):
         post.hr(tmp_path)
 
@@ -209,34 +228,63 @@ def test_intercept_of_a_product_30_db_down_is_15_db_up():
     assert post.intercept_dbm(-25.0, 1.0, 10 ** (-30 / 20)) == pytest.approx(-10.0)
 
 
-def cubic_output(tmp_path, cubic, extra=(0.0, 0.0)):
-    """Two baseband tones through y = x - cubic x^3, with amplitudes as at the source.
+def through_cubic(time, cubic, shift=0.0, extra=(0.0, 0.0)):
+    """Two unit tones at 12 and 18 MHz above shift through y = x - cubic x^3.
 
     extra adds a further tone on the lower and upper product bins.
     """
-    time = np.linspace(0, 30e-9 + 1 / 6e6, 60001)
-    amplitude = 1.0
-    x = amplitude * (np.cos(2 * np.pi * 12e6 * time) + np.cos(2 * np.pi * 18e6 * time))
-    y = x - cubic * x ** 3 + extra[0] * np.cos(2 * np.pi * 6e6 * time) + extra[1] * np.cos(2 * np.pi * 24e6 * time)
-    write(tmp_path / "iip3.txt", {"time": time, "vi": y})
-    return amplitude
+    x = np.cos(2 * np.pi * (shift + 12e6) * time) + np.cos(2 * np.pi * (shift + 18e6) * time)
+    return (x - cubic * x ** 3 + extra[0] * np.cos(2 * np.pi * (shift + 6e6) * time)
+            + extra[1] * np.cos(2 * np.pi * (shift + 24e6) * time))
+
+
+def two_tone_run(tmp_path, cubic=1e-3, lna_cubic=1e-4, large_cubic=3e-3, extra=(0.0, 0.0)):
+    time = np.linspace(0, 30e-9 + 1 / 6e6, 120001)
+    write(tmp_path / "iip3.txt", {"time": time, "vi": through_cubic(time, cubic, extra=extra),
+                                  "lna": through_cubic(time, lna_cubic, shift=FLO),
+                                  "nodes": through_cubic(time, cubic)})
+    write(tmp_path / "iip3_large.txt", {"time": time, "vi": through_cubic(time, large_cubic)})
+
+
+def intercept_of(cubic, tone_dbm):
+    # unit tones: the intercept amplitude is sqrt(4 / (3 cubic)) in dB above the tone
+    return tone_dbm + 20 * math.log10(math.sqrt(4 / (3 * cubic)))
 
 
 def test_iip3_of_a_known_cubic(tmp_path, capsys):
-    cubic = 1e-3
-    amplitude = cubic_output(tmp_path, cubic)
-    # the intercept amplitude is sqrt(4 / (3 cubic)); in dB above the tone amplitude
-    expected = -25.0 + 20 * math.log10(math.sqrt(4 / (3 * cubic)) / amplitude)
-    post.iip3(tmp_path)
+    two_tone_run(tmp_path)
+    post.iip3(tmp_path, FLO)
     found = figures(capsys.readouterr().out)
-    assert found["iip3_dbm"] == pytest.approx(expected, abs=0.05)
+    assert found["iip3_dbm"] == pytest.approx(intercept_of(1e-3, -40.0), abs=0.05)
     assert found["iip3_lower_dbm"] == pytest.approx(found["iip3_upper_dbm"], abs=0.05)
+    assert found["iip3_nodes_dbm"] == pytest.approx(found["iip3_dbm"], abs=0.05)
+
+
+def test_iip3_of_the_lna_output_is_read_at_the_rf(tmp_path, capsys):
+    two_tone_run(tmp_path)
+    post.iip3(tmp_path, FLO)
+    found = figures(capsys.readouterr().out)
+    assert found["iip3_lna_dbm"] == pytest.approx(intercept_of(1e-4, -40.0), abs=0.05)
+
+
+def test_large_signal_intercept_refers_to_its_own_tone_level(tmp_path, capsys):
+    two_tone_run(tmp_path)
+    post.iip3(tmp_path, FLO)
+    found = figures(capsys.readouterr().out)
+    assert found["iip3_large_dbm"] == pytest.approx(intercept_of(3e-3, -25.0), abs=0.05)
 
 
 @pytest.mark.parametrize("extra, worse", [((0.0, 2e-3), "iip3_upper_dbm"), ((2e-3, 0.0), "iip3_lower_dbm")])
 def test_iip3_takes_the_worse_product_in_either_order(tmp_path, capsys, extra, worse):
-    cubic_output(tmp_path, 1e-3, extra)
-    post.iip3(tmp_path)
+    two_tone_run(tmp_path, extra=extra)
+    post.iip3(tmp_path, FLO)
     found = figures(capsys.readouterr().out)
     assert found["iip3_dbm"] == pytest.approx(found[worse])
     assert found["iip3_lower_dbm"] != pytest.approx(found["iip3_upper_dbm"], abs=0.1)
+
+
+def test_iip3_without_its_large_signal_record_fails(tmp_path):
+    two_tone_run(tmp_path)
+    (tmp_path / "iip3_large.txt").unlink()
+    with pytest.raises(measure.MeasureError, match="not written"):
+        post.iip3(tmp_path, FLO)

@@ -21,5 +21,11 @@ def test_search_finds_the_product_of_the_first_plan():
 
 def test_bins_fit_whole_periods_of_the_window():
     for _, offset in toneplan.OFFSETS.values():
-        periods = offset * toneplan.WINDOW_S
+        periods = abs(offset) * toneplan.WINDOW_S
         assert periods == pytest.approx(round(periods), abs=1e-9)
+
+
+def test_bins_are_distinct_on_the_window_grid():
+    bins = sorted(abs(offset) for _, offset in toneplan.OFFSETS.values())
+    assert len(set(bins)) == 3
+    assert min(b - a for a, b in zip(bins, bins[1:])) >= 1 / toneplan.WINDOW_S
