@@ -17,6 +17,7 @@ xr_vcm_2    vcm_1  vcm    0      rppd w=1u l=76u
 xr_vcm_3    vcm    0      0      rppd w=1u l=76u
 * Slice output level behind the 700 ohm source resistance.
 vlevel      level  0      {vdd/3}
+vsettle     settle 0      0
 
 * ---------------------------------------------------------------------------
 * source network, one per input
@@ -41,7 +42,7 @@ rload_n     out_n  level  10k
 * ---------------------------------------------------------------------------
 * device under test
 * ---------------------------------------------------------------------------
-xtia        sum_p  sum_n  out_p  out_n  vcm  ib  vdd  vss_tia  tia
+xtia        sum_p  sum_n  out_p  out_n  vcm  ib  settle  vdd  vss_tia  tia
 vmeter      vss_tia 0     0
 
 * ---------------------------------------------------------------------------

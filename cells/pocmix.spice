@@ -21,8 +21,8 @@ xcore   rf vbn vbp settle lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7
 
 xrnet   bb0 bb1 bb2 bb3 bb4 bb5 bb6 bb7 sum_ip sum_in sum_qp sum_qn vss rnet
 
-xtia_i  sum_ip sum_in i_p i_n vcm ib_i vdd_bb vss tia
-xtia_q  sum_qp sum_qn q_p q_n vcm ib_q vdd_bb vss tia
+xtia_i  sum_ip sum_in i_p i_n vcm ib_i settle vdd_bb vss tia
+xtia_q  sum_qp sum_qn q_p q_n vcm ib_q settle vdd_bb vss tia
 
 xpg     clk_in lo_rst lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 vdd_lo vss phase_gen
 

@@ -3,7 +3,7 @@
 * ---------------------------------------------------------------------------
 * A current into sum_p pulls out_n down through its feedback resistor, so
 * v(out_p) - v(out_n) = +R_F * (i(sum_p) - i(sum_n)).
-.subckt tia sum_p sum_n out_p out_n vcm ib vdd vss
+.subckt tia sum_p sum_n out_p out_n vcm ib settle vdd vss
 
 * ---------------------------------------------------------------------------
 * bias
@@ -17,6 +17,14 @@ xmp_bias    pb     pb     vdd    vdd    sg13_lv_pmos w=10u   l=0.5u ng=4   $ 2.5
 * into output noise.
 xrpb        pb     pbf    vss    rppd   w=0.5u  l=96u                       $ 50 kohm, 0.64 MHz corner with xcpb
 xcpb        vdd    pbf    vdd    vdd    sg13_lv_pmos w=125u  l=4u  ng=10    $ MOS capacitor, about 5 pF, settles in 1.2 us
+
+* settle shorts the filter resistor during start-up, because its time constant
+* alone would outlast the 2 us start-up window at ss_cold. A transmission gate
+* is used, because pb sits near mid-rail, where either device alone is weak.
+xsetp       settle_b settle vdd  vdd    sg13_lv_pmos w=2u    l=0.13u        $ local settle inverter
+xsetn       settle_b settle vss  vss    sg13_lv_nmos w=1u    l=0.13u        $ as in hr_core
+xbypn       pb     settle   pbf  vss    sg13_lv_nmos w=4u    l=0.13u        $ a few kohm with its pair, 5 pF charges in tens of ns
+xbypp       pb     settle_b pbf  vdd    sg13_lv_pmos w=4u    l=0.13u        $ equal width, so the release charges largely cancel
 
 * ---------------------------------------------------------------------------
 * input pair
