@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from pocmix import measure, toneplan
+from pocmix import measure, startup, toneplan
 
 
 
@@ -179,11 +179,20 @@ def iip3(folder):
     report({"iip3_lower_dbm": lower, "iip3_upper_dbm": upper, "iip3_dbm": min(lower, upper)})
 
 
+def startup_bench(folder):
+    log_path = folder / "run.log"
+    if not log_path.is_file():
+        raise measure.MeasureError(f"{log_path} was not written")
+    log = log_path.read_text()
+    startup.startup(folder, log, 1e-6 * printed(log, "ramp_end_us"), 1e-6 * printed(log, "settle_end_us"))
+
+
 BENCHES = {
     "iip3": iip3,
     "gain": lambda folder: gain(folder, setting("flo"), setting("vdd")),
     "hr": hr,
     "noise": lambda folder: noise(folder, setting("flo"), setting("temp")),
+    "startup": startup_bench,
 }
 
 

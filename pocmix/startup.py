@@ -1,0 +1,153 @@
+# ---------------------------------------------------------------------------
+# startup.py  bias settling time after the supply ramp
+# ---------------------------------------------------------------------------
+
+import re
+
+import numpy as np
+
+from pocmix import measure
+
+BAND = 0.01
+OP_TOLERANCE = 0.05
+TAIL_S = 3e-6
+
+# Each bias node as one probe, or as the mean of two for an output common mode.
+NODES = {
+    "vcm":          ("v(xdut.vcm)",),
+    "vbn":          ("v(xdut.vbn)",),
+    "vbp":          ("v(xdut.vbp)",),
+    "rf_in":        ("v(rf_in)",),
+    "rf_out":       ("v(xdut.rf)",),
+    "lna_load":     ("v(xdut.xlna.load_ac)",),
+    "lna_gate":     ("v(xdut.xlna.gate_p)",),
+    "lna_bias":     ("v(xdut.xlna.bias_p)",),
+    "tia_i_tail":   ("v(xdut.xtia_i.pbf)",),
+    "tia_q_tail":   ("v(xdut.xtia_q.pbf)",),
+    "tia_i_cmfb":   ("v(xdut.xtia_i.cmo)",),
+    "tia_q_cmfb":   ("v(xdut.xtia_q.cmo)",),
+    "tia_i_out_cm": ("v(i_p)", "v(i_n)"),
+    "tia_q_out_cm": ("v(q_p)", "v(q_n)"),
+    "clock_bias":   ("v(xdut.xpg.g1)",),
+}
+
+RUNS = {"ramp": "startup_ramp.txt", "latch": "startup_latch.txt"}
+
+
+# ---------------------------------------------------------------------------
+# Settling of one node
+# ---------------------------------------------------------------------------
+
+def settle_time(time, wave, final, start, band=BAND):
+    """Time from start until wave enters, and stays within, band x |final| of final.
+
+    The last excursion is interpolated linearly to the edge of the band. A node
+    that never leaves the band after start gives zero.
+    """
+    time, wave = np.asarray(time, float), np.asarray(wave, float)
+    if time.shape != wave.shape or time.size < 2 or np.any(np.diff(time) < 0):
+        raise measure.MeasureError("time must rise and match the waveform")
+    if final == 0:
+        raise measure.MeasureError("a final value of zero leaves no band")
+    width = band * abs(final)
+    outside = np.nonzero(np.abs(wave - final) > width)[0]
+    if outside.size == 0 or time[outside[-1]] <= start:
+        return 0.0
+    last = outside[-1]
+    if last == time.size - 1:
+        raise measure.MeasureError("the waveform ends outside its band")
+    edge = final + np.sign(wave[last] - final) * width
+    share = (edge - wave[last]) / (wave[last + 1] - wave[last])
+    crossing = time[last] + share * (time[last + 1] - time[last])
+    return max(float(crossing) - start, 0.0)
+
+
+def node_wave(table, probes):
+    return sum(measure.column(table, probe) for probe in probes) / len(probes)
+
+
+# ---------------------------------------------------------------------------
+# Files of the run
+# ---------------------------------------------------------------------------
+
+def read_operating_point(path):
+    """Node values of the wrdata file of an .op, one row under its vector names."""
+    if not path.is_file():
+        raise measure.MeasureError(f"{path} was not written")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) != 2 or len(lines[0]) != len(lines[1]):
+        raise measure.MeasureError(f"{path} does not hold one row under its names")
+    try:
+        values = [float(word) for word in lines[1]]
+    except ValueError:
+        raise measure.MeasureError(f"{path}: not a number in {' '.join(lines[1])[:80]}") from None
+    if not np.all(np.isfinite(values)):
+        raise measure.MeasureError(f"{path} holds a value that is not finite")
+    return {name.lower(): value for name, value in zip(lines[0], values)}
+
+
+def check_operating_point(log):
+    # ngspice falls back to a transient operating point when gmin and source
+    # stepping fail, and reports no error, so the fallback is read from the log.
+    if re.search(r"(?i)transient op started", log):
+        raise measure.MeasureError("the operating point fell back to a transient one")
+
+
+# ---------------------------------------------------------------------------
+# Figures
+# ---------------------------------------------------------------------------
+
+def run_figures(table, operating_point, ramp_end, settle_end):
+    """Settling time, final value and largest excursion after the settle release of each node.
+
+    The run must last TAIL_S past the settle release, and every final value must lie
+    within OP_TOLERANCE of the operating point.
+    """
+    time = measure.column(table, "time")
+    if time[-1] < settle_end + TAIL_S * (1 - 1e-9):
+        raise measure.MeasureError(f"the run ends {time[-1] * 1e6:.3g} us, before {TAIL_S * 1e6:g} us past the settle release")
+    after = time >= settle_end
+    nodes, faults = {}, []
+    for name, probes in NODES.items():
+        wave = node_wave(table, probes)
+        op = sum(operating_point.get(probe, np.nan) for probe in probes) / len(probes)
+        if not np.isfinite(op):
+            raise measure.MeasureError(f"the operating point holds no {' '.join(probes)}")
+        final = float(wave[-1])
+        nodes[name] = {
+            "settle": settle_time(time, wave, final, ramp_end),
+            "final": final,
+            "op": op,
+            "kick": float(np.max(np.abs(wave[after] - final)) / abs(final)),
+        }
+        if abs(final - op) > OP_TOLERANCE * abs(op):
+            faults.append(name)
+    return nodes, faults
+
+
+def report(runs):
+    """Print every node of every run and return the settling time of the slower run."""
+    print(f"{'run':6s} {'node':13s} {'settles us':>10s} {'final V':>9s} {'op V':>9s} {'kick %':>7s}")
+    for run, nodes in runs.items():
+        for name, node in nodes.items():
+            print(f"{run:6s} {name:13s} {node['settle'] * 1e6:10.4f} {node['final']:9.5f} {node['op']:9.5f} {100 * node['kick']:7.3f}")
+    worst = {}
+    for run, nodes in runs.items():
+        slowest = max(nodes, key=lambda name: nodes[name]["settle"])
+        worst[run] = nodes[slowest]["settle"]
+        print(f"settle_{run}_us = {worst[run] * 1e6:.4g}")
+        print(f"slowest_{run}: {slowest}")
+    return max(worst.values())
+
+
+def startup(folder, log, ramp_end, settle_end):
+    check_operating_point(log)
+    operating_point = read_operating_point(folder / "startup_op.txt")
+    runs, faults = {}, []
+    for run, file in RUNS.items():
+        runs[run], wrong = run_figures(measure.read_table(folder / file), operating_point, ramp_end, settle_end)
+        faults += [f"{name} ({run})" for name in wrong]
+    worst = report(runs)
+    if faults:
+        raise measure.MeasureError(f"final value more than {100 * OP_TOLERANCE:g} % from the operating point: {', '.join(faults)}")
+    print(f"settle_us = {worst * 1e6:.4g}")
