@@ -34,7 +34,8 @@ the fault now, or says that nothing covers it yet.
        4.6 us to settle to 1 %, against 2 us.
      - serious
      - 2.2 nF board capacitor in every bench.
-     - chain fixture of every whole-chain bench. The startup bench is not built yet.
+     - chain fixture of every whole-chain bench, and the startup bench at every
+       corner, row startup_us.
    * - R3
      - Noise at 0.1 GHz LO: with one phase held, the slice gate-bias resistor noise
        (86 kohm behind 5 pF) adds about 3 dB at 4 MHz.
@@ -113,8 +114,9 @@ found the cases below.
        the outputs start high and the output NMOS devices pull them down. Steering
        devices return the tail current to the first stage when the inputs are high.
      - tia_block bench starts with both outputs at vdd at every corner, row
-       tia_latch_recovered. The startup bench, which must also start one run with the
-       outputs at vdd, is not built yet.
+       tia_latch_recovered. The second run of the startup bench holds all four
+       outputs at vdd through the supply ramp, and every final value must lie within
+       5 % of the operating point, row startup_us.
    * - S2
      - The binding HR row can pass on the schematic core, though it asks for the
        extracted one, and a drawn core with one heavier LO line would go unseen.
@@ -131,7 +133,9 @@ found the cases below.
      - serious
      - pocmix_ctrl must specify its highest clk frequency and count settle for more
        than 2 us at it. The startup bench must use that shortest settle pulse.
-     - Not built yet. The rule stands with pocmix_ctrl on the pending list.
+     - The startup bench releases settle 5.12 us after the ramp end, 512 cycles at
+       100 MHz, row startup_us. pocmix_ctrl is not built yet, and the rule stands
+       with it on the pending list.
    * - S4
      - No bench measures the 50 ohm match, and the noise row pushes R_F up and away
        from it.
@@ -184,3 +188,10 @@ Each has a note with its cause among the design failures.
      - minor
      - Open. The ring is one-hot again within eight clocks of the restart.
      - ring bench, row ring_onehot_cycles.
+   * - F4
+     - Startup bench at tt: the 50 ps release of settle kicked rf_out by 4.8 % and
+       the TIA output common mode by 4.4 %, so settle_us read 5.32 us against 2 us.
+     - serious
+     - The blocks take settle through a slow-release buffer at the top level, whose
+       fall has a time constant near 2 us.
+     - startup bench at every corner, row startup_us.

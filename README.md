@@ -59,7 +59,7 @@ The pins of the analog macro are listed in the following table.
 | rf_in | input | LNA self-bias, about 0.52 V at tt, AC-coupled on the board (2.2 nF in every testbench) |
 | clk_in | input | 0.8 to 2.4 GHz at 8 f_LO, about 0.6 V peak from 50 ohm, AC-coupled inside phase_gen |
 | lo_rst | input | active high, CMOS level; while high, lo0 is held on and the clock net is held low |
-| settle | input | active high, CMOS level; shorts the slice gate-bias and LNA bias resistors during start-up |
+| settle | input | active high, CMOS level. While high it shorts the bias resistors of the slice gates, the LNA and the TIA tails, and its fall reaches them through a slow-release buffer (about 2 us) |
 | ibias | input | 20 uA sunk by the IP |
 | i_p i_n q_p q_n | output | common mode vcm (vdd/3); rated load at most 2 pF to ground and at least 10 kohm to the common mode on each pin |
 | vdd_rf | supply | LNA, 1.14 to 1.26 V |
@@ -102,6 +102,7 @@ Each whole-chain bench includes `benches/chain.spice`, which feeds the RF throug
 | match | deck, .ac with phase 0 held | worst S11 in band and to 1.5 GHz | 0.1 |
 | iip3 | deck, two tones at LO + 12 and LO + 18 MHz, -25 dBm each | iip3_dbm from the products at 6 and 24 MHz | 8.0 |
 | tia_block | deck, one TIA with its equivalent source and rated load | open-loop gain, bandwidth, margins, latch recovery from outputs at vdd | 0.1 |
+| startup | deck, 1 us ramp of every supply and ibias, settle released 5.12 us after it, clock stopped, a second run from outputs at vdd | settle_us, each bias node's settling, final value and operating point | 1.1 of CPU, both runs, from `signoff sim` at tt |
 
 The hr run exceeds the 8 CPU minutes budgeted for one whole-chain transient, because every clock edge of phase_gen holds the time step near 4 ps. The block benches `lna_block` and `bias_block` run by hand with `make block DECK=lna_block`.
 
