@@ -148,7 +148,10 @@ def phase_margin_deg(freq, loop_gain):
     for index in crossings:
         low, high = np.log10(magnitude[index]), np.log10(magnitude[index + 1])
         share = low / (low - high)
-        margins.append(180 + phase[index] + share * (phase[index + 1] - phase[index]))
+        margin = 180 + phase[index] + share * (phase[index + 1] - phase[index])
+        # A notch in the loop gain can send the unwrapped phase a whole turn up,
+        # so the margin is taken modulo one turn.
+        margins.append((margin + 180) % 360 - 180)
     return float(min(margins))
 
 

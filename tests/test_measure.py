@@ -147,6 +147,12 @@ def test_phase_margin_takes_the_worst_crossing_in_either_order():
     assert measure.phase_margin_deg(*crossing_twice(-100, -110)) == pytest.approx(70, abs=0.5)
 
 
+def test_phase_margin_is_taken_modulo_one_turn():
+    # the unwrapped phase climbs to +268 deg at the crossing, which is -92 deg
+    assert measure.phase_margin_deg(*crossing_twice(-10, 268)) == pytest.approx(88, abs=0.5)
+    assert measure.phase_margin_deg(*crossing_twice(268, -10)) == pytest.approx(88, abs=0.5)
+
+
 def test_inverted_loop_gain_fails():
     freq = np.logspace(3, 11, 401)
     with pytest.raises(measure.MeasureError, match="negative"):
