@@ -2,12 +2,22 @@
 
 ## 1 Failure
 
-The rising-edge spacing of lo0 and lo1 differed from one clock period by up to 3 ps at tt, against a limit of 0.1 ps.
+The rising-edge spacing of lo0 and lo1 differed from one clock period by up to 3 ps in the first cut, against a limit of 0.1 ps. The ring bench gave 0.19 ps at tt and 2.81 ps at ss_cold with the 3 GHz clock.
 
 ## 2 Cause
 
-Three asymmetries were found. The restore logic was too slow, so ff0 began its clk low with x still high. A clocked dummy flip-flop on q7 took the token after phase 7 and loaded the two following clk edges. The d input of ff0 was driven by a different gate than the d inputs of the other flip-flops, and x couples into the precharged node through the d source impedance.
+d0 came from a ratioed OR of seven phases with a weak pull-down, while d1 to d7 came from NAND2 gates. d0 therefore rose and fell at other times than the other d inputs, and at ss_cold and 3 GHz x0 had not settled at the next clock edge. Two smaller asymmetries were found on the way. The restore logic loaded the tap inverter of phase 7 unlike the others, which moved lo7 by 0.08 ps at ss_cold (ring bench, ss_cold, 3 GHz clock). The clock delay was still settling in the bench window, which is described in its own note.
 
 ## 3 Fix
 
-The dummy flip-flop now has its clk tied high. d1 to d7 come from equal NAND2 gates, every qn drives one equal inverter into the restore logic, and the restore logic is a ratioed OR that raises d0 within two gate delays. The largest spacing error is now 0.15 ps at tt and 0.20 ps at ff_hot. It is still above the limit and open. The most likely cause is that d0 is still driven by a different gate than d1 to d7.
+Every d input now comes from the same OAI21 gate, d = NOT((a OR b) AND c), with the phase before it on a. ff1 to ff7 take b from vss and c from rstb. ff0 takes b from insert and c from keep, both static while the ring runs one-hot, so all eight gates and their loads switch alike. The restore logic hangs behind a second row of tap inverters, so its uneven load sits two stages away from every qn.
+
+The ring bench gives these figures for the largest spacing error.
+
+| Corner | 2.4 GHz clock | 3.0 GHz clock |
+|---|---|---|
+| tt | 0.007 ps | 0.007 ps |
+| ss_cold | 0.007 ps | 0.013 ps |
+| ff_hot | 0.007 ps | 0.013 ps |
+
+The bench reads the crossings of a transient with steps near 1 ps, so figures below about 0.06 ps are at its resolution.
