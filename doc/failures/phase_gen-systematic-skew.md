@@ -20,4 +20,4 @@ The ring bench gives these figures for the largest spacing error.
 | ss_cold | 0.007 ps | 0.013 ps |
 | ff_hot | 0.007 ps | 0.013 ps |
 
-The bench reads the crossings of a transient with steps near 1 ps, so figures below about 0.06 ps are at its resolution.
+The bench reads each edge once, from a transient whose step follows its truncation error. A copy of the ring deck run by hand at 3 GHz gave 0.007 ps with the ff models at 1.14 V and 85 C, and 0.153 ps with the ss models at 1.26 V and -20 C. In that run the spacing errors change from one LO period to the next (the pair 4 to 5 reads -0.000, +0.112 and +0.110 ps in three periods, the pair 7 to 0 reads -0.024, -0.115 and -0.111 ps), so at least part of the figure is the resolution of the bench. A check with reltol 1e-5 was stopped unfinished, and this case is open.
