@@ -6,7 +6,7 @@ CONFIG  := signoff/pocmix.toml
 PYTHON  ?= python3
 CORNER  ?= tt
 
-.PHONY: all test signoff check chain bench block clean
+.PHONY: all test signoff check chain bench block crossed clean
 
 all: check
 
@@ -39,6 +39,10 @@ block:
 	mkdir -p build/block/$(DECK)
 	cd benches && SPICE_USERINIT_DIR=$(CURDIR)/benches ngspice -b $(DECK).sp > ../build/block/$(DECK)/run.log
 	grep -E '^[a-z_0-9]+ += ' build/block/$(DECK)/run.log
+
+# block benches at the crossed corners, outside the sign-off run
+crossed:
+	benches/crossed.sh 4
 
 clean:
 	rm -rf build

@@ -17,8 +17,8 @@
 * settle release
 * The blocks take settle through a slow-release buffer. Its rise follows the
 * pin, but its fall takes about 2 us, because a 50 ps release of the bypass
-* switches kicks the LNA bias, and through the slices the TIA common mode, by
-* up to 5 %.
+* switches kicks the LNA bias, the slice gates and through them the TIA
+* common mode by up to 5 %.
 xsoft_p1  settle_n    settle   vdd_bb vdd_bb sg13_lv_pmos w=1u    l=0.13u   $ input inverter
 xsoft_n1  settle_n    settle   vss    vss    sg13_lv_nmos w=0.5u  l=0.13u
 xsoft_p2  settle_soft settle_n vdd_bb vdd_bb sg13_lv_pmos w=4u    l=0.13u   $ fast rise, the bypasses close with the ramp
@@ -29,7 +29,7 @@ xwsettle  settle_soft vss      cparasitic c=100f                            $ wi
 
 xlna    rf_in rf ib_lna settle_soft vdd_rf vss lna
 
-xcore   rf vbn vbp lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7
+xcore   rf vbn vbp settle_soft lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7
 +       bb0 bb1 bb2 bb3 bb4 bb5 bb6 bb7 vdd_mix vss hr_core
 
 xrnet   bb0 bb1 bb2 bb3 bb4 bb5 bb6 bb7 sum_ip sum_in sum_qp sum_qn vss rnet

@@ -61,7 +61,10 @@ the fault now, or says that nothing covers it yet.
      - Clock stopped for 1 us at ff_hot: identical TSPC flip-flops leak alike and the
        ring shifts all zeros or all ones for ever.
      - serious
-     - Self-correcting ring, D0 = NOR(Q0..Q6), with an equal dummy load on Q7.
+     - Self-correcting ring. A token enters phase 0 only while the ring is empty, and
+       a phase-7 token is dropped while another phase holds one. Both terms reach the
+       d gate of phase 0 on inputs that are static in one-hot operation, so all eight
+       d gates are identical.
      - ring bench at every corner, row ring_onehot_cycles.
    * - R7
      - ss_cold: the RF ripple on the nodes adds up to 0.29 V and the switches cut off on
@@ -80,8 +83,8 @@ the fault now, or says that nothing covers it yet.
      - serious
      - Edge skew below 0.15 ps random and 0.1 ps systematic, at most two stages from
        flip-flop to switch, sigmas from the kit.
-     - ring bench, row ring_skew_ps, for the systematic part, which is not met yet
-       (0.19 ps at tt). The model and a mismatch skew run are not built yet.
+     - ring bench, row ring_skew_ps, for the systematic part (met at every corner and
+       both clocks). The model and a mismatch skew run are not built yet.
    * - R10
      - CI on 2 cores: 26 whole-chain transients of up to 8 CPU minutes take about
        80 minutes.
@@ -186,7 +189,8 @@ Each has a note with its cause among the design failures.
      - Clock stopped for 1 us at ff_hot: several LO lines are high at once while the
        ring recovers, which joins baseband nodes through their switches.
      - minor
-     - Open. The ring is one-hot again within eight clocks of the restart.
+     - A 0.15 um by 10 um NMOS holds the input latch node of every flip-flop low, so
+       the ring keeps its state through the stop (no clock lost at ff_hot).
      - ring bench, row ring_onehot_cycles.
    * - F4
      - Startup bench at tt: the 50 ps release of settle kicked rf_out by 4.8 % and
@@ -195,3 +199,133 @@ Each has a note with its cause among the design failures.
      - The blocks take settle through a slow-release buffer at the top level, whose
        fall has a time constant near 2 us.
      - startup bench at every corner, row startup_us.
+
+4 Review of the first cut
+=========================
+
+The first cut was read and its benches were run again at the corners where they
+were worst. Each finding below changed the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 9 26 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R11
+     - Noise at tt and 0.3 GHz LO: scaling the whole held-run figure by
+       G_static/G_conv charges the source's own noise the gain ratio, so a noiseless
+       receiver reads 6.2 dB and the first cut 12.6 dB.
+     - serious
+     - Each contributor is read where it acts: ahead of the switches at the RF on I,
+       as a ratio to the source, times the folding of the 29:41:29 staircase; behind
+       them on Q at LO/25, referred through the conversion gain. Double-sideband.
+     - gain bench, row nf_db at every corner and both LOs; test_noise. The seeded-noise
+       check (make noise-check) has run only with 0.2 us records so far, which do not
+       reach the 1.5 us that it needs, so it has not passed yet.
+   * - R12
+     - Noise at ff_hot: the TIA's differential noise is the largest term, so any
+       gain given up for IIP3 comes out of a 0.7 dB margin.
+     - serious
+     - Behind-the-switch noise held to 2.5 times the source's converted noise.
+     - gain bench, row nf_db. A doubled TIA input stage, tried to make room for a
+       lower node resistance, rang at start-up and was taken out (failure note on the
+       doubled TIA stage).
+   * - R13
+     - iip3 at tt: the -25 dBm tones compress the output; at -40 dBm the chain gives
+       -11.2 and -12.9 dBm, set by the slices, switches and nodes.
+     - serious
+     - Two tones at -40 dBm, an own binding row at tt, less LNA gain and more slice
+       current.
+     - iip3 bench, row iip3_transistor_dbm, not met. Sixteen recorded attempts show that
+       the plan's trade of LNA gain for slice current does not help, because the
+       slices' output conductance, not their transconductance, sets the products
+       (failure note on the chain IIP3). The row stays on the pending list.
+   * - R14
+     - hr at tt: the front end passes the 3 LO and 5 LO tones 2 to 5 dB weaker, so HR
+       reads better than the mixer rejects.
+     - minor
+     - The hr bench prints the front end's gain at 3 LO and 5 LO relative to LO and
+       HR with that roll-off taken out.
+     - hr bench (front_hr3_db, front_hr5_db and the hr*_mixer_db figures); test_post.
+   * - R15
+     - CI on 2 cores: the sign-off run took about 270 core-minutes.
+     - serious
+     - The whole run within 200 core-minutes and 45 minutes on 8 cores.
+     - The README records each bench's CPU and the run's total.
+   * - R16
+     - hr at tt: a 72 dB rejection was never shown to be converged at the loose
+       integration setting of the chain transients.
+     - minor
+     - Checked at review (72.44 against 72.53 dB). make converge repeats it on the
+       extracted core.
+     - Not built yet; it comes with the drawn core.
+   * - R17
+     - Core area: the 14 slice coupling capacitors of 10 pF outweigh the 80 pF of
+       nodes.
+     - minor
+     - slice_bias apart from hr_core, coupling sized for the RF.
+     - Not built yet; it comes with the drawn core. A coupling of 4 pF behind
+       1.4 kohm was tried for IIP3 and cost 1.6 dB of gain, because the fourteen bias
+       resistors together load the LNA output with about 100 ohm.
+
+5 Review of the revised plan
+============================
+
+A reviewer who had no part in the plan read the revised plan and the first cut's
+figures and worked cases by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 9 26 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - Noise at ff_hot and 0.1 GHz LO: phase 0 leaves the I- nodes floating, so the
+       held run turns common-mode noise into I.
+     - serious
+     - The behind term is read on Q, where the held network's symmetry cancels
+       common mode.
+     - gain bench, nf_db. The vcm case of noise-check has run with 0.2 us records
+       only.
+   * - V2
+     - Noise: the held run reads the independent slice noise 1.40 times low.
+     - serious
+     - A and C slices and their gate networks count 49/25 times their held value.
+     - test_noise. The slice cases of noise-check have run with 0.2 us records only.
+   * - V3
+     - Start-up at ss_cold: a TIA bias filter needs 2.3 us against 2 us, and tia had
+       no settle input.
+     - serious
+     - tia takes settle, which shorts its tail-bias filter during start-up.
+     - startup bench at every corner, row startup_us.
+   * - V4
+     - CPU: the hr runs alone take 128 of the 200 core-minutes.
+     - serious
+     - Noise runs in the gain bench, start-up with the clock stopped, faults on short
+       benches, the hr window on a 6 MHz grid.
+     - README, CPU of each bench; test_toneplan clears the 6 MHz tone plan.
+   * - V5
+     - Noise at ff_hot: ngspice heats the source resistor, so the ahead term reads
+       19 % low.
+     - minor
+     - The source resistor is held at 290 K.
+     - chain fixture; gain bench.
+   * - V6
+     - Layout: a capacitance-only extraction cannot see LO-line resistance.
+     - minor
+     - Every LO line drawn alike, the script prints each line's resistance.
+     - Not built yet; it comes with the drawn core.
+   * - V7
+     - The first cut's noise note quoted 6.2 dB for a noiseless receiver, while the
+       measured G_static/G_conv is 9.3 dB at tt.
+     - minor
+     - The bench prints the measured ratio beside that figure.
+     - gain bench, static_over_conv_db.
