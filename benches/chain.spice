@@ -16,7 +16,7 @@ vbias   bias_sup 0 {vdd}
 ibias   bias_sup ibias 20u
 
 * board: 50 ohm source and its 2.2 nF coupling capacitor
-rsource rf_source rf_board 50
+rsource rf_source rf_board 50 temp=16.85   $ held at 290 K, so the noise runs refer to T0
 cboard  rf_board  rf_in    2.2n
 
 * clock from a 50 ohm generator

@@ -1,6 +1,6 @@
-gain  conversion gain, supply power and switch drive
+gain  conversion gain, supply power, switch drive and noise estimate
 * ---------------------------------------------------------------------------
-* gain.sp  whole-chain conversion gain testbench
+* gain.sp  whole-chain conversion gain and noise testbench
 * ---------------------------------------------------------------------------
 
 .include corner_tt.spice
@@ -10,23 +10,32 @@ gain  conversion gain, supply power and switch drive
 * about three times faster than with gear at reltol 1e-4.
 .options method=trap reltol=1e-3
 
+* A 1 Tohm shunt on every node lets the held operating point converge at
+* ss_cold, where gmin and source stepping otherwise fail.
+.options rshunt=1e12
+
 .param vdd   = 1.2
 .param flo   = 300e6
+.param fbb   = {flo/25}
+.param frf   = {flo*26/25}
 .param fclk  = {8*flo}
 .param tclk  = {1/fclk}
 .param tedge = {0.1/fclk}
-.param frf   = {flo*26/25}
 .param vtone = 6.325m
 .param tstop = {50n + 25/flo}
+.csparam fbb   = {fbb}
+.csparam frf   = {frf}
 .csparam tstop = {tstop}
 
 * -40 dBm available from 50 ohm
-vrf     rf_source 0 dc 0 sin(0 {vtone} {frf})
+vrf     rf_source 0 dc 0 ac 1 sin(0 {vtone} {frf})
 
 * 0.6 V peak square clock with 10 % edges
 vclock  clock_source 0 pulse({-0.6} 0.6 0 {tedge} {tedge} {0.5*tclk-tedge} {tclk})
 
-* control pins as pocmix_ctrl drives them: settle low, lo_rst released early
+* Control pins as pocmix_ctrl drives them: settle low, lo_rst released early.
+* The operating point is taken at t = 0 with the clock low and lo_rst high,
+* so the .noise and .ac runs see phase 0 held with its three switches closed.
 vsettle settle 0 0
 vlo_rst lo_rst 0 pulse({vdd} 0 {6.3*tclk} 50p 50p 1 2)
 
@@ -37,11 +46,33 @@ vth_src vth_source 0 0.4
 xvth    vth_drain vth_drain vth_source 0 sg13_lv_nmos w=40u l=0.13u ng=8
 
 .control
-save v(rf_in) v(i_p) v(i_n) v(q_p) v(q_n) i(vdd_rf) i(vdd_mix) i(vdd_bb) i(vdd_lo) i(vbias)
+
+* noise ahead of the switches, on I at the RF
+noise v(i_p,i_n) vrf lin 1 $&frf $&frf 1
+print all > noise_ahead.txt
+destroy all
+
+* noise behind the switches, on Q at LO/25
+noise v(q_p,q_n) vrf lin 1 $&fbb $&fbb 1
+print all > noise_behind.txt
+destroy all
+
+* first cut: held figure on I at LO/25 and the static gain from the pin
+noise v(i_p,i_n) vrf lin 1 $&fbb $&fbb 1
+print all > noise_first_cut.txt
+destroy all
+ac lin 1 $&fbb $&fbb
+let static_gain = mag(v(i_p,i_n) / v(rf_in))
+print static_gain > held_gain.txt
+destroy all
+
+* conversion
+save v(rf_source) v(rf_in) v(i_p) v(i_n) v(q_p) v(q_n) i(vdd_rf) i(vdd_mix) i(vdd_bb) i(vdd_lo) i(vbias)
 + v(xdut.lo0) v(xdut.xcore.sa) v(xdut.xcore.sb) v(xdut.xcore.sc) v(xdut.bb0) v(xdut.bb1) v(xdut.bb7) v(vth_drain)
 tran 10p $&tstop
 set wr_singlescale
 set wr_vecnames
+let emf = v(rf_source)
 let rf = v(rf_in)
 let vi = v(i_p) - v(i_n)
 let vq = v(q_p) - v(q_n)
@@ -58,5 +89,5 @@ let bb0 = v(xdut.bb0)
 let bb1 = v(xdut.bb1)
 let bb7 = v(xdut.bb7)
 let vth = v(vth_drain) - 0.4
-wrdata gain.txt rf vi vq i_rf i_mix i_bb i_lo i_bias lo0 sa sb sc bb0 bb1 bb7 vth
+wrdata gain.txt emf rf vi vq i_rf i_mix i_bb i_lo i_bias lo0 sa sb sc bb0 bb1 bb7 vth
 .endc

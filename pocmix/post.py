@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from pocmix import measure, toneplan
+from pocmix import measure, noise, toneplan
 
 
 
@@ -61,7 +61,32 @@ def gain(folder, flo, vdd):
         "i_lo_ma": 1e3 * currents["lo"],
     }
     figures["switch_overdrive_v"] = switch_overdrive(table, inside)
+
+    emf = measure.tone_phasor(time, measure.column(table, "emf"), frf, start, stop)
+    ranked = noise_figures(folder, abs(in_phase) / abs(emf), abs(in_phase) / abs(rf), figures)
     report(figures)
+    for side, parts in ranked.items():
+        for rank, (name, part) in enumerate(parts[:5], start=1):
+            print(f"{side} {rank}: {name} {100 * part:.1f} % of the {side} term")
+
+
+def noise_figures(folder, conversion_gain, pin_gain, figures):
+    """Noise estimate of the held runs into figures; the largest contributors of each side."""
+    result = noise.estimate(noise.read_listing(folder / "noise_ahead.txt"),
+                            noise.read_listing(folder / "noise_behind.txt"), conversion_gain)
+    figures["nf_db"] = 10 * math.log10(result["factor"])
+    figures["nf_ssb_db"] = 10 * math.log10(2 * result["factor"])
+    figures["nf_ahead"] = result["ahead"]
+    figures["nf_behind"] = result["behind"]
+
+    # The first cut charged the whole held figure on I the static gain ratio.
+    held = noise.listed_value(folder / "noise_first_cut.txt", "inoise_spectrum")
+    static_gain = noise.listed_value(folder / "held_gain.txt", "static_gain")
+    static_over_conv = measure.ratio_db(static_gain, pin_gain)
+    figures["nf_first_cut_db"] = measure.noise_figure_db(held ** 2, noise.SOURCE_OHM, measure.T0_KELVIN - 273.15) \
+        + static_over_conv
+    figures["static_over_conv_db"] = static_over_conv
+    return {"ahead": result["ahead_parts"], "behind": result["behind_parts"]}
 
 
 def switch_overdrive(table, inside):
@@ -112,54 +137,6 @@ def core_is_schematic(netlist):
     return re.search(r"(?im)^x\S*\s.*\bcparasitic\b", body[1]) is not None
 
 
-def printed(log, name):
-    """The last value that ngspice printed as 'name = number' in a log."""
-    found = re.findall(rf"(?m)^{re.escape(name)}\s*=\s*(\S+)\s*$", log)
-    if not found:
-        raise measure.MeasureError(f"the run printed no {name}")
-    try:
-        return float(found[-1])
-    except ValueError:
-        raise measure.MeasureError(f"{name} = {found[-1]} is not a number") from None
-
-
-def contributors(path, count=5):
-    """The largest noise sources at the output, as (name, share of the output power)."""
-    if not path.is_file():
-        raise measure.MeasureError(f"{path} was not written")
-    parts = {}
-    for line in path.read_text().splitlines():
-        match = re.match(r"\s*onoise_(.+?)\s*=\s*(\S+)\s*$", line)
-        if match and match[1] not in ("spectrum", "total"):
-            parts[match[1]] = float(match[2]) ** 2
-    # A device's parts are listed after its total, as the total's name with a suffix.
-    parts = {name: power for name, power in parts.items()
-             if not any(name != other and name.startswith(other) and name[len(other)] in "_ " for other in parts)}
-    if not parts:
-        raise measure.MeasureError(f"{path} lists no noise source")
-    total = sum(parts.values())
-    return sorted(((name, power / total) for name, power in parts.items()), key=lambda pair: -pair[1])[:count]
-
-
-def noise(folder, flo, temp):
-    log = (folder / "run.log").read_text()
-    static_nf = measure.noise_figure_db(printed(log, "inoise_spectrum") ** 2, 50.0, temp)
-    static_gain = printed(log, "static_gain")
-    table = measure.read_table(folder / "noise_tran.txt")
-    time, start, stop = window(table, 25 / flo)
-    rf = measure.tone_amplitude(time, measure.column(table, "rf"), flo * 26 / 25, start, stop)
-    converted = measure.tone_amplitude(time, measure.column(table, "vi"), flo / 25, start, stop)
-    conversion_gain = converted / rf
-    report({
-        "nf_static_db": static_nf,
-        "static_gain_db": measure.ratio_db(static_gain, 1.0),
-        "conversion_gain_db": measure.ratio_db(conversion_gain, 1.0),
-        "nf_db": static_nf + measure.ratio_db(static_gain, conversion_gain),
-    })
-    for rank, (name, share) in enumerate(contributors(folder / "noise_parts.txt"), start=1):
-        print(f"contributor {rank}: {name} {100 * share:.1f} % of the output noise power")
-
-
 TWO_TONE = {"tones": (12e6, 18e6), "products": (6e6, 24e6), "window_s": 1 / 6e6, "tone_dbm": -25.0}
 
 
@@ -183,7 +160,6 @@ BENCHES = {
     "iip3": iip3,
     "gain": lambda folder: gain(folder, setting("flo"), setting("vdd")),
     "hr": hr,
-    "noise": lambda folder: noise(folder, setting("flo"), setting("temp")),
 }
 
 

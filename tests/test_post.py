@@ -7,7 +7,7 @@ import math
 import numpy as np
 import pytest
 
-from pocmix import measure, post
+from pocmix import measure, noise, post
 
 FLO = 300e6
 
@@ -43,9 +43,10 @@ def gain_run(tmp_path, quadrature_sign=1.0, group_peaks=(0.45, 0.40, 0.40)):
     gate = np.where(np.sin(2 * np.pi * FLO * time) > 0.9, 1.2, 0.0)
     columns = {
         "time": time,
+        "emf": 6e-3 * np.cos(2 * np.pi * frf * time + 0.1),
         "rf": 3e-3 * np.cos(2 * np.pi * frf * time),
-        "vi": 0.03 * np.cos(2 * np.pi * fbb * time),
-        "vq": quadrature_sign * 0.015 * np.sin(2 * np.pi * fbb * time),
+        "vi": 0.06 * np.cos(2 * np.pi * fbb * time),
+        "vq": quadrature_sign * 0.03 * np.sin(2 * np.pi * fbb * time),
         "i_rf": np.full_like(time, 12e-3),
         "i_mix": np.full_like(time, 3.5e-3),
         "i_bb": np.full_like(time, 5e-3),
@@ -59,18 +60,76 @@ def gain_run(tmp_path, quadrature_sign=1.0, group_peaks=(0.45, 0.40, 0.40)):
         columns[group] = np.where(gate > 0, peak, 0.4)
         columns[node] = np.where(gate > 0, peak + 0.01, 0.4)
     write(tmp_path / "gain.txt", columns)
+    noise_runs(tmp_path)
+
+
+SOURCE_NOISE = 4 * measure.BOLTZMANN * 290 * 50
+
+
+def noise_runs(tmp_path, lna=0.5, tia=1.0):
+    """Held listings of a chain with 10 dB of conversion gain from the EMF and 20 dB from the pin.
+
+    The LNA adds lna times the source's noise ahead of the switches, and the TIA
+    tia times the source's converted noise behind them.
+    """
+    converted = 2 * 10 ** 2 * SOURCE_NOISE
+    listings = {
+        "noise_ahead.txt": {"rsource": SOURCE_NOISE, "n.xdut.xlna.xrf.nr1": lna * SOURCE_NOISE},
+        "noise_behind.txt": {"rsource": 1e-3 * SOURCE_NOISE, "n.xdut.xtia_q.xrf_p.nr1": tia * converted},
+    }
+    for name, devices in listings.items():
+        lines = [f"onoise_{device} = {math.sqrt(power):.9e}" for device, power in devices.items()]
+        lines.append(f"onoise_spectrum = {math.sqrt(sum(devices.values())):.9e}")
+        (tmp_path / name).write_text("\n".join(lines) + "\n")
+    # held figure on I of 3 dB, static gain 40 dB from the pin
+    (tmp_path / "noise_first_cut.txt").write_text(f"inoise_spectrum = {math.sqrt(2 * SOURCE_NOISE):.9e}\n")
+    (tmp_path / "held_gain.txt").write_text("static_gain = 1.000000e+02\n")
 
 
 def test_gain_figures_of_a_known_chain(tmp_path, capsys):
     gain_run(tmp_path)
     post.gain(tmp_path, FLO, 1.2)
     found = figures(capsys.readouterr().out)
-    assert found["gain_db"] == pytest.approx(20.0, abs=0.01)
-    assert found["q_gain_db"] == pytest.approx(20 * math.log10(5), abs=0.01)
+    assert found["gain_db"] == pytest.approx(20 * math.log10(20), abs=0.01)
+    assert found["q_gain_db"] == pytest.approx(20.0, abs=0.01)
     assert found["iq_phase_deg"] == pytest.approx(-90, abs=0.1)
     assert found["power_mw"] == pytest.approx(1.2 * 21.52, rel=1e-4)
     assert found["i_lna_ma"] == pytest.approx(12.0, rel=1e-4)
     assert found["switch_overdrive_v"] == pytest.approx(1.2 - 0.45 - 0.5, abs=1e-6)
+
+
+def test_gain_bench_noise_figures(tmp_path, capsys):
+    gain_run(tmp_path)
+    post.gain(tmp_path, FLO, 1.2)
+    output = capsys.readouterr().out
+    found = figures(output)
+    folding = noise.folding()
+    assert found["nf_ahead"] == pytest.approx(1.5 * folding, rel=1e-4)
+    assert found["nf_behind"] == pytest.approx(1.0, rel=1e-4)
+    assert found["nf_db"] == pytest.approx(10 * math.log10(1.5 * folding + 1), abs=1e-3)
+    assert found["nf_ssb_db"] - found["nf_db"] == pytest.approx(10 * math.log10(2), abs=1e-4)
+    assert found["static_over_conv_db"] == pytest.approx(20 * math.log10(100 / 20), abs=0.01)
+    assert found["nf_first_cut_db"] == pytest.approx(10 * math.log10(2) + 20 * math.log10(5), abs=0.01)
+    assert "ahead 1: rsource 66.7 % of the ahead term" in output
+    assert "behind 1: n.xdut.xtia_q.xrf_p.nr1 100.0 % of the behind term" in output
+
+
+@pytest.mark.parametrize("lna, tia", [(0.5, 1.0), (1.0, 0.5)])
+def test_gain_bench_noise_terms_in_either_order(tmp_path, capsys, lna, tia):
+    gain_run(tmp_path)
+    noise_runs(tmp_path, lna=lna, tia=tia)
+    post.gain(tmp_path, FLO, 1.2)
+    found = figures(capsys.readouterr().out)
+    assert found["nf_ahead"] == pytest.approx((1 + lna) * noise.folding(), rel=1e-4)
+    assert found["nf_behind"] == pytest.approx(tia, rel=1e-4)
+
+
+@pytest.mark.parametrize("name", ["noise_ahead.txt", "noise_behind.txt", "noise_first_cut.txt", "held_gain.txt"])
+def test_gain_without_a_noise_run_fails(tmp_path, name):
+    gain_run(tmp_path)
+    (tmp_path / name).unlink()
+    with pytest.raises(measure.MeasureError, match="not written"):
+        post.gain(tmp_path, FLO, 1.2)
 
 
 def test_gain_sees_a_swapped_quadrature(tmp_path, capsys):
@@ -129,43 +188,6 @@ def test_hr_with_a_garbled_table_fails(tmp_path):
     (tmp_path / "hr.txt").write_text(" time vi vq\n 0 1 2\n 1e-9 abc 2\n")
     with pytest.raises(measure.MeasureError):
         post.hr(tmp_path)
-
-
-# ---------------------------------------------------------------------------
-# noise
-# ---------------------------------------------------------------------------
-
-def noise_run(tmp_path, input_noise, static_gain, conversion_gain):
-    (tmp_path / "run.log").write_text(f"inoise_spectrum = {input_noise:.6e}\nonoise_spectrum = 1e-8\nstatic_gain = {static_gain:.6e}\n")
-    time = np.linspace(0, 100e-9 + 25 / FLO, 40001)
-    write(tmp_path / "noise_tran.txt", {
-        "time": time,
-        "rf": 3e-3 * np.sin(2 * np.pi * FLO * 26 / 25 * time),
-        "vi": conversion_gain * 3e-3 * np.sin(2 * np.pi * FLO / 25 * time),
-    })
-    (tmp_path / "noise_parts.txt").write_text(
-        "onoise_rsource = 2e-9\nonoise_n.xdut.xlna.xrf.nr1 = 1e-9\nonoise_spectrum = 3e-9\nonoise_n.xdut.xlna.xmn.nsg13 = 4e-9\n")
-
-
-def test_noise_estimate_adds_the_gain_ratio(tmp_path, capsys):
-    source = 4 * measure.BOLTZMANN * 300.15 * 50
-    excess = 4 * measure.BOLTZMANN * 290 * 50
-    noise_run(tmp_path, math.sqrt(source + excess), 20.0, 10.0)
-    post.noise(tmp_path, FLO, 27.0)
-    output = capsys.readouterr().out
-    found = figures(output)
-    assert found["nf_static_db"] == pytest.approx(10 * math.log10(2), abs=1e-3)
-    assert found["nf_db"] == pytest.approx(10 * math.log10(2) + 20 * math.log10(2), abs=0.01)
-    assert found["conversion_gain_db"] == pytest.approx(20.0, abs=0.01)
-    assert "contributor 1: n.xdut.xlna.xmn.nsg13 76.2 %" in output
-    assert "contributor 3: n.xdut.xlna.xrf.nr1" in output
-
-
-def test_noise_without_its_figures_fails(tmp_path):
-    noise_run(tmp_path, 1e-9, 20.0, 10.0)
-    (tmp_path / "run.log").write_text("onoise_spectrum = 1e-8\n")
-    with pytest.raises(measure.MeasureError, match="no inoise_spectrum"):
-        post.noise(tmp_path, FLO, 27.0)
 
 
 def test_post_exits_nonzero_on_a_missing_run(tmp_path, monkeypatch):

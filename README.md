@@ -94,9 +94,8 @@ Each whole-chain bench includes `benches/chain.spice`, which feeds the RF throug
 
 | Bench | Kind | What it prints | Minutes at tt |
 |---|---|---|---|
-| gain | deck, transient at LO + LO/25 | gain_db on I, Q gain, I/Q phase, power_mw, each supply current, least switch overdrive | 5.6 at 0.3 GHz LO, 8.8 at 0.1 GHz LO |
+| gain | deck, .noise and .ac with phase 0 held, then a transient at LO + LO/25 | gain_db on I, Q gain, I/Q phase, power_mw, each supply current, least switch overdrive, nf_db and its parts (section 4.1) | 5.6 at 0.3 GHz LO, 8.8 at 0.1 GHz LO, before the held runs were added (about 0.3 more) |
 | hr | deck, transient with tones at LO + 12, 3 LO + 9 and 5 LO + 6 MHz | hr3 and hr5 on I and Q, hr_worst_db | 16.3 |
-| noise | deck, .noise and .ac with phase 0 held, then a transient | nf_static_db, static and conversion gain, nf_db, five largest contributors | 7.4 at 0.3 GHz LO, 10.9 at 0.1 GHz LO |
 | loop | command, Tian's two injections at a cut inside each loop | phase margin and crossover of every loop, loaded and unloaded, pm_worst_deg | 2.9 |
 | ring | deck, phase_gen alone with a 1 us clock stop | onehot_cycles, gap_ps, edge_ps, skew_ps, phase_gen current | 2.6 |
 | match | deck, .ac with phase 0 held | worst S11 in band and to 1.5 GHz | 0.1 |
