@@ -2,11 +2,12 @@
 # Makefile  tests, sign-off and benches of pocmix
 # ---------------------------------------------------------------------------
 
+SHELL   := /bin/bash
 CONFIG  := signoff/pocmix.toml
 PYTHON  ?= python3
 CORNER  ?= tt
 
-.PHONY: all test signoff check chain bench block clean
+.PHONY: all test signoff check chain bench block noise-check noise-cases clean FORCE
 
 all: check
 
@@ -39,6 +40,39 @@ block:
 	mkdir -p build/block/$(DECK)
 	cd benches && SPICE_USERINIT_DIR=$(CURDIR)/benches ngspice -b $(DECK).sp > ../build/block/$(DECK)/run.log
 	grep -E '^[a-z_0-9]+ += ' build/block/$(DECK)/run.log
+
+# ---------------------------------------------------------------------------
+# Noise estimate against seeded-noise transients, tt and 0.3 GHz LO
+# ---------------------------------------------------------------------------
+
+# One transient a case, one ngspice thread each. A 1.5 us record costs about an
+# hour of one core; NOISE_RECORD=0.2e-6 gives a short development run, which
+# the report never passes.
+NOISE_CASES  := tone source slice_a slice_b slice_c vcm
+NOISE_RECORD ?= 1.5e-6
+NOISE_JOBS   ?= 6
+NOISE_DIR    := build/noise-check
+
+noise-check:
+	$(MAKE) -j$(NOISE_JOBS) noise-cases
+	$(PYTHON) -m pocmix.noise_check report $(NOISE_DIR) | tee $(NOISE_DIR)/report.txt; exit $${PIPESTATUS[0]}
+
+noise-cases: $(NOISE_CASES:%=$(NOISE_DIR)/%/record.txt)
+
+# A case reruns only when its parameters, the deck or a cell change.
+$(NOISE_DIR)/%/case.spice: FORCE
+	mkdir -p $(@D)
+	$(PYTHON) -m pocmix.noise_check case $* $(NOISE_RECORD) > $@.new
+	if cmp -s $@.new $@; then rm $@.new; else mv $@.new $@; fi
+
+$(NOISE_DIR)/%/record.txt: $(NOISE_DIR)/%/case.spice benches/noise_check.sp benches/corner_tt.spice cells/*.spice
+	rm -f $@ $(@D)/held.txt $(@D)/run.log
+	cd $(@D) && SPICE_USERINIT_DIR=$(CURDIR)/benches ngspice -b $(CURDIR)/benches/noise_check.sp > run.log 2>&1
+	@test -s $@ || { echo "$* wrote no record, see $(@D)/run.log" >&2; exit 1; }
+
+FORCE:
+
+.PRECIOUS: $(NOISE_DIR)/%/case.spice
 
 clean:
 	rm -rf build
