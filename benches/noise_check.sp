@@ -99,6 +99,7 @@ vsettle settle 0 0
 vlo_rst lo_rst 0 pulse({vdd} 0 {6.3*tclk} 50p 50p 1 2)
 
 .control
+set numdgt=10
 
 * held transfers of every source, phase 0 closed
 ac lin 1 $&frf $&frf

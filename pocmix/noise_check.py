@@ -26,15 +26,16 @@ VCM_DENSITY = 4e-13
 
 # Every case drives one source. Densities are one-sided, in V^2/Hz or A^2/Hz,
 # and stand 30 dB or more above the noise of what they replace, so that the
-# record stays clear of the integration error of the transient. vcm takes
-# 1 ns samples, because it is read at baseband and a 50 ps sequence would
-# need 4.5 times the voltage.
+# record stays clear of the integration error of the transient. Each sample
+# is a breakpoint, so samples are as long as the band allows: 100 ps keeps
+# the LO's 7th and 9th harmonics within 1.1 dB of white, and vcm, read at
+# baseband, takes 1 ns.
 CASES = {
     # name       sigma           density             place     weight                    sample  seed
-    "source":  ("sigma_source", SOURCE_DENSITY,     "ahead",  1.0,                      50e-12, 1),
-    "slice_a": ("sigma_a",      2 * SLICE_DENSITY,  "ahead",  noise.EDGE_SLICE_WEIGHT,  50e-12, 2),
-    "slice_b": ("sigma_b",      3 * SLICE_DENSITY,  "ahead",  1.0,                      50e-12, 3),
-    "slice_c": ("sigma_c",      2 * SLICE_DENSITY,  "ahead",  noise.EDGE_SLICE_WEIGHT,  50e-12, 4),
+    "source":  ("sigma_source", SOURCE_DENSITY,     "ahead",  1.0,                      1e-10,  1),
+    "slice_a": ("sigma_a",      2 * SLICE_DENSITY,  "ahead",  noise.EDGE_SLICE_WEIGHT,  1e-10,  2),
+    "slice_b": ("sigma_b",      3 * SLICE_DENSITY,  "ahead",  1.0,                      1e-10,  3),
+    "slice_c": ("sigma_c",      2 * SLICE_DENSITY,  "ahead",  noise.EDGE_SLICE_WEIGHT,  1e-10,  4),
     "vcm":     ("sigma_vcm",    VCM_DENSITY,        "behind", 1.0,                      1e-9,   5),
 }
 SIGMAS = ("sigma_source", "sigma_a", "sigma_b", "sigma_c", "sigma_vcm")
@@ -63,7 +64,7 @@ def case_parameters(name, record):
     """The .param and .options lines of one case; 'tone' measures the conversion gain."""
     values = {key: 0.0 for key in SIGMAS}
     if name == "tone":
-        vtone, tsample, seed, record = TONE_V, 50e-12, 0, 25 / FLO
+        vtone, tsample, seed, record = TONE_V, 1e-6, 0, 25 / FLO
     elif name in CASES:
         key, level, _, _, tsample, seed = CASES[name]
         values[key] = sigma(level, tsample)
@@ -138,7 +139,7 @@ def read_record(folder, record):
         raise MeasureError(f"{log}: {failed[0].strip()[:100]}")
     table = measure.read_table(folder / "record.txt")
     time = measure.column(table, "time")
-    if time[-1] < (SETTLE_S + record) * (1 - 1e-9):
+    if time[-1] < (SETTLE_S + record) * (1 - 1e-5):
         raise MeasureError(f"{folder / 'record.txt'} ends at {time[-1]:g} s, before {SETTLE_S + record:g} s")
     return table, time
 

@@ -92,7 +92,7 @@ def test_held_samples_give_their_density():
 def test_case_injects_one_source_with_its_seed():
     parameters = noise_check.case_parameters("slice_b", 1.5e-6)
     values = dict(re.findall(r"\.param\s+(\w+)\s*=\s*(\S+)", parameters))
-    assert float(values["sigma_b"]) == pytest.approx(math.sqrt(3 * noise_check.SLICE_DENSITY / 100e-12), rel=1e-8)
+    assert float(values["sigma_b"]) == pytest.approx(math.sqrt(3 * noise_check.SLICE_DENSITY / 200e-12), rel=1e-8)
     assert [key for key in noise_check.SIGMAS if float(values[key]) > 0] == ["sigma_b"]
     assert float(values["record"]) == 1.5e-6
     assert ".options seed=3" in parameters
@@ -165,7 +165,7 @@ def test_ahead_case_is_held_to_its_prediction(tmp_path, name, offset_db, passed)
 def test_edge_slice_prediction_is_49_over_25_of_its_held_value(tmp_path):
     folder = case_folder(tmp_path, "slice_a", 1.5e-6, 1e-14, 1e-14)
     row = noise_check.case_rows(folder, "slice_a", 10.0, noise.folding())[0]
-    held = 2 * noise.folding() * 100 * noise_check.density(noise_check.sigma(2e-18, 50e-12), FLO * 26 / 25, 50e-12) \
+    held = 2 * noise.folding() * 100 * noise_check.density(noise_check.sigma(2e-18, 1e-10), FLO * 26 / 25, 1e-10) \
         * (8.0 / 1.5) ** 2
     assert row["predicted"] == pytest.approx(49 / 25 * held, rel=1e-9)
 

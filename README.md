@@ -104,6 +104,54 @@ Each whole-chain bench includes `benches/chain.spice`, which feeds the RF throug
 
 The hr run exceeds the 8 CPU minutes budgeted for one whole-chain transient, because every clock edge of phase_gen holds the time step near 4 ps. The block benches `lna_block` and `bias_block` run by hand with `make block DECK=lna_block`.
 
+### 4.1 Noise estimate
+
+ngspice has no periodic noise analysis, and its devices are silent in a transient, so the noise figure is an estimate. Ahead of its transient the gain bench holds lo_rst high with the clock stopped, which closes the three switches of phase 0, and runs .noise on differential I at the RF (LO + LO/25) and on differential Q at LO/25. Each contributor is counted where it acts. Noise ahead of the switches is translated with the signal, so its ratio to the source's own noise at the RF carries over, folded by the LO harmonics of the 29:41:29 staircase. Noise behind the switches is not translated. It is read on Q, where the held network cancels common mode, and referred to the input through the conversion gain G_conv from the source EMF to I, measured in the same bench's transient.
+
+F = k N_ahead(RF, I) / N_source(RF, I) + N_behind(LO/25, Q) / (2 G_conv^2 4kT0 R_s)
+
+The folding k = mean(w^2) / (2 |c1|^2) of the eight 12.5 % slots weighted 29:41:29 is 1.0530, computed in `pocmix/noise.py` from the weights. A and C slices sit on weight-5 nodes in phase 0, while in the clocked circuit every slice sees its own set's 5:7:5 waveform, so their contributions, with their gate networks, count 49/25 times their held value. The source resistor is held at 290 K, so both terms refer to T0. The figure is double-sideband, and the bench prints the single-sideband figure beside it.
+
+Every contributor of both listings is placed by its instance path, as the following table gives. A name that no rule or two rules match fails the run, as do a missing listing, a line that does not read as a number and a listing whose devices do not add up to its own total.
+
+| Place | Instances | Counted in |
+|---|---|---|
+| source | rsource | N_source, and in N_ahead |
+| ahead | LNA, slice gate networks and settle inverter, slices (A and C times 49/25) | N_ahead |
+| behind | switches, node capacitors, rnet, both TIAs, output load resistors | N_behind |
+| both | bias block, phase_gen, clock source resistor | N_ahead and N_behind |
+| outside | the bench's switch-threshold replica | nowhere, and it must add less than 1e-6 of the output noise |
+
+The bench prints nf_db (10 log10 F), nf_ssb_db (10 log10 2F), nf_ahead and nf_behind (the two terms as factors) and the five largest contributors of each term. It also prints nf_first_cut_db, the first cut's estimate, which scales the whole held figure on I at LO/25 by the measured static over conversion gain from the RF pin, and that ratio as static_over_conv_db. The first-cut figure charges the source's own noise the gain ratio, so it is printed and not judged.
+
+The table below gives the figures of `signoff sim signoff/pocmix.toml gain` on the schematic netlists of commit 259c19c, one run for each corner and LO.
+
+| Corner | LO (GHz) | nf_db | nf_ssb_db | nf_ahead | nf_behind | nf_first_cut_db | static_over_conv_db | gain_db |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.3 | 4.51 | 7.52 | 1.462 | 1.366 | 12.76 | 9.26 | 25.93 |
+| tt | 0.1 | 4.25 | 7.26 | 1.469 | 1.191 | 14.66 | 6.13 | 26.33 |
+| ff_hot | 0.3 | 6.21 | 9.22 | 1.605 | 2.570 | 13.97 | 9.21 | 23.95 |
+| ff_hot | 0.1 | 5.96 | 8.97 | 1.613 | 2.332 | 17.46 | 7.07 | 24.20 |
+
+The source resistor gives 65 to 72 % of the ahead term and the LNA most of the rest. The input pair and first-stage loads of the Q TIA give 76 to 78 % of the behind term, which reaches 2.57 times the source's converted noise at ff_hot and 0.3 GHz LO. ss_cold was not run with this bench.
+
+### 4.2 Seeded-noise check
+
+`make noise-check` holds the estimate against transients of the clocked chain at tt and 0.3 GHz LO. Each case injects one seeded white-noise source (trrandom with a fixed seed, samples held for 100 ps, or 1 ns for vcm) into the deck `benches/noise_check.sp`, whose top level is pocmix with a source placed between the bias block's vcm and the TIAs' vcm inputs. A test holds that top level equal to `cells/pocmix.spice` apart from that source. The same deck gives the held transfer of every source with an .ac run before its transient. The cases are listed in the following table.
+
+| Case | Source | Density | Prediction |
+|---|---|---|---|
+| tone | -40 dBm at LO + LO/25 from the source | | G_conv from the source EMF to I |
+| source | voltage in series with the 50 ohm source | 1000 x 4kT0 x 50 ohm | 2 k G_conv^2 S |
+| slice_a, slice_b, slice_c | current into hr_core node sa, sb or sc | 2, 3 and 2 x 1e-18 A^2/Hz | 2 k w G_conv^2 S H^2 / H_s^2, w = 49/25 for A and C |
+| vcm | voltage between the bias block's vcm and the TIAs | 4e-13 V^2/Hz | S H_Q^2, and at least 20 dB under the held figure on I |
+
+H and H_s are the held transfers of the injected source and of the source EMF to I at the RF, and H_Q that of vcm to Q at LO/25. Each output spectrum, differential I and Q, is taken without a window from the last part of the run after 50 ns of settling, with its mean and slope removed, and averaged over 2 to 20 MHz. It must lie no more than 1 dB above its prediction, and the vcm case no more than 20 dB under its held figure on I. The spread given is one standard error of that mean, 1/sqrt(bins). A record shorter than 1.5 us never passes.
+
+The cases run in parallel with one ngspice thread each (`make -j`, NOISE_JOBS), into `build/noise-check/`. The 0.2 us development runs took about 4 core-seconds a simulated ns, because every noise sample is a breakpoint, so one 1.5 us case needs close to two core-hours. NOISE_RECORD=0.2e-6 gives a short development run.
+
+NOISECHECK
+
 ## 5 Documents
 
 `doc/design_review.rst` holds the review of the plan and how each fault is covered. `doc/failures/` holds a short note on each design failure met on the way, with its cause and fix.
