@@ -22,10 +22,11 @@ noise_check  seeded white noise through the clocked chain
 .param tedge = {0.1/fclk}
 .param tstop = {50n + record}
 
-* The noise samples start 13 ps late. On the clock's 41.7 ps edge grid a
-* sample step and a clock edge would meet every 250 ps, and two breakpoints
-* that close stop the transient with 'timestep too small'.
-.param tdelay = 13p
+* Noise samples last a whole number of half clock edges (tclk/10), and they
+* start a quarter of one late, so every sample step falls midway between the
+* breakpoints of the clock. A sample step near a clock edge stops the
+* transient with 'timestep too small'.
+.param tdelay = {tclk/20}
 .csparam fbb   = {fbb}
 .csparam frf   = {frf}
 .csparam tstop = {tstop}
@@ -89,10 +90,15 @@ rload_q  q_p q_n 20k
 vrf     rf_emf 0 dc 0 ac 1 sin(0 {vtone} {frf})
 vsource rf_source rf_emf dc 0 ac 0 trrandom(2 {tsample} {tdelay} {sigma_source} 0)
 
-* slice group outputs, each current into its node
-islice_a 0 xdut.xcore.sa dc 0 ac 0 trrandom(2 {tsample} {tdelay} {sigma_a} 0)
-islice_b 0 xdut.xcore.sb dc 0 ac 0 trrandom(2 {tsample} {tdelay} {sigma_b} 0)
-islice_c 0 xdut.xcore.sc dc 0 ac 0 trrandom(2 {tsample} {tdelay} {sigma_c} 0)
+* Slice group outputs, each a current into its node. A trrandom current
+* source stops the transient at its third sample with 'timestep too small',
+* so a 1 S transconductance turns a trrandom voltage into the current.
+vslice_a noise_a 0 dc 0 ac 0 trrandom(2 {tsample} {tdelay} {sigma_a} 0)
+vslice_b noise_b 0 dc 0 ac 0 trrandom(2 {tsample} {tdelay} {sigma_b} 0)
+vslice_c noise_c 0 dc 0 ac 0 trrandom(2 {tsample} {tdelay} {sigma_c} 0)
+gslice_a 0 xdut.xcore.sa noise_a 0 1
+gslice_b 0 xdut.xcore.sb noise_b 0 1
+gslice_c 0 xdut.xcore.sc noise_c 0 1
 
 vclock  clock_source 0 pulse({-0.6} 0.6 0 {tedge} {tedge} {0.5*tclk-tedge} {tclk})
 vsettle settle 0 0
@@ -113,23 +119,23 @@ let source_i_rf = mag(v(i_p,i_n))
 print source_i_rf >> held.txt
 alter @vsource[acmag]=0
 
-alter @islice_a[acmag]=1
+alter @vslice_a[acmag]=1
 ac lin 1 $&frf $&frf
 let slice_a_i_rf = mag(v(i_p,i_n))
 print slice_a_i_rf >> held.txt
-alter @islice_a[acmag]=0
+alter @vslice_a[acmag]=0
 
-alter @islice_b[acmag]=1
+alter @vslice_b[acmag]=1
 ac lin 1 $&frf $&frf
 let slice_b_i_rf = mag(v(i_p,i_n))
 print slice_b_i_rf >> held.txt
-alter @islice_b[acmag]=0
+alter @vslice_b[acmag]=0
 
-alter @islice_c[acmag]=1
+alter @vslice_c[acmag]=1
 ac lin 1 $&frf $&frf
 let slice_c_i_rf = mag(v(i_p,i_n))
 print slice_c_i_rf >> held.txt
-alter @islice_c[acmag]=0
+alter @vslice_c[acmag]=0
 
 alter @v.xdut.vinject[acmag]=1
 ac lin 1 $&fbb $&fbb

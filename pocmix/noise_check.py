@@ -27,16 +27,17 @@ VCM_DENSITY = 4e-13
 # Every case drives one source. Densities are one-sided, in V^2/Hz or A^2/Hz,
 # and stand 30 dB or more above the noise of what they replace, so that the
 # record stays clear of the integration error of the transient. Each sample
-# is a breakpoint, so samples are as long as the band allows: 100 ps keeps
-# the LO's 7th and 9th harmonics within 1.1 dB of white, and vcm, read at
-# baseband, takes 1 ns.
+# is a breakpoint, so samples are as long as the band allows, and a whole
+# number of the clock's 41.7 ps edge grid. 83 ps keeps the LO's 7th and 9th
+# harmonics within 0.8 dB of white, and vcm, read at baseband, takes 1 ns.
+EDGE_GRID = 1 / (8 * FLO) / 10
 CASES = {
-    # name       sigma           density             place     weight                    sample  seed
-    "source":  ("sigma_source", SOURCE_DENSITY,     "ahead",  1.0,                      1e-10,  1),
-    "slice_a": ("sigma_a",      2 * SLICE_DENSITY,  "ahead",  noise.EDGE_SLICE_WEIGHT,  1e-10,  2),
-    "slice_b": ("sigma_b",      3 * SLICE_DENSITY,  "ahead",  1.0,                      1e-10,  3),
-    "slice_c": ("sigma_c",      2 * SLICE_DENSITY,  "ahead",  noise.EDGE_SLICE_WEIGHT,  1e-10,  4),
-    "vcm":     ("sigma_vcm",    VCM_DENSITY,        "behind", 1.0,                      1e-9,   5),
+    # name       sigma           density             place     weight                    sample          seed
+    "source":  ("sigma_source", SOURCE_DENSITY,     "ahead",  1.0,                      2 * EDGE_GRID,  1),
+    "slice_a": ("sigma_a",      2 * SLICE_DENSITY,  "ahead",  noise.EDGE_SLICE_WEIGHT,  2 * EDGE_GRID,  2),
+    "slice_b": ("sigma_b",      3 * SLICE_DENSITY,  "ahead",  1.0,                      2 * EDGE_GRID,  3),
+    "slice_c": ("sigma_c",      2 * SLICE_DENSITY,  "ahead",  noise.EDGE_SLICE_WEIGHT,  2 * EDGE_GRID,  4),
+    "vcm":     ("sigma_vcm",    VCM_DENSITY,        "behind", 1.0,                      24 * EDGE_GRID, 5),
 }
 SIGMAS = ("sigma_source", "sigma_a", "sigma_b", "sigma_c", "sigma_vcm")
 SETTLE_S = 50e-9
@@ -64,7 +65,7 @@ def case_parameters(name, record):
     """The .param and .options lines of one case; 'tone' measures the conversion gain."""
     values = {key: 0.0 for key in SIGMAS}
     if name == "tone":
-        vtone, tsample, seed, record = TONE_V, 1e-6, 0, 25 / FLO
+        vtone, tsample, seed, record = TONE_V, 2400 * EDGE_GRID, 0, 25 / FLO
     elif name in CASES:
         key, level, _, _, tsample, seed = CASES[name]
         values[key] = sigma(level, tsample)
@@ -76,7 +77,7 @@ def case_parameters(name, record):
     lines = [f"* noise-check case {name}",
              f".param flo     = {FLO:.9g}",
              f".param record  = {record:.9g}",
-             f".param tsample = {tsample:.9g}",
+             f".param tsample = {tsample:.12g}",
              f".param vtone   = {vtone:.9g}"]
     lines += [f".param {key:<12} = {value:.9g}" for key, value in values.items()]
     lines.append(f".options seed={seed}")
@@ -171,8 +172,9 @@ def case_rows(folder, name, gain, folding):
         limits = {output: value * 10 ** (ABOVE_DB / 10) for output, value in predicted.items()}
     else:
         source = density(injected, FLO / 25, tsample)
-        predicted = {"Q": source * held["vcm_q_bb"] ** 2, "I": source * held["vcm_i_bb"] ** 2}
-        ceiling = predicted["I"] * 10 ** (-VCM_UNDER_DB / 10)
+        predicted = {output: source * held["vcm_q_bb"] ** 2 for output in ("I", "Q")}
+        held_figure = source * held["vcm_i_bb"] ** 2
+        ceiling = held_figure * 10 ** (-VCM_UNDER_DB / 10)
         limits = {"I": ceiling, "Q": ceiling}
 
     table, time = read_record(folder, record)
@@ -180,6 +182,7 @@ def case_rows(folder, name, gain, folding):
     for output, column in (("I", "vi"), ("Q", "vq")):
         level, bins = band_density(time, measure.column(table, column), time[-1] - record, time[-1])
         rows.append({"case": name, "output": output, "measured": level, "predicted": predicted[output],
+                     "held": held_figure if where == "behind" else None,
                      "limit": limits[output], "bins": bins, "record": record,
                      "passed": bool(level <= limits[output] and record >= LEAST_RECORD_S * (1 - 1e-9))})
     return rows
@@ -207,8 +210,10 @@ def report(root):
               f"{decibels['measured'] - decibels['predicted']:>10.2f} {spread_db(row['bins']):>7.2f} "
               f"{decibels['limit']:>8.2f}  {verdict}")
     print()
-    print("The vcm rows are predicted on Q through the held Q transfer and judged against the "
-          f"held I figure less {VCM_UNDER_DB:g} dB.")
+    for row in rows:
+        if row["held"] is not None:
+            print(f"{row['case']} on {row['output']}: {10 * math.log10(row['held'] / row['measured']):.2f} dB under "
+                  f"the held figure on I ({10 * math.log10(row['held']):.2f} dB/Hz), at least {VCM_UNDER_DB:g} required")
     return all(row["passed"] for row in rows)
 
 

@@ -92,7 +92,7 @@ def test_held_samples_give_their_density():
 def test_case_injects_one_source_with_its_seed():
     parameters = noise_check.case_parameters("slice_b", 1.5e-6)
     values = dict(re.findall(r"\.param\s+(\w+)\s*=\s*(\S+)", parameters))
-    assert float(values["sigma_b"]) == pytest.approx(math.sqrt(3 * noise_check.SLICE_DENSITY / 200e-12), rel=1e-8)
+    assert float(values["sigma_b"]) == pytest.approx(math.sqrt(3 * noise_check.SLICE_DENSITY / (4 / (8 * FLO) / 10)), rel=1e-8)
     assert [key for key in noise_check.SIGMAS if float(values[key]) > 0] == ["sigma_b"]
     assert float(values["record"]) == 1.5e-6
     assert ".options seed=3" in parameters
@@ -165,7 +165,7 @@ def test_ahead_case_is_held_to_its_prediction(tmp_path, name, offset_db, passed)
 def test_edge_slice_prediction_is_49_over_25_of_its_held_value(tmp_path):
     folder = case_folder(tmp_path, "slice_a", 1.5e-6, 1e-14, 1e-14)
     row = noise_check.case_rows(folder, "slice_a", 10.0, noise.folding())[0]
-    held = 2 * noise.folding() * 100 * noise_check.density(noise_check.sigma(2e-18, 1e-10), FLO * 26 / 25, 1e-10) \
+    held = 2 * noise.folding() * 100 * noise_check.density(noise_check.sigma(2e-18, 1 / 12e9), FLO * 26 / 25, 1 / 12e9) \
         * (8.0 / 1.5) ** 2
     assert row["predicted"] == pytest.approx(49 / 25 * held, rel=1e-9)
 
@@ -176,6 +176,8 @@ def test_vcm_must_stay_20_db_under_its_held_figure(tmp_path, i_under_db, q_under
     folder = case_folder(tmp_path, "vcm", 1.5e-6, held_i * 10 ** (-i_under_db / 10), held_i * 10 ** (-q_under_db / 10))
     rows = noise_check.case_rows(folder, "vcm", 10.0, noise.folding())
     assert all(row["limit"] == pytest.approx(held_i / 100, rel=1e-9) for row in rows)
+    assert all(row["held"] == pytest.approx(held_i, rel=1e-9) for row in rows)
+    assert all(row["predicted"] == pytest.approx(held_i * 1e-20, rel=1e-9) for row in rows)
     assert all(row["passed"] for row in rows) is passed
 
 
@@ -228,3 +230,23 @@ def test_check_top_level_is_pocmix_with_vcm_split():
     assert len(injected) == 1 and injected[0][1:3] == ["vcm_bias", "vcm"]
     rebuilt = [["vcm" if word == "vcm_bias" else word for word in words] for words in check if words[0] != "vinject"]
     assert rebuilt == pocmix
+
+
+def all_cases(root, slice_b_offset_db=-1.0):
+    tone_folder(root, 10.0)
+    for name in ("source", "slice_a", "slice_c"):
+        case_folder(root, name, 1.5e-6, 0.8 * ahead_prediction(name), 0.8 * ahead_prediction(name))
+    level = ahead_prediction("slice_b") * 10 ** (slice_b_offset_db / 10)
+    case_folder(root, "slice_b", 1.5e-6, level, level)
+    held_i = noise_check.density(noise_check.sigma(noise_check.VCM_DENSITY, 1e-9), FLO / 25, 1e-9) * 0.1 ** 2
+    case_folder(root, "vcm", 1.5e-6, held_i * 1e-4, held_i * 1e-4)
+
+
+@pytest.mark.parametrize("offset_db, passed", [(-1.0, True), (1.5, False)])
+def test_report_judges_every_case(tmp_path, capsys, offset_db, passed):
+    all_cases(tmp_path, offset_db)
+    assert noise_check.report(tmp_path) is passed
+    output = capsys.readouterr().out
+    assert len(re.findall(r"(?m)^(source|slice_[abc]|vcm) +[IQ] ", output)) == 10
+    assert re.search(r"(?m)^slice_b +I .* {offset:.2f} ".format(offset=offset_db), output)
+    assert "vcm on I: 40.00 dB under the held figure on I" in output

@@ -1,13 +1,13 @@
-# noise_check: coinciding breakpoints stop the transient
+# noise_check: noise samples stop the transient
 
 ## Failure
 
-The first seeded-noise transients (noise_check deck, tt, 0.3 GHz LO, 1 ns record, cases vcm and tone) stopped at 250 ps with 'Timestep too small; time = 2.5e-10, timestep = 1.25e-23'. The tone case failed the same way with every noise source at zero, and a copy of the deck without the trrandom sources ran on.
+The first seeded-noise transients (noise_check deck, tt, 0.3 GHz LO, 1 ns records) stopped within 250 ps with 'Timestep too small ... timestep = 1.25e-23'. With samples of 50 ps starting at zero, the vcm case and the tone case, in which every noise source was zero, stopped at 250 ps. With the samples started 13 ps late, the source case ran through, but the slice_a and slice_b cases stopped at 213 ps, and again at 187.5 ps with the samples moved midway between clock edges.
 
 ## Cause
 
-trrandom sets a breakpoint at every sample, here every 50 ps. The clock's edges fall on a 41.7 ps grid at 2.4 GHz, so a sample step and a clock edge meet every 250 ps. The two breakpoints differ only by rounding, and the step between them is far below the minimum time step.
+trrandom sets a breakpoint at every sample. The clock's edges fall on a 41.7 ps grid at 2.4 GHz, so with 50 ps samples from zero a sample step and a clock edge meet every 250 ps, and two breakpoints that differ only by rounding leave a step far below the minimum. The slice cases failed for another reason: a trrandom current source stops the transient at its third sample wherever that falls, while a trrandom voltage source of the same deck runs on.
 
 ## Fix
 
-The noise samples start 13 ps late (tdelay in the deck), which keeps every sample step at least 3.7 ps from a clock edge. The vcm case uses 1 ns samples with the same delay.
+Samples last a whole number of the clock's edge grid (83 ps, and 1 ns for vcm) and start a quarter of a grid step late, so every sample step falls midway between clock breakpoints. The slice currents are driven by trrandom voltage sources through a 1 S transconductance.
