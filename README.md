@@ -137,7 +137,7 @@ The source resistor gives 65 to 72 % of the ahead term and the LNA most of the r
 
 ### 4.2 Seeded-noise check
 
-`make noise-check` holds the estimate against transients of the clocked chain at tt and 0.3 GHz LO. Each case injects one seeded white-noise source (trrandom with a fixed seed, samples held for 100 ps, or 1 ns for vcm) into the deck `benches/noise_check.sp`, whose top level is pocmix with a source placed between the bias block's vcm and the TIAs' vcm inputs. A test holds that top level equal to `cells/pocmix.spice` apart from that source. The same deck gives the held transfer of every source with an .ac run before its transient. The cases are listed in the following table.
+`make noise-check` holds the estimate against transients of the clocked chain at tt and 0.3 GHz LO. Each case injects one seeded white-noise source (trrandom with a fixed seed, samples held for 83 ps, twice the clock's edge grid, or 1 ns for vcm) into the deck `benches/noise_check.sp`, whose top level is pocmix with a source placed between the bias block's vcm and the TIAs' vcm inputs. A test holds that top level equal to `cells/pocmix.spice` apart from that source. The same deck gives the held transfer of every source with an .ac run before its transient. The cases are listed in the following table.
 
 | Case | Source | Density | Prediction |
 |---|---|---|---|
@@ -146,11 +146,24 @@ The source resistor gives 65 to 72 % of the ahead term and the LNA most of the r
 | slice_a, slice_b, slice_c | current into hr_core node sa, sb or sc | 2, 3 and 2 x 1e-18 A^2/Hz | 2 k w G_conv^2 S H^2 / H_s^2, w = 49/25 for A and C |
 | vcm | voltage between the bias block's vcm and the TIAs | 4e-13 V^2/Hz | S H_Q^2, and at least 20 dB under the held figure on I |
 
-H and H_s are the held transfers of the injected source and of the source EMF to I at the RF, and H_Q that of vcm to Q at LO/25. Each output spectrum, differential I and Q, is taken without a window from the last part of the run after 50 ns of settling, with its mean and slope removed, and averaged over 2 to 20 MHz. It must lie no more than 1 dB above its prediction, and the vcm case no more than 20 dB under its held figure on I. The spread given is one standard error of that mean, 1/sqrt(bins). A record shorter than 1.5 us never passes.
+H and H_s are the held transfers of the injected source and of the source EMF to I at the RF, and H_Q that of vcm to Q at LO/25. Each output spectrum, differential I and Q, is taken without a window from the last part of the run after 50 ns of settling, with its mean and slope removed, and averaged over 2 to 20 MHz. It must lie no more than 1 dB above its prediction, and in the vcm case at least 20 dB under the held figure on I. The spread given is one standard error of that mean, 1/sqrt(bins). A record shorter than 1.5 us never passes.
 
 The cases run in parallel with one ngspice thread each (`make -j`, NOISE_JOBS), into `build/noise-check/`. The 0.2 us development runs took about 4 core-seconds a simulated ns, because every noise sample is a breakpoint, so one 1.5 us case needs close to two core-hours. NOISE_RECORD=0.2e-6 gives a short development run.
 
-NOISECHECK
+No 1.5 us case has been run, because one takes close to two core-hours, so the check has not passed yet. Development runs of 0.2 us, each with 4 bins in the band, gave the figures below, which `python3 -m pocmix.noise_check report build/noise-check` printed. The tone case measured G_conv = 20.84 dB, against 20.84 dB in the gain bench at tt and 0.3 GHz LO. The tone and source cases ran with 50 ps samples starting 13 ps late, before the sample grid was changed (`doc/failures/noise_check-breakpoints.md`), and the other cases with the samples given above.
+
+| Case | Output | Measured (dB/Hz) | Prediction (dB/Hz) | Difference (dB) | Spread (dB) |
+|---|---|---|---|---|---|
+| source | I | -125.08 | -126.89 | +1.81 | 1.76 |
+| source | Q | -126.79 | -126.89 | +0.10 | 1.76 |
+| slice_a | I | -135.70 | -135.23 | -0.47 | 1.76 |
+| slice_a | Q | -135.03 | -135.23 | +0.20 | 1.76 |
+| slice_b | I | -131.80 | -133.68 | +1.88 | 1.76 |
+| slice_b | Q | -133.64 | -133.68 | +0.04 | 1.76 |
+| slice_c | I | -135.37 | -135.23 | -0.14 | 1.76 |
+| slice_c | Q | -138.18 | -135.23 | -2.95 | 1.76 |
+
+Every difference lies within two standard errors of zero, so these short records neither confirm nor refute the 1 dB bound. The vcm case lay 27.3 dB under its held figure on I (-143.97 dB/Hz) on I and 42.5 dB under it on Q. Its I spectrum falls by about 23 dB from 5 to 40 MHz, the shape of the baseband still settling after lo_rst, so the vcm reading on I is an upper bound set by the short record.
 
 ## 5 Documents
 
