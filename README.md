@@ -124,7 +124,7 @@ Every contributor of both listings is placed by its instance path, as the follow
 
 The bench prints nf_db (10 log10 F), nf_ssb_db (10 log10 2F), nf_ahead and nf_behind (the two terms as factors) and the five largest contributors of each term. It also prints nf_first_cut_db, the first cut's estimate, which scales the whole held figure on I at LO/25 by the measured static over conversion gain from the RF pin, and that ratio as static_over_conv_db. The first-cut figure charges the source's own noise the gain ratio, so it is printed and not judged.
 
-The table below gives the figures of `signoff sim signoff/pocmix.toml gain` on the schematic netlists of commit 259c19c, one run for each corner and LO.
+The table below gives the figures of `signoff sim signoff/pocmix.toml gain` on the schematic netlists of commit 259c19c, one run for each corner and LO given.
 
 | Corner | LO (GHz) | nf_db | nf_ssb_db | nf_ahead | nf_behind | nf_first_cut_db | static_over_conv_db | gain_db |
 |---|---|---|---|---|---|---|---|---|
@@ -132,8 +132,9 @@ The table below gives the figures of `signoff sim signoff/pocmix.toml gain` on t
 | tt | 0.1 | 4.25 | 7.26 | 1.469 | 1.191 | 14.66 | 6.13 | 26.33 |
 | ff_hot | 0.3 | 6.21 | 9.22 | 1.605 | 2.570 | 13.97 | 9.21 | 23.95 |
 | ff_hot | 0.1 | 5.96 | 8.97 | 1.613 | 2.332 | 17.46 | 7.07 | 24.20 |
+| ss_cold | 0.3 | 3.46 | 6.47 | 1.371 | 0.848 | 12.46 | 9.77 | 27.23 |
 
-The source resistor gives 65 to 72 % of the ahead term and the LNA most of the rest. The input pair and first-stage loads of the Q TIA give 76 to 78 % of the behind term, which reaches 2.57 times the source's converted noise at ff_hot and 0.3 GHz LO. ss_cold was not run with this bench.
+The source resistor gives 65 to 72 % of the ahead term and the LNA most of the rest. The input pair and first-stage loads of the Q TIA give 76 to 78 % of the behind term, which reaches 2.57 times the source's converted noise at ff_hot and 0.3 GHz LO. At ss_cold the held operating point converges with the 1 Tohm shunt of the bench, and ss_cold at 0.1 GHz LO was not run.
 
 ### 4.2 Seeded-noise check
 
