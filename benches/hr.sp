@@ -21,17 +21,18 @@ hr  harmonic rejection of the third and fifth LO harmonics
 .param tedge = {0.1/fclk}
 .param vtone = 6.325m
 .param tstop = {30n + 1/6e6}
-.param fref  = {flo+12e6}
-.param fhr3  = {3*flo-18e6}
-.param fhr5  = {5*flo+6e6}
+.param fref  = {flo+18e6}
+.param fhr3  = {3*flo+24e6}
+.param fhr5  = {5*flo+30e6}
 .csparam tstop = {tstop}
 .csparam fref  = {fref}
 .csparam fhr3  = {fhr3}
 .csparam fhr5  = {fhr5}
 
-* Reference at LO + 12 MHz, third harmonic at 3 LO - 18 MHz, fifth at 5 LO + 6 MHz,
-* on a 6 MHz grid. No product of the three up to fifth order reaches the 18 or
-* 6 MHz bin through LO harmonics 1, 7 or 9. Each tone is -40 dBm available.
+* Reference at LO + 18 MHz, third harmonic at 3 LO + 24 MHz, fifth at 5 LO + 30 MHz,
+* on a 6 MHz grid. No product of the three up to fifth order reaches the 24 or
+* 30 MHz bin through LO harmonics 1, 7 or 9, and none up to third order through
+* any other harmonic but the bin's own. Each tone is -40 dBm available.
 vrf1    rf_source rf_3  dc 0 ac 1 sin(0 {vtone} {fref})
 vrf3    rf_3      rf_5  dc 0 sin(0 {vtone} {fhr3})
 vrf5    rf_5      0     dc 0 sin(0 {vtone} {fhr5})
@@ -57,14 +58,14 @@ let front_hr5 = mag(v(xdut.xcore.gnb1)/v(rf_source))
 let front_hr5_db = 20*log10(front_hr5/ac1.front_ref)
 alter @vrf1[acmag] = 0
 alter @ibb[acmag] = 1
-ac lin 3 6e6 18e6
+ac lin 3 18e6 30e6
 let response = mag(v(q_p) - v(q_n))
-let baseband_6_db = 20*log10(response[0]/response[1])
-let baseband_18_db = 20*log10(response[2]/response[1])
+let baseband_24_db = 20*log10(response[1]/response[0])
+let baseband_30_db = 20*log10(response[2]/response[0])
 echo "front_hr3_db = $&ac2.front_hr3_db"
 echo "front_hr5_db = $&ac3.front_hr5_db"
-echo "baseband_6_db = $&baseband_6_db"
-echo "baseband_18_db = $&baseband_18_db"
+echo "baseband_24_db = $&baseband_24_db"
+echo "baseband_30_db = $&baseband_30_db"
 
 save v(i_p) v(i_n) v(q_p) v(q_n)
 tran 10p $&tstop

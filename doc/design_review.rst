@@ -240,7 +240,7 @@ were worst. Each finding below changed the plan.
      - serious
      - Two tones at -40 dBm, an own binding row at tt, less LNA gain and more slice
        current.
-     - iip3 bench, row iip3_transistor_dbm, not met. Sixteen recorded attempts show that
+     - iip3 bench, row iip3_transistor_dbm, not met. Seventeen recorded runs show that
        the plan's trade of LNA gain for slice current does not help, because the
        slices' output conductance, not their transconductance, sets the products
        (failure note on the chain IIP3). The row stays on the pending list.

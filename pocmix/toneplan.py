@@ -5,7 +5,7 @@
 import itertools
 
 # offsets from LO, 3 LO and 5 LO, and the baseband bins they land on
-OFFSETS = {"ref": (1, 12e6), "hr3": (3, -18e6), "hr5": (5, 6e6)}
+OFFSETS = {"ref": (1, 18e6), "hr3": (3, 24e6), "hr5": (5, 30e6)}
 WINDOW_S = 1 / 6e6
 PASSED_HARMONICS = (1, 7, 9)
 

@@ -158,7 +158,7 @@ def hr_run(tmp_path, i_levels, q_levels, front=(-3.0, -6.0)):
     time = np.linspace(0, 30e-9 + 1 / 6e6, 60001)
 
     def branch(levels):
-        return sum(level * np.cos(2 * np.pi * freq * time + 0.3) for level, freq in zip(levels, (12e6, 18e6, 6e6)))
+        return sum(level * np.cos(2 * np.pi * freq * time + 0.3) for level, freq in zip(levels, (18e6, 24e6, 30e6)))
 
     write(tmp_path / "hr.txt", {"time": time, "vi": branch(i_levels), "vq": branch(q_levels)})
     (tmp_path / "run.log").write_text(f"front_hr3_db = {front[0]}\nfront_hr5_db = {front[1]}\n")

@@ -26,6 +26,7 @@ Each attempt below changed one part of the chain and ran the iip3 deck by hand a
 | 13 | node resistance down by 1.5, TIA input stage doubled, gate coupling 4 pF behind 1.4 kohm | -11.11 | -9.74 |
 | 14 | 13 with node capacitors of 15 pF | -10.47 | -9.89 |
 | 15 | 13 with the switches 1.5 times wider | -10.20 | -8.14 |
+| 16 | gate coupling 4 pF behind 1.4 kohm alone, through `signoff sim` with the new phase_gen; gain 24.3 dB against 25.9 dB | -11.70 | -9.95 |
 
 Three mechanisms show in these runs, and the two products weigh them differently:
 
@@ -37,4 +38,4 @@ The lower figure of run 3 is a cancellation between the first two mechanisms, wh
 
 ## 3 Fix
 
-The design takes run 13: the node resistance near 140 ohm, the TIA input stage doubled with its Miller and common-mode sensing networks scaled, and the gate coupling sized for the RF (4 pF behind 1.4 kohm, design review R17), which no longer needs the settle bypass. The wider switches of run 15 gain 0.9 dB more but need a stronger phase_gen, and the TIA-side product needs a TIA that holds its virtual ground at 2 LO, which is a larger change. The row iip3_transistor_dbm stays open with the figure of the sign-off run, and these attempts are its record.
+None of the attempts reaches -10 dBm on both products, so the row iip3_transistor_dbm stays open, and these runs are its record. The design keeps the first cut's front end. The gate high-pass of run 16 lifts the upper product but costs 1.6 dB of gain, because the fourteen 1.4 kohm bias resistors together load the LNA output with about 100 ohm, and that gain loss raises the noise behind the switches by about 40 %, which ff_hot cannot afford. The doubled TIA of runs 2, 3 and 9 to 15 rings at start-up (failure note on the doubled TIA stage). The runs point to three next steps: wider switches with a stronger phase_gen (run 15, 0.9 dB), a TIA that holds its virtual ground at 2 LO, and a gate high-pass whose resistors do not load the LNA, for example one resistor per slice group to a buffered bias.
