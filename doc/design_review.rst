@@ -90,8 +90,9 @@ the fault now, or says that nothing covers it yet.
        80 minutes.
      - minor
      - Short transients in the noise and model benches, CPU time of each bench recorded.
-     - CPU times in the README. The hr run takes about 15 minutes of one core, so
-       the 8-minute budget is not met for it.
+     - CPU times in the README. An hr run takes about 9 minutes of one core on the
+       6 MHz tone grid, still above the 8-minute budget, and the whole sign-off run
+       about 174 core-minutes.
 
 2 Second review
 ===============

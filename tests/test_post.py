@@ -9,6 +9,8 @@ import pytest
 
 from pocmix import measure, noise, post
 
+from printout import figures
+
 FLO = 300e6
 
 
@@ -22,15 +24,6 @@ def write(path, columns):
     rows = np.column_stack([columns[name] for name in names])
     lines = [" ".join(names)] + [" ".join(f"{value:.12e}" for value in row) for row in rows]
     path.write_text("\n".join(lines) + "\n")
-
-
-def figures(text):
-    found = {}
-    for line in text.splitlines():
-        name, _, value = line.partition(" = ")
-        if value:
-            found[name] = float(value)
-    return found
 
 
 # ---------------------------------------------------------------------------

@@ -9,6 +9,8 @@ import pytest
 
 from pocmix import measure, post, startup
 
+from printout import figures
+
 RAMP = 1e-6
 RELEASE = 6.12e-6
 STOP = RELEASE + 3.2e-6
@@ -53,15 +55,6 @@ def write_run(folder, ramp=None, latch=None, operating_point=None):
     names = ["xdut.vcm", *values]
     row = [values["v(xdut.vcm)"], *values.values()]
     (folder / "startup_op.txt").write_text(" ".join(names) + "\n" + " ".join(f"{value:.10e}" for value in row) + "\n")
-
-
-def figures(text):
-    found = {}
-    for line in text.splitlines():
-        name, _, value = line.partition(" = ")
-        if value:
-            found[name] = float(value)
-    return found
 
 
 def run(folder, capsys, log=LOG):

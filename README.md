@@ -16,38 +16,38 @@ pocmix is a wideband harmonic-rejection downconverter for the IHP SG13G2 receive
 
 ## 1 Results
 
-The table below gives the figures of `.ci/run` on a clean clone of commit a670e36, which ran `signoff run signoff/pocmix.toml` on 2026-12-20 and ended SIGNOFF OPEN. Every figure is from a transistor simulation of the schematic netlists with estimated wire loads, since no block is drawn yet. No figure comes from a model, because the model is not built yet. Where a row runs at several corners or frequencies, the worst figure is given with the range of all of them.
+The table below gives the figures of `.ci/run` on a clean clone of commit 0269da4, which ran `signoff run signoff/pocmix.toml` on 2026-12-20 and ended SIGNOFF OPEN. Every figure is from a transistor simulation of the schematic netlists with estimated wire loads, since no block is drawn yet. No figure comes from a model, because the model is not built yet. Where a row runs at several corners or frequencies, the worst figure is given with the range of all of them.
 
 | Row | Limit | Worst | Unit | At | Status |
 |---|---|---|---|---|---|
-| Conversion gain, RF pin to differential I, tone at LO + LO/25 | at least 18 | 23.951 (23.951 to 27.832) | dB | ff_hot 0.3 GHz LO | met |
+| Conversion gain, RF pin to differential I, tone at LO + LO/25 | at least 18 | 23.951 (23.951 to 27.824) | dB | ff_hot 0.3 GHz LO | met, schematic |
 | Worst of HR3 and HR5 at 0.3 GHz LO, five mismatch seeds, extracted core | at least 45 | - | dB | - | not measured |
 | Worst of HR3 and HR5 at 0.3 GHz LO, five mismatch seeds, stretch | at least 60 | - | dB | - | not measured (stretch) |
-| Worst of HR3 and HR5 at 0.3 GHz LO, nominal devices | at least 45 | 72.531 | dB | tt 0.3 GHz LO | met |
-| Worst of HR3 and HR5 at 0.3 GHz LO, nominal devices, every corner | at least 45 | 66.01 (66.01 to 74.126) | dB | ss_cold 0.3 GHz LO | met |
-| Noise figure from 50 ohm, static .noise scaled by conversion over static gain | at most 7 | 17.422 (12.216 to 17.422) | dB | ff_hot 0.1 GHz LO | missed |
-| Supply power at 0.3 GHz LO | at most 40 | 31.328 | mW | tt 0.3 GHz LO | met |
+| Worst of HR3 and HR5 at 0.3 GHz LO, nominal devices | at least 45 | 66.67 | dB | tt 0.3 GHz LO | met, schematic |
+| Worst of HR3 and HR5 at 0.3 GHz LO, nominal devices, every corner | at least 45 | 61.589 (61.589 to 69.242) | dB | ss_cold 0.3 GHz LO | met, schematic |
+| Noise figure from 50 ohm, DSB estimate from .noise with one phase held (section 4.1) | at most 7 | 6.207 (3.177 to 6.207) | dB | ff_hot 0.3 GHz LO | met, schematic |
+| Supply power at 0.3 GHz LO | at most 40 | 30.819 | mW | tt 0.3 GHz LO | met, schematic |
 | In-band IIP3 at 0.3 GHz LO, model | at least -10 | - | dBm | - | not measured |
 | Median HR3 over 200 draws, two-stage less single-stage of equal unit area, model | at least 15 | - | dB | - | not measured |
 | Model against transistor conversion gain, magnitude of the difference | at most 1 | - | dB | - | not measured |
-| Least phase margin of every feedback loop, with its real loads | at least 45 | 58.84 (58.84 to 61.51) | deg | ss_cold | met |
-| Supply ramp end to every bias node within 1% of its final value | at most 2 | - | us | - | not measured |
+| Least phase margin of every feedback loop, with its real loads | at least 45 | 58.53 (58.53 to 61.26) | deg | ss_cold | met, schematic |
+| Supply ramp end to every bias node within 1% of its final value | at most 2 | 1.888 (1.08 to 1.888) | us | ss_cold | met, schematic |
 | Self-checking and reset benches of the control logic, failed checks | at most 0 | - |  | - | not measured |
 | Worst setup slack of the routed control logic, slow and fast, 5% derate | at least 0 | - | ns | - | not measured |
 | Worst hold slack of the routed control logic, slow and fast, 5% derate | at least 0 | - | ns | - | not measured |
 | Violations left by the router in the control logic | at most 0 | - |  | - | not measured |
-| Worst S11 at the RF pin, 0.1 to 0.312 GHz | at most -10 | -12.065 (-12.441 to -12.065) | dB | ss_cold | met |
-| Worst S11 at the RF pin, 0.05 to 1.5 GHz, the plan's LNA budget | at most -10 | -4.4487 (-4.6117 to -4.4487) | dB | ff_hot | missed (stretch) |
-| Clock cycles to one-hot after a 1 us clock stop | at most 8 | 8 (1 to 8) |  | ff_hot 3 GHz clock | met |
-| Least non-overlap gap between adjacent phases | at least 5, at most 25 | -4.66 (-4.66 to 24.84) | ps | ss_cold 3 GHz clock | missed |
-| Slowest 20 to 80 % edge at the switch gates | at most 40 | 32.171 (21.137 to 32.171) | ps | ss_cold 3 GHz clock | met |
-| Largest systematic deviation of the phase spacing | at most 0.1 | 2.8133 (0.18667 to 2.8133) | ps | ss_cold 3 GHz clock | missed |
-| TIA returns to its operating point from outputs at vdd | at least 1 | 1 |  | tt | met |
-| In-band IIP3 of the transistor chain at 0.3 GHz LO, two-tone transient | at least -10 | -15.197 | dBm | tt 0.3 GHz LO | missed (stretch) |
+| Worst S11 at the RF pin, 0.1 to 0.312 GHz | at most -10 | -12.062 (-12.438 to -12.062) | dB | ss_cold | met, schematic |
+| Worst S11 at the RF pin, 0.05 to 1.5 GHz, the plan's LNA budget | at most -10 | -4.447 (-4.611 to -4.447) | dB | ff_hot | missed, schematic (stretch) |
+| Clock cycles to one-hot after a 1 us clock stop | at most 8 | 2 (0 to 2) |  | ss_cold 3 GHz clock | met, schematic |
+| Least non-overlap gap between adjacent phases | at least 5, at most 25 | 27.82 (6.21 to 27.82) | ps | ss_cold 2.4 GHz clock | missed, schematic |
+| Slowest 20 to 80 % edge at the switch gates | at most 40 | 30.536 (21.087 to 30.536) | ps | ss_cold 2.4 GHz clock | met, schematic |
+| Largest systematic deviation of the phase spacing | at most 0.1 | 0.0133 (0.0067 to 0.0133) | ps | ss_cold 3 GHz clock | met, schematic |
+| TIA returns to its operating point from outputs at vdd | at least 1 | 1 |  | every corner | met, schematic |
+| In-band IIP3 of the transistor chain at 0.3 GHz LO, two-tone transient at -40 dBm | at least -10 | -13.067 | dBm | tt 0.3 GHz LO | missed, schematic |
 
-The five mismatch seeds of the hr row ran on the schematic core and gave 55.5 to 66.7 dB, which the bench prints as hr_worst_schematic_db and not as the row's figure. The noise figure is an estimate from .noise with phase 0 held, scaled by the ratio of the static gain to the conversion gain, because ngspice has no periodic noise analysis.
+The five mismatch seeds of the hr row ran on the schematic core and gave 56.3 to 66.1 dB, which the bench prints as hr_worst_schematic_db and not as the row's figure. The noise figure is an estimate from .noise with phase 0 held, because ngspice has no periodic noise analysis (section 4.1). The seeded-noise check of that estimate has not run with its full 1.5 us records yet (section 4.2).
 
-The rows still open, with their reasons, are in `signoff/pending`, which CI prints after every run. That run took 41 minutes on eight cores, 38 of them in the specification rows, against the 30 minutes that CI aims at.
+The rows still open, with their reasons, are in `signoff/pending`, which CI prints after every run. That run took 37 minutes on eight cores, where the crossed-corner runs of section 4.5 shared the cores for its first 15 minutes, and about 175 core-minutes (section 4.6).
 
 
 ## 2 Pins
@@ -78,7 +78,7 @@ On a new machine, with the IHP SG13G2 PDK under `PDK_ROOT`, ngspice 45 and the `
 make chain
 ```
 
-which prints the conversion gain, power and block currents at both LO ends and the harmonic rejection at 0.3 GHz LO, as three runs that took 5.6, 8.8 and 16.3 minutes of one core each in the sign-off run of section 1. The tests and the sign-off run with
+which prints the conversion gain, noise estimate, power and block currents at both LO ends and the harmonic rejection at 0.3 GHz LO, as three runs that took 6.7, 10.4 and 9.3 minutes of one core each in the sign-off run of section 1. The tests and the sign-off run with
 
 ```
 make check
@@ -90,20 +90,20 @@ which is the command that CI runs (`.ci/run` installs the Python packages first 
 
 ## 4 Testbenches
 
-Each whole-chain bench includes `benches/chain.spice`, which feeds the RF through 50 ohm and 2.2 nF, the clock through 50 ohm with 10 % edges, and loads every output pin with its rated load. lo_rst and settle are driven with 50 ps edges in place of pocmix_ctrl. The following table lists the benches with the time of one run at tt on one core, read from the same run, where eight single-thread runs shared eight cores.
+Each whole-chain bench includes `benches/chain.spice`, which feeds the RF through 50 ohm and 2.2 nF, the clock through 50 ohm with 10 % edges, and loads every output pin with its rated load. lo_rst and settle are driven with 50 ps edges in place of pocmix_ctrl. The following table lists the benches with the time of one run at tt on one core, read from the file times of its run folder in the sign-off run of section 1, where eight single-thread runs shared eight cores.
 
 | Bench | Kind | What it prints | Minutes at tt |
 |---|---|---|---|
-| gain | deck, .noise and .ac with phase 0 held, then a transient at LO + LO/25 | gain_db on I, Q gain, I/Q phase, power_mw, each supply current, least switch overdrive, nf_db and its parts (section 4.1) | 5.6 at 0.3 GHz LO, 8.8 at 0.1 GHz LO, before the held runs were added (about 0.3 more) |
-| hr | deck, transient with tones at LO + 12, 3 LO + 9 and 5 LO + 6 MHz | hr3 and hr5 on I and Q, hr_worst_db | 16.3 |
-| loop | command, Tian's two injections at a cut inside each loop | phase margin and crossover of every loop, loaded and unloaded, pm_worst_deg | 2.9 |
-| ring | deck, phase_gen alone with a 1 us clock stop | onehot_cycles, gap_ps, edge_ps, skew_ps, phase_gen current | 2.6 |
+| gain | deck, .noise and .ac with phase 0 held, then a transient at LO + LO/25 | gain_db on I, Q gain, I/Q phase, power_mw, each supply current, least switch overdrive, nf_db and its parts (section 4.1) | 6.7 at 0.3 GHz LO, 10.4 at 0.1 GHz LO |
+| hr | deck, .ac with phase 0 held, then a transient with tones at LO + 18, 3 LO + 24 and 5 LO + 30 MHz | hr3 and hr5 on I and Q, hr_worst_db, the front end's roll-off at 3 LO and 5 LO and HR with it taken out, the baseband response at the three bins | 8.8 to 9.3 a run, eight runs |
+| loop | command, Tian's two injections at a cut inside each loop | phase margin and crossover of every loop, loaded and unloaded, pm_worst_deg | 3.1 |
+| ring | deck, phase_gen alone with a 1 us clock stop | onehot_cycles, gap_ps, edge_ps, skew_ps, phase_gen current | 2.7 |
 | match | deck, .ac with phase 0 held | worst S11 in band and to 1.5 GHz | 0.1 |
-| iip3 | deck, two tones at LO + 12 and LO + 18 MHz, -25 dBm each | iip3_dbm from the products at 6 and 24 MHz | 8.0 |
+| iip3 | deck, two tones at LO + 12 and LO + 18 MHz, first -40 dBm each, then -25 dBm | iip3_dbm from the products at 6 and 24 MHz, the same at the LNA output and at the capacitor nodes, and iip3_large_dbm at -25 dBm | 14.9 for both transients |
 | tia_block | deck, one TIA with its equivalent source and rated load | open-loop gain, bandwidth, margins, latch recovery from outputs at vdd | 0.1 |
-| startup | deck, 1 us ramp of every supply and ibias, settle released 5.12 us after it, clock stopped, a second run from outputs at vdd | settle_us, each bias node's settling, final value and operating point | 1.1 of CPU, both runs, from `signoff sim` at tt |
+| startup | deck, 1 us ramp of every supply and ibias, settle released 5.12 us after it, clock stopped, a second run from outputs at vdd | settle_us, each bias node's settling, final value and operating point | 0.8 for both transients |
 
-The hr run exceeds the 8 CPU minutes budgeted for one whole-chain transient, because every clock edge of phase_gen holds the time step near 4 ps. The block benches `lna_block` and `bias_block` run by hand with `make block DECK=lna_block`.
+The block benches `lna_block` and `bias_block` run by hand with `make block DECK=lna_block`, and `make crossed` runs every block bench at the crossed corners (section 4.5).
 
 ### 4.1 Noise estimate
 
@@ -125,17 +125,18 @@ Every contributor of both listings is placed by its instance path, as the follow
 
 The bench prints nf_db (10 log10 F), nf_ssb_db (10 log10 2F), nf_ahead and nf_behind (the two terms as factors) and the five largest contributors of each term. It also prints nf_first_cut_db, the first cut's estimate, which scales the whole held figure on I at LO/25 by the measured static over conversion gain from the RF pin, and that ratio as static_over_conv_db. The first-cut figure charges the source's own noise the gain ratio, so it is printed and not judged.
 
-The table below gives the figures of `signoff sim signoff/pocmix.toml gain` on the schematic netlists of commit 259c19c, one run for each corner and LO given.
+The table below gives the gain bench's figures in the sign-off run of section 1, on the schematic netlists of commit 0269da4.
 
 | Corner | LO (GHz) | nf_db | nf_ssb_db | nf_ahead | nf_behind | nf_first_cut_db | static_over_conv_db | gain_db |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0.3 | 4.51 | 7.52 | 1.462 | 1.366 | 12.76 | 9.26 | 25.93 |
-| tt | 0.1 | 4.25 | 7.26 | 1.469 | 1.191 | 14.66 | 6.13 | 26.33 |
-| ff_hot | 0.3 | 6.21 | 9.22 | 1.605 | 2.570 | 13.97 | 9.21 | 23.95 |
-| ff_hot | 0.1 | 5.96 | 8.97 | 1.613 | 2.332 | 17.46 | 7.07 | 24.20 |
-| ss_cold | 0.3 | 3.46 | 6.47 | 1.371 | 0.848 | 12.46 | 9.77 | 27.23 |
+| tt | 0.3 | 4.52 | 7.53 | 1.462 | 1.367 | 12.77 | 9.27 | 25.93 |
+| tt | 0.1 | 4.25 | 7.26 | 1.469 | 1.192 | 14.72 | 6.37 | 26.32 |
+| ss_cold | 0.3 | 3.47 | 6.48 | 1.371 | 0.851 | 12.47 | 9.79 | 27.22 |
+| ss_cold | 0.1 | 3.18 | 6.19 | 1.376 | 0.702 | 12.34 | 4.75 | 27.82 |
+| ff_hot | 0.3 | 6.21 | 9.22 | 1.605 | 2.570 | 13.98 | 9.22 | 23.95 |
+| ff_hot | 0.1 | 5.96 | 8.97 | 1.613 | 2.333 | 17.50 | 7.46 | 24.20 |
 
-The source resistor gives 65 to 72 % of the ahead term and the LNA most of the rest. The input pair and first-stage loads of the Q TIA give 76 to 78 % of the behind term, which reaches 2.57 times the source's converted noise at ff_hot and 0.3 GHz LO. At ss_cold the held operating point converges with the 1 Tohm shunt of the bench, and ss_cold at 0.1 GHz LO was not run.
+The source resistor gives 65 to 72 % of the ahead term and the LNA most of the rest. The input pair and first-stage loads of the Q TIA give 76 to 78 % of the behind term, which reaches 2.57 times the source's converted noise at ff_hot and 0.3 GHz LO, just above the plan's budget of 2.5. At ss_cold the held operating point converges with the 1 Tohm shunt of the bench.
 
 ### 4.2 Seeded-noise check
 
@@ -166,6 +167,75 @@ No 1.5 us case has been run, because one takes close to two core-hours, so the c
 | slice_c | Q | -138.18 | -135.23 | -2.95 | 1.76 |
 
 Every difference lies within two standard errors of zero, so these short records neither confirm nor refute the 1 dB bound. The vcm case lay 27.3 dB under its held figure on I (-143.97 dB/Hz) on I and 42.5 dB under it on Q. Its I spectrum falls by about 23 dB from 5 to 40 MHz, the shape of the baseband still settling after lo_rst, so the vcm reading on I is an upper bound set by the short record.
+
+### 4.3 Linearity
+
+The iip3 bench reads the third-order products of two -40 dBm tones at LO + 12 and LO + 18 MHz on the outputs, on the LNA output at the RF and on the I sum of the capacitor nodes (5:7:5 weights on nodes 7, 0, 1 less nodes 3, 4, 5). The row iip3_transistor_dbm is binding at tt and is not met. The sign-off run of section 1 gave the figures below.
+
+| Figure | Products on | Intercept (dBm) |
+|---|---|---|
+| iip3_lower_dbm | outputs, 6 MHz | -11.02 |
+| iip3_upper_dbm | outputs, 24 MHz | -13.07 |
+| iip3_nodes_dbm | capacitor nodes, I sum | -12.45 |
+| iip3_lna_dbm | LNA output, LO + 6 and LO + 24 MHz | -1.43 |
+| iip3_large_dbm | outputs, tones of -25 dBm | -15.12 |
+
+The LNA output holds about -1.4 dBm, while the capacitor nodes already carry -12.5 dBm, so the slices with their switches and nodes set the intercept, and the TIAs take it little further.
+
+The slope of the products was checked by hand with the small-signal transient of benches/iip3.sp at -46 and -40 dBm per tone, at tt and 0.3 GHz LO, on the netlists of commit 0269da4. The products on the outputs rose by 23.5 dB (lower, slope 3.9) and 16.5 dB (upper, slope 2.75) for the 6 dB step, so the lower product fails the check of 3 within 0.5 and its -46 dBm intercept reads -8.3 dBm against -11.0 dBm at -40 dBm. On the capacitor nodes the intercepts moved by only 0.65 and 0.12 dB, a slope of 2.8 and 3.0. The lower product on the outputs is therefore the sum of two parts that do not scale alike, and the intercepts at -40 dBm are the figures to use. The runs that were made to raise the intercept are listed with their figures in `doc/failures/chain-iip3.md`.
+
+### 4.4 Harmonic rejection
+
+The hr bench takes the reference tone at LO + 18 MHz, the third harmonic at 3 LO + 24 MHz and the fifth at 5 LO + 30 MHz, each -40 dBm, and reads them in a 167 ns window on a 6 MHz grid. `tests/test_toneplan.py` enumerates the products of the three tones up to fifth order through LO harmonics 1, 7 and 9, and up to third order through every harmonic from 0 to 11 but the bin's own, and finds none on the 24 or 30 MHz bin. The 6 MHz plan first tried (LO + 12, 3 LO - 18, 5 LO + 6 MHz) put the sum of the reference and the fifth-harmonic tone on the HR3 bin through the sixth harmonic, which the wider search now rejects.
+
+Before its transient, the bench runs an .ac with phase 0 held. It prints the gain from the source to a slice gate at 3 LO and 5 LO relative to LO (front_hr3_db, front_hr5_db), and HR with that roll-off taken out (hr3_i_mixer_db and so on), which is the mixer's own rejection. It also prints the baseband response at the HR bins relative to the reference bin, from a current into node 2, which no switch loads in phase 0.
+
+The table gives the nominal runs of the sign-off run of section 1. The roll-off of the front end is -2.4 to -2.9 dB at 3 LO and -5.2 to -6.1 dB at 5 LO, and the baseband response at the 24 and 30 MHz bins lies 0.1 to 0.3 and 0.2 to 0.7 dB under that at 18 MHz.
+
+| Corner | HR3 I | HR5 I | HR3 Q | HR5 Q | HR3 I, mixer | HR5 I, mixer | HR3 Q, mixer | HR5 Q, mixer |
+|---|---|---|---|---|---|---|---|---|
+| tt | 66.67 | 74.36 | 74.19 | 77.60 | 64.01 | 68.69 | 71.53 | 71.93 |
+| ss_cold | 61.59 | 70.54 | 62.98 | 69.12 | 58.66 | 64.43 | 60.06 | 63.01 |
+| ff_hot | 69.24 | 76.32 | 75.58 | 77.60 | 66.84 | 71.07 | 73.17 | 72.35 |
+
+All figures are in dB. The first cut read 75.4 dB for HR3 on I at tt with the reference at LO + 12, HR3 at 3 LO + 9 and HR5 at 5 LO + 6 MHz in a 333 ns window. On the plan of this section, hand runs at tt of the hr bench gave 66.7 dB with the new phase_gen and 66.8 dB with the first cut's, so the lower figure follows the tone plan and its higher baseband offsets, where the node capacitors make the node impedance reactive (design review R8), and not the LO generator. The five mismatch seeds on the schematic core gave 58.7, 66.1, 59.3, 56.3 and 64.6 dB.
+
+### 4.5 Crossed corners
+
+`make crossed` runs lna_block, tia_block, bias_block, ring (3 GHz clock) and gain (0.3 GHz LO) once at four crossed corners, outside CI. The table gives the main figures of the run on the netlists of commit 0269da4 (`build/crossed/figures.txt`).
+
+| Bench | Figure | ss, 1.26 V, -20 C, res and cap wcs | ff, 1.14 V, 85 C, res and cap bcs | ss, 1.14 V, -20 C, res and cap bcs | ff, 1.26 V, 85 C, res and cap wcs |
+|---|---|---|---|---|---|
+| lna_block | S11 in band, dB | -12.06 | -11.79 | -12.91 | -10.96 |
+| lna_block | noise figure, dB | 1.19 | 1.41 | 1.37 | 1.23 |
+| tia_block | phase margin, differential and common mode, deg | 72.4, 74.5 | 62.9, 67.3 | 63.1, 59.6 | 72.2, 75.5 |
+| tia_block | latch recovered | 1 | 1 | 1 | 1 |
+| bias_block | vcm, V, and servo phase margin, deg | 0.420, 80.8 | 0.380, 86.1 | 0.380, 82.5 | 0.420, 84.4 |
+| ring | one-hot clocks, gap ps, edge ps | 1, 18.4, 24.8 | 0, 9.5, 23.8 | 1, 13.1, 29.5 | 0, 6.1, 21.7 |
+| ring | skew, ps | **0.153** | 0.007 | 0.013 | 0.007 |
+| gain | gain, dB, and nf_db | 28.25, 3.07 | 23.23, 6.69 | 24.50, 4.80 | 26.65, 4.61 |
+| gain | power, mW | 31.3 | 30.4 | 25.9 | 36.1 |
+
+Every block works at every crossed corner. One figure misses its row: the systematic phase spacing of phase_gen reads 0.153 ps at ss, 1.26 V and -20 C against 0.1 ps. The spacing error of one phase pair changes from one LO period to the next in that run (-0.000, +0.112 and +0.110 ps), so part of it is the time-step resolution of the bench. It stands on the pending list.
+
+### 4.6 CPU
+
+The sign-off run of section 1 spent the minutes of one core given below, read from the file times of each run folder. Every run is one ngspice thread, and the eight cores ran eight at a time.
+
+| Bench | Runs | Core-minutes |
+|---|---|---|
+| gain | 6 (3 corners, 2 LOs) | 50.6 |
+| hr | 8 (3 corners, 5 seeds at tt) | 71.4 |
+| iip3 | 1 (tt, two transients) | 14.9 |
+| ring | 6 (3 corners, 2 clocks) | 14.7 |
+| loop | 3 | 9.1 |
+| startup | 3 | 2.6 |
+| match, tia_block | 6 | 0.4 |
+| fault tia_miller_cap (loop at 3 corners) | 3 | about 9 |
+| pytest | 1 | 0.7 |
+| total | | about 174 |
+
+The run took 37 minutes on eight cores against the 45-minute bar, and about 174 core-minutes against the aim of 200. The iip3 run, 15 minutes of one core, is the longest single run.
 
 ## 5 Documents
 
