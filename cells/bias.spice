@@ -31,13 +31,13 @@ xcpgate  vdd     pgate   vdd  vdd  sg13_lv_pmos w=100u l=2u ng=10     $ about 2 
 
 * ---------------------------------------------------------------------------
 * vcm divider
-* The TIA steering and CMFB reference gates hang on vcm, and their charge
-* moves it while the TIAs start, so the divider is kept stiff.
 * ---------------------------------------------------------------------------
 
+* The TIA steering and CMFB reference gates hang on vcm, and their charge
+* moves it while the TIAs start, so the divider is kept stiff.
 xrtop1   vdd     vcm_a   vss       rppd w=1u l=51u                    $ 13.3 kohm unit, three equal units give vdd/3
-xrtop2   vcm_a   vcm     vss       rppd w=1u l=51u 
-xrbot    vcm     vss     vss       rppd w=1u l=51u 
+xrtop2   vcm_a   vcm     vss       rppd w=1u l=51u
+xrbot    vcm     vss     vss       rppd w=1u l=51u
 xcvcm    vcm     vss     cap_cmim w=58u l=58u                         $ 5 pF, 45 ns with 8.9 kohm
 
 * ---------------------------------------------------------------------------
