@@ -49,12 +49,12 @@ ibb     0 xdut.bb2 dc 0 ac 0
 * front end at the three tones, and the baseband response at the three bins,
 * with lo_rst holding phase 0
 ac lin 1 $&fref $&fref
-let front_ref = mag(v(xdut.xcore.gnb1)/v(rf_source))
+let front_ref = mag(v(xdut.gn3)/v(rf_source))
 ac lin 1 $&fhr3 $&fhr3
-let front_hr3 = mag(v(xdut.xcore.gnb1)/v(rf_source))
+let front_hr3 = mag(v(xdut.gn3)/v(rf_source))
 let front_hr3_db = 20*log10(front_hr3/ac1.front_ref)
 ac lin 1 $&fhr5 $&fhr5
-let front_hr5 = mag(v(xdut.xcore.gnb1)/v(rf_source))
+let front_hr5 = mag(v(xdut.gn3)/v(rf_source))
 let front_hr5_db = 20*log10(front_hr5/ac1.front_ref)
 alter @vrf1[acmag] = 0
 alter @ibb[acmag] = 1

@@ -54,8 +54,11 @@ xwsettle  settle_soft vss      cparasitic c=100f                            $ wi
 
 xlna    rf_in rf ib_lna settle_soft vdd_rf vss lna
 
-xcore   rf vbn vbp settle_soft lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7
-+       bb0 bb1 bb2 bb3 bb4 bb5 bb6 bb7 vdd_mix vss hr_core
+xsbias  rf vbn vbp settle_soft gn1 gn2 gn3 gn4 gn5 gn6 gn7 gp1 gp2 gp3 gp4 gp5 gp6 gp7
++       vdd_mix vss slice_bias
+
+xcore   gn1 gn2 gn3 gn4 gn5 gn6 gn7 gp1 gp2 gp3 gp4 gp5 gp6 gp7
++       lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 bb0 bb1 bb2 bb3 bb4 bb5 bb6 bb7 vdd_mix vss hr_core
 
 xrnet   bb0 bb1 bb2 bb3 bb4 bb5 bb6 bb7 sum_ip sum_in sum_qp sum_qn vss rnet
 

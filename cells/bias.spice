@@ -5,7 +5,7 @@
 .subckt bias ibias settle vcm vbn vbp ib_lna ib_i ib_q vdd vss
 
 * settle is left open inside: every node here settles well within the pulse,
-* and the slice gate bypass it drives sits in hr_core.
+* and the slice gate bypass it drives sits in slice_bias.
 
 * ---------------------------------------------------------------------------
 * Input mirror

@@ -22,7 +22,7 @@ xcpb        vdd    pbf    vdd    vdd    sg13_lv_pmos w=125u  l=4u  ng=10    $ MO
 * alone would outlast the 2 us start-up window at ss_cold. A transmission gate
 * is used, because pb sits near mid-rail, where either device alone is weak.
 xsetp       settle_b settle vdd  vdd    sg13_lv_pmos w=2u    l=0.13u        $ local settle inverter
-xsetn       settle_b settle vss  vss    sg13_lv_nmos w=1u    l=0.13u        $ as in hr_core
+xsetn       settle_b settle vss  vss    sg13_lv_nmos w=1u    l=0.13u        $ as in slice_bias
 xbypn       pb     settle   pbf  vss    sg13_lv_nmos w=4u    l=0.13u        $ a few kohm with its pair, 5 pF charges in tens of ns
 xbypp       pb     settle_b pbf  vdd    sg13_lv_pmos w=4u    l=0.13u        $ equal width, so the release charges largely cancel
 

@@ -14,9 +14,6 @@ SOURCE_OHM = 50.0
 SLOT_WEIGHTS = (41, 29, 0, -29, -41, -29, 0, 29)
 EDGE_SLICE_WEIGHT = 49 / 25
 
-# The slice gate networks sit in hr_core for now. They move to their own cell
-# later, and only this prefix changes then.
-SLICE_BIAS = r"xdut\.xcore\."
 
 # ---------------------------------------------------------------------------
 # Contributors
@@ -30,8 +27,8 @@ RULES = (
     # pattern                                                        place
     (r"rsource$",                                                    "source"),
     (r"xdut\.xlna\.",                                                "ahead"),
-    (SLICE_BIAS + r"x(?:cc[np]|rb[np]|sb[nmpq])(?P<slice>[abc])\d\.", "slice"),
-    (SLICE_BIAS + r"xset[np]\.",                                     "ahead"),
+    (r"xdut\.xsbias\.x(?:cc[np]|rb[np]|sb[nmpq])(?P<slice>[abc])\d\.", "slice"),
+    (r"xdut\.xsbias\.xset[np]\.",                                    "ahead"),
     (r"xdut\.xcore\.xm[np](?P<slice>[abc])\d\.",                     "slice"),
     (r"xdut\.xcore\.xs[abc][0-7]\.",                                 "behind"),
     (r"xdut\.xcore\.xcb[0-7][0-3]\.",                                "behind"),

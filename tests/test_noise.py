@@ -94,13 +94,13 @@ def test_behind_term_refers_to_the_converted_source():
 @pytest.mark.parametrize("device, weight", [
     ("n.xdut.xcore.xmna1.nsg13_lv_nmos", 49 / 25),
     ("n.xdut.xcore.xmpc2.nsg13_lv_pmos", 49 / 25),
-    ("n.xdut.xcore.xrbna2.nr1", 49 / 25),
-    ("r.xdut.xcore.xccpc1.r1", 49 / 25),
-    ("n.xdut.xcore.xsbqa1.nsg13_lv_pmos", 49 / 25),
+    ("n.xdut.xsbias.xrbna2.nr1", 49 / 25),
+    ("r.xdut.xsbias.xccpc1.r1", 49 / 25),
+    ("n.xdut.xsbias.xsbqa1.nsg13_lv_pmos", 49 / 25),
     ("n.xdut.xcore.xmnb2.nsg13_lv_nmos", 1.0),
-    ("n.xdut.xcore.xrbpb3.nr1", 1.0),
-    ("n.xdut.xcore.xsbnb1.nsg13_lv_nmos", 1.0),
-    ("n.xdut.xcore.xsetp.nsg13_lv_pmos", 1.0),
+    ("n.xdut.xsbias.xrbpb3.nr1", 1.0),
+    ("n.xdut.xsbias.xsbnb1.nsg13_lv_nmos", 1.0),
+    ("n.xdut.xsbias.xsetp.nsg13_lv_pmos", 1.0),
 ])
 def test_edge_slices_alone_take_49_over_25(device, weight):
     result = factor({"rsource": SOURCE, device: 0.5 * SOURCE}, {TIA: 0.0})
