@@ -7,7 +7,7 @@ CONFIG  := signoff/pocmix.toml
 PYTHON  ?= python3
 CORNER  ?= tt
 
-.PHONY: all test signoff check chain bench block crossed noise-check noise-cases clean FORCE
+.PHONY: all test signoff check chain bench block crossed converge noise-check noise-cases clean FORCE
 
 all: check
 
@@ -44,6 +44,13 @@ block:
 # block benches at the crossed corners, outside the sign-off run
 crossed:
 	benches/crossed.sh 4
+
+# hr at tt, as the sign-off run sets it and with gear at reltol 1e-4 and half
+# the step, outside the sign-off run
+converge:
+	signoff sim $(CONFIG) hr --corner tt --at flo=300e6 --samples 0 --out build/converge/loose
+	signoff sim $(CONFIG) hr --corner tt --at flo=300e6 --at converge=1 --samples 0 --out build/converge/tight
+	$(PYTHON) -m pocmix.converge build/converge/loose build/converge/tight | tee build/converge/report.txt; exit $${PIPESTATUS[0]}
 
 # ---------------------------------------------------------------------------
 # Noise estimate against seeded-noise transients, tt and 0.3 GHz LO

@@ -21,6 +21,7 @@ hr  harmonic rejection of the third and fifth LO harmonics
 .param tedge = {0.1/fclk}
 .param vtone = 6.325m
 .param tstop = {30n + 1/6e6}
+.param converge = 0
 .param fref  = {flo+18e6}
 .param fhr3  = {3*flo+24e6}
 .param fhr5  = {5*flo+30e6}
@@ -28,6 +29,7 @@ hr  harmonic rejection of the third and fifth LO harmonics
 .csparam fref  = {fref}
 .csparam fhr3  = {fhr3}
 .csparam fhr5  = {fhr5}
+.csparam converge = {converge}
 
 * Reference at LO + 18 MHz, third harmonic at 3 LO + 24 MHz, fifth at 5 LO + 30 MHz,
 * on a 6 MHz grid. No product of the three up to fifth order reaches the 24 or
@@ -67,8 +69,15 @@ echo "front_hr5_db = $&ac3.front_hr5_db"
 echo "baseband_24_db = $&baseband_24_db"
 echo "baseband_30_db = $&baseband_30_db"
 
+* converge = 1 repeats the transient with gear at reltol 1e-4 and half the
+* step, to show that the loose setting holds the rejection (make converge)
 save v(i_p) v(i_n) v(q_p) v(q_n)
-tran 10p $&tstop
+if converge > 0
+  option method=gear reltol=1e-4
+  tran 5p $&tstop
+else
+  tran 10p $&tstop
+end
 set wr_singlescale
 set wr_vecnames
 let vi = v(i_p) - v(i_n)

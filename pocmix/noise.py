@@ -20,26 +20,24 @@ EDGE_SLICE_WEIGHT = 49 / 25
 # ---------------------------------------------------------------------------
 
 # Instance-path rules, matched against the listing name without its onoise_
-# prefix and device letter. Exactly one rule must match each contributor.
-# A named group 'slice' marks a device of one slice, which takes the edge
-# weight for slices a and c.
+# prefix and device letter. Exactly one rule must match each contributor. A
+# device of slice A or C is an edge_slice, which takes the edge weight.
+# hr_core's own devices are placed by core_rules.
 RULES = (
-    # pattern                                                        place
-    (r"rsource$",                                                    "source"),
-    (r"xdut\.xlna\.",                                                "ahead"),
-    (r"xdut\.xsbias\.x(?:cc[np]|rb[np]|sb[nmpq])(?P<slice>[abc])\d\.", "slice"),
-    (r"xdut\.xsbias\.xset[np]\.",                                    "ahead"),
-    (r"xdut\.xcore\.xm[np](?P<slice>[abc])\d\.",                     "slice"),
-    (r"xdut\.xcore\.xs[abc][0-7]\.",                                 "behind"),
-    (r"xdut\.xcore\.xcb[0-7][0-3]\.",                                "behind"),
-    (r"xdut\.xrnet\.",                                               "behind"),
-    (r"xdut\.xtia_[iq]\.",                                           "behind"),
-    (r"rload_[iq]$",                                                 "behind"),
-    (r"xdut\.xbias\.",                                               "both"),
-    (r"xdut\.xsoft_",                                                "both"),
-    (r"xdut\.xpg\.",                                                 "both"),
-    (r"rclock$",                                                     "both"),
-    (r"xvth\.",                                                      "outside"),
+    # pattern                                                       place
+    (r"rsource$",                                                   "source"),
+    (r"xdut\.xlna\.",                                               "ahead"),
+    (r"xdut\.xsbias\.x(?:cc[np]|rb[np]|sb[nmpq])[ac]\d\.",          "edge_slice"),
+    (r"xdut\.xsbias\.x(?:cc[np]|rb[np]|sb[nmpq])b\d\.",             "ahead"),
+    (r"xdut\.xsbias\.xset[np]\.",                                   "ahead"),
+    (r"xdut\.xrnet\.",                                              "behind"),
+    (r"xdut\.xtia_[iq]\.",                                          "behind"),
+    (r"rload_[iq]$",                                                "behind"),
+    (r"xdut\.xbias\.",                                              "both"),
+    (r"xdut\.xsoft_",                                               "both"),
+    (r"xdut\.xpg\.",                                                "both"),
+    (r"rclock$",                                                    "both"),
+    (r"xvth\.",                                                     "outside"),
 )
 
 # Bench devices with no path to the outputs may add at most this share.
@@ -49,14 +47,75 @@ OUTSIDE_SHARE = 1e-6
 def place(name, rules=RULES):
     """Place of one contributor and its weight before the folding factor."""
     path = re.sub(r"^[a-z]\.", "", name)
-    found = [(rule_place, match) for pattern, rule_place in rules if (match := re.match(pattern, path))]
+    found = [rule_place for pattern, rule_place in rules if re.match(pattern, path)]
     if len(found) != 1:
         what = "no rule" if not found else f"{len(found)} rules"
         raise MeasureError(f"noise contributor {name} matches {what}")
-    rule_place, match = found[0]
-    if rule_place != "slice":
-        return rule_place, 1.0
-    return "ahead", EDGE_SLICE_WEIGHT if match["slice"] in "ac" else 1.0
+    if found[0] == "edge_slice":
+        return "ahead", EDGE_SLICE_WEIGHT
+    return found[0], 1.0
+
+
+# ---------------------------------------------------------------------------
+# hr_core devices
+# ---------------------------------------------------------------------------
+
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+EDGE_GATES = (1, 2, 6, 7)
+
+
+def core_devices(netlist_text):
+    """Name, nets and model of every instance in the hr_core subcircuit of a netlist."""
+    body = re.search(r"(?ims)^\.subckt\s+hr_core\b.*?$(.*?)^\.ends", netlist_text)
+    if not body:
+        raise MeasureError("the netlist holds no hr_core")
+    text = re.sub(r"\n\+", " ", body[1])
+    devices = []
+    for line in text.splitlines():
+        words = line.split()
+        if not words or not words[0].lower().startswith("x"):
+            continue
+        words = [word for word in words if "=" not in word]
+        if len(words) < 4:
+            raise MeasureError(f"cannot read hr_core line '{line[:80]}'")
+        devices.append((words[0].lower(), [net.lower() for net in words[1:-1]], words[-1].lower()))
+    if not devices:
+        raise MeasureError("hr_core holds no device")
+    return devices
+
+
+def core_rules(netlist_text):
+    """Rules for hr_core's devices from their connections.
+
+    Extraction renames the devices of the drawn core, so a slice transistor is
+    known by its gate net, a switch by its LO gate and a dummy by its shorted
+    terminals.
+    """
+    rules = []
+    for name, nets, model in core_devices(netlist_text):
+        if model == "cparasitic":
+            continue
+        if model == "cap_cmim":
+            where = "behind"
+        elif model in MOS_MODELS:
+            drain, gate, source = nets[:3]
+            slice_gate = re.fullmatch(r"g[np]([1-7])", gate)
+            if drain == gate == source:
+                where = "outside"
+            elif slice_gate:
+                where = "edge_slice" if int(slice_gate[1]) in EDGE_GATES else "ahead"
+            elif re.fullmatch(r"lo[0-7]", gate):
+                where = "behind"
+            else:
+                raise MeasureError(f"hr_core device {name} has its gate on {gate}")
+        else:
+            raise MeasureError(f"hr_core device {name} is a {model}")
+        rules.append((rf"xdut\.xcore\.{re.escape(name)}\.", where))
+    return tuple(rules)
+
+
+def rules_for(netlist_text):
+    return RULES + core_rules(netlist_text)
 
 
 def read_listing(path):

@@ -72,8 +72,12 @@ def gain(folder, flo, vdd):
 
 def noise_figures(folder, conversion_gain, pin_gain, figures):
     """Noise estimate of the held runs into figures; the largest contributors of each side."""
+    netlist = folder / "cells.spice"
+    if not netlist.is_file():
+        raise measure.MeasureError(f"{netlist} was not written")
     result = noise.estimate(noise.read_listing(folder / "noise_ahead.txt"),
-                            noise.read_listing(folder / "noise_behind.txt"), conversion_gain)
+                            noise.read_listing(folder / "noise_behind.txt"), conversion_gain,
+                            noise.rules_for(netlist.read_text()))
     figures["nf_db"] = 10 * math.log10(result["factor"])
     figures["nf_ssb_db"] = 10 * math.log10(2 * result["factor"])
     figures["nf_ahead"] = result["ahead"]

@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 import math
+from pathlib import Path
 
 import pytest
 
@@ -16,6 +17,11 @@ CONVERTED = 2 * GAIN ** 2 * SOURCE
 LNA = "n.xdut.xlna.xmn.nsg13_lv_nmos"
 BIAS = "n.xdut.xbias.xpvbn.nsg13_lv_pmos"
 TIA = "n.xdut.xtia_q.xmp_in_p.nsg13_lv_pmos"
+
+ROOT = Path(__file__).resolve().parents[1]
+SCHEMATIC = (ROOT / "cells" / "hr_core.spice").read_text()
+EXTRACTED = (ROOT / "tests" / "cases" / "hr_core_extracted.spice").read_text()
+RULES = noise.rules_for(SCHEMATIC)
 
 
 def folding_29_41_29():
@@ -42,7 +48,7 @@ def listing(tmp_path, name, devices):
     return noise.read_listing(path)
 
 
-def factor(ahead, behind, gain=GAIN, rules=noise.RULES):
+def factor(ahead, behind, gain=GAIN, rules=RULES):
     return noise.estimate(ahead, behind, gain, rules)
 
 
@@ -124,7 +130,7 @@ def test_bias_counts_on_both_sides():
 def test_moving_a_contributor_behind_moves_the_figure():
     ahead = {"rsource": SOURCE, LNA: 0.4 * SOURCE}
     behind = {"rsource": SOURCE, LNA: 0.3 * CONVERTED, TIA: 0.2 * CONVERTED}
-    moved = tuple((pattern, "behind" if pattern == r"xdut\.xlna\." else where) for pattern, where in noise.RULES)
+    moved = tuple((pattern, "behind" if pattern == r"xdut\.xlna\." else where) for pattern, where in RULES)
     before, after = factor(ahead, behind), factor(ahead, behind, rules=moved)
     assert before["factor"] == pytest.approx(1.4 * folding_29_41_29() + 0.2, rel=1e-9)
     assert after["factor"] - before["factor"] == pytest.approx(0.3 - 0.4 * folding_29_41_29(), rel=1e-9)
@@ -188,3 +194,41 @@ def test_bench_device_that_reaches_the_output_fails():
 def test_ahead_listing_without_the_source_fails():
     with pytest.raises(MeasureError, match="source resistor"):
         factor({LNA: SOURCE}, {TIA: 0.0})
+
+
+# ---------------------------------------------------------------------------
+# hr_core devices by their connections
+# ---------------------------------------------------------------------------
+
+def test_every_schematic_core_device_is_placed():
+    places = [where for _, where in noise.core_rules(SCHEMATIC)]
+    assert places.count("edge_slice") == 8
+    assert places.count("ahead") == 6
+    assert places.count("behind") == 24 + 32
+
+
+@pytest.mark.parametrize("device, place", [
+    ("n.xdut.xcore.x0.nsg13_lv_nmos", ("ahead", 49 / 25)),
+    ("n.xdut.xcore.x3.nsg13_lv_pmos", ("ahead", 1.0)),
+    ("n.xdut.xcore.x4.nsg13_lv_nmos", ("behind", 1.0)),
+    ("n.xdut.xcore.x5.nsg13_lv_nmos", ("outside", 1.0)),
+    ("r.xdut.xcore.x6.r1", ("behind", 1.0)),
+])
+def test_extracted_devices_are_placed_by_their_nets(device, place):
+    assert noise.place(device, noise.rules_for(EXTRACTED)) == place
+
+
+def test_extracted_names_do_not_reach_schematic_rules():
+    with pytest.raises(MeasureError, match="no rule"):
+        noise.place("n.xdut.xcore.x0.nsg13_lv_nmos", RULES)
+
+
+@pytest.mark.parametrize("text, message", [
+    (".subckt lna a b\n.ends\n", "no hr_core"),
+    (".subckt hr_core lo0 vss\nc1 lo0 vss 1f\n.ends\n", "no device"),
+    (".subckt hr_core sa gn1 vss\nx1 sa vss vss vss sg13_lv_nmos w=1u l=1u\n.ends\n", "gate on vss"),
+    (".subckt hr_core sa vss\nx1 sa vss rppd w=1u l=1u\n.ends\n", "rppd"),
+])
+def test_unreadable_core_fails(text, message):
+    with pytest.raises(MeasureError, match=message):
+        noise.core_rules(text)

@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -10,6 +11,8 @@ import pytest
 from pocmix import measure, noise, post
 
 from printout import figures
+
+ROOT = Path(__file__).resolve().parents[1]
 
 FLO = 300e6
 
@@ -77,6 +80,7 @@ def noise_runs(tmp_path, lna=0.5, tia=1.0):
     # held figure on I of 3 dB, static gain 40 dB from the pin
     (tmp_path / "noise_first_cut.txt").write_text(f"inoise_spectrum = {math.sqrt(2 * SOURCE_NOISE):.9e}\n")
     (tmp_path / "held_gain.txt").write_text("static_gain = 1.000000e+02\n")
+    (tmp_path / "cells.spice").write_text((ROOT / "cells" / "hr_core.spice").read_text())
 
 
 def test_gain_figures_of_a_known_chain(tmp_path, capsys):
@@ -117,7 +121,8 @@ def test_gain_bench_noise_terms_in_either_order(tmp_path, capsys, lna, tia):
     assert found["nf_behind"] == pytest.approx(tia, rel=1e-4)
 
 
-@pytest.mark.parametrize("name", ["noise_ahead.txt", "noise_behind.txt", "noise_first_cut.txt", "held_gain.txt"])
+@pytest.mark.parametrize("name", ["noise_ahead.txt", "noise_behind.txt", "noise_first_cut.txt", "held_gain.txt",
+                                  "cells.spice"])
 def test_gain_without_a_noise_run_fails(tmp_path, name):
     gain_run(tmp_path)
     (tmp_path / name).unlink()
