@@ -126,7 +126,7 @@ found the cases below.
        extracted one, and a drawn core with one heavier LO line would go unseen.
      - serious
      - A mismatch sample of the hr bench prints hr_worst_db only when hr_core comes
-       without the schematic's wire-load estimates, so the row stays unmet until the
+       with the extracted wire capacitors, so the row stays unmet until the
        extracted core is simulated.
      - test_post covers the rule. The configuration of kind analog for hr_core and
        a check of the 0.5 % LO line capacitance rule come with the layout and are

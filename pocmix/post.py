@@ -142,13 +142,13 @@ def hr(folder):
 
 
 def core_is_schematic(netlist):
-    """Whether the hr_core of a run still carries the schematic's estimated wire loads."""
+    """Whether the hr_core of a run is the schematic, which has no extracted wire capacitors."""
     if not netlist.is_file():
         raise measure.MeasureError(f"{netlist} was not written")
     body = re.search(r"(?ims)^\.subckt\s+hr_core\b(.*?)^\.ends", netlist.read_text())
     if not body:
         raise measure.MeasureError(f"{netlist} holds no hr_core")
-    return re.search(r"(?im)^x\S*\s.*\bcparasitic\b", body[1]) is not None
+    return re.search(r"(?im)^c\S*\s", body[1]) is None
 
 
 def printed(log, name):

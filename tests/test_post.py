@@ -215,6 +215,7 @@ def test_post_exits_nonzero_on_a_missing_run(tmp_path, monkeypatch):
 
 
 SCHEMATIC_CORE = ".subckt hr_core rf vss\nxwrf rf vss cparasitic c=120f\n.ends hr_core\n"
+DRAWN_SCHEMATIC_CORE = ".subckt hr_core bb0 vss\nxcb00 bb0 vss cap_cmim w=40.8u l=40.8u\n.ends hr_core\n"
 EXTRACTED_CORE = ".subckt hr_core rf vss\nc1 rf vss 1.2e-13\n.ends hr_core\n"
 
 
@@ -222,6 +223,7 @@ EXTRACTED_CORE = ".subckt hr_core rf vss\nc1 rf vss 1.2e-13\n.ends hr_core\n"
     ("", SCHEMATIC_CORE, "hr_worst_db"),
     ("10001", EXTRACTED_CORE, "hr_worst_db"),
     ("10001", SCHEMATIC_CORE, "hr_worst_schematic_db"),
+    ("10001", DRAWN_SCHEMATIC_CORE, "hr_worst_schematic_db"),
 ])
 def test_hr_of_a_mismatch_sample_needs_the_extracted_core(tmp_path, capsys, monkeypatch, seed, core, printed):
     monkeypatch.setenv("SIGNOFF_SEED", seed)
