@@ -7,7 +7,7 @@ CONFIG  := signoff/pocmix.toml
 PYTHON  ?= python3
 CORNER  ?= tt
 
-.PHONY: all test signoff check chain bench block crossed noise-check noise-cases clean FORCE
+.PHONY: all test layout signoff check chain bench block crossed noise-check noise-cases clean FORCE
 
 all: check
 
@@ -18,10 +18,20 @@ all: check
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	signoff run $(CONFIG)
 
 check: test signoff
+
+# ---------------------------------------------------------------------------
+# Layout
+# ---------------------------------------------------------------------------
+
+PYTHON_EXE ?= python3
+
+# hr_core from the kit's PCells, written to build/gds/hr_core.gds
+layout:
+	PYTHONPYCACHEPREFIX=$(CURDIR)/build/pycache $(PYTHON_EXE) layout/hr_core.py
 
 # ---------------------------------------------------------------------------
 # Benches while designing

@@ -25,9 +25,6 @@ xmnc1   sc     gn6   vss vss sg13_lv_nmos w=16u l=0.2u ng=4
 xmpc1   sc     gp6   vdd vdd sg13_lv_pmos w=48u l=0.2u ng=8
 xmnc2   sc     gn7   vss vss sg13_lv_nmos w=16u l=0.2u ng=4
 xmpc2   sc     gp7   vdd vdd sg13_lv_pmos w=48u l=0.2u ng=8
-xwsa    sa     vss  cparasitic c=80f
-xwsb    sb     vss  cparasitic c=80f
-xwsc    sc     vss  cparasitic c=80f
 
 * ---------------------------------------------------------------------------
 * Switch sets
@@ -37,35 +34,27 @@ xwsc    sc     vss  cparasitic c=80f
 xsa0    sa     lo0   bb1  vss sg13_lv_nmos w=40u l=0.13u ng=8
 xsb0    sb     lo0   bb0  vss sg13_lv_nmos w=40u l=0.13u ng=8
 xsc0    sc     lo0   bb7  vss sg13_lv_nmos w=40u l=0.13u ng=8
-xwlo0   lo0   vss  cparasitic c=60f
 xsa1    sa     lo1   bb2  vss sg13_lv_nmos w=40u l=0.13u ng=8
 xsb1    sb     lo1   bb1  vss sg13_lv_nmos w=40u l=0.13u ng=8
 xsc1    sc     lo1   bb0  vss sg13_lv_nmos w=40u l=0.13u ng=8
-xwlo1   lo1   vss  cparasitic c=60f
 xsa2    sa     lo2   bb3  vss sg13_lv_nmos w=40u l=0.13u ng=8
 xsb2    sb     lo2   bb2  vss sg13_lv_nmos w=40u l=0.13u ng=8
 xsc2    sc     lo2   bb1  vss sg13_lv_nmos w=40u l=0.13u ng=8
-xwlo2   lo2   vss  cparasitic c=60f
 xsa3    sa     lo3   bb4  vss sg13_lv_nmos w=40u l=0.13u ng=8
 xsb3    sb     lo3   bb3  vss sg13_lv_nmos w=40u l=0.13u ng=8
 xsc3    sc     lo3   bb2  vss sg13_lv_nmos w=40u l=0.13u ng=8
-xwlo3   lo3   vss  cparasitic c=60f
 xsa4    sa     lo4   bb5  vss sg13_lv_nmos w=40u l=0.13u ng=8
 xsb4    sb     lo4   bb4  vss sg13_lv_nmos w=40u l=0.13u ng=8
 xsc4    sc     lo4   bb3  vss sg13_lv_nmos w=40u l=0.13u ng=8
-xwlo4   lo4   vss  cparasitic c=60f
 xsa5    sa     lo5   bb6  vss sg13_lv_nmos w=40u l=0.13u ng=8
 xsb5    sb     lo5   bb5  vss sg13_lv_nmos w=40u l=0.13u ng=8
 xsc5    sc     lo5   bb4  vss sg13_lv_nmos w=40u l=0.13u ng=8
-xwlo5   lo5   vss  cparasitic c=60f
 xsa6    sa     lo6   bb7  vss sg13_lv_nmos w=40u l=0.13u ng=8
 xsb6    sb     lo6   bb6  vss sg13_lv_nmos w=40u l=0.13u ng=8
 xsc6    sc     lo6   bb5  vss sg13_lv_nmos w=40u l=0.13u ng=8
-xwlo6   lo6   vss  cparasitic c=60f
 xsa7    sa     lo7   bb0  vss sg13_lv_nmos w=40u l=0.13u ng=8
 xsb7    sb     lo7   bb7  vss sg13_lv_nmos w=40u l=0.13u ng=8
 xsc7    sc     lo7   bb6  vss sg13_lv_nmos w=40u l=0.13u ng=8
-xwlo7   lo7   vss  cparasitic c=60f
 
 * ---------------------------------------------------------------------------
 * Baseband capacitors
@@ -75,41 +64,33 @@ xcb00    bb0    vss  cap_cmim   w=40.8u l=40.8u
 xcb01    bb0    vss  cap_cmim   w=40.8u l=40.8u
 xcb02    bb0    vss  cap_cmim   w=40.8u l=40.8u
 xcb03    bb0    vss  cap_cmim   w=40.8u l=40.8u
-xwbb0   bb0    vss  cparasitic c=50f
 xcb10    bb1    vss  cap_cmim   w=40.8u l=40.8u
 xcb11    bb1    vss  cap_cmim   w=40.8u l=40.8u
 xcb12    bb1    vss  cap_cmim   w=40.8u l=40.8u
 xcb13    bb1    vss  cap_cmim   w=40.8u l=40.8u
-xwbb1   bb1    vss  cparasitic c=50f
 xcb20    bb2    vss  cap_cmim   w=40.8u l=40.8u
 xcb21    bb2    vss  cap_cmim   w=40.8u l=40.8u
 xcb22    bb2    vss  cap_cmim   w=40.8u l=40.8u
 xcb23    bb2    vss  cap_cmim   w=40.8u l=40.8u
-xwbb2   bb2    vss  cparasitic c=50f
 xcb30    bb3    vss  cap_cmim   w=40.8u l=40.8u
 xcb31    bb3    vss  cap_cmim   w=40.8u l=40.8u
 xcb32    bb3    vss  cap_cmim   w=40.8u l=40.8u
 xcb33    bb3    vss  cap_cmim   w=40.8u l=40.8u
-xwbb3   bb3    vss  cparasitic c=50f
 xcb40    bb4    vss  cap_cmim   w=40.8u l=40.8u
 xcb41    bb4    vss  cap_cmim   w=40.8u l=40.8u
 xcb42    bb4    vss  cap_cmim   w=40.8u l=40.8u
 xcb43    bb4    vss  cap_cmim   w=40.8u l=40.8u
-xwbb4   bb4    vss  cparasitic c=50f
 xcb50    bb5    vss  cap_cmim   w=40.8u l=40.8u
 xcb51    bb5    vss  cap_cmim   w=40.8u l=40.8u
 xcb52    bb5    vss  cap_cmim   w=40.8u l=40.8u
 xcb53    bb5    vss  cap_cmim   w=40.8u l=40.8u
-xwbb5   bb5    vss  cparasitic c=50f
 xcb60    bb6    vss  cap_cmim   w=40.8u l=40.8u
 xcb61    bb6    vss  cap_cmim   w=40.8u l=40.8u
 xcb62    bb6    vss  cap_cmim   w=40.8u l=40.8u
 xcb63    bb6    vss  cap_cmim   w=40.8u l=40.8u
-xwbb6   bb6    vss  cparasitic c=50f
 xcb70    bb7    vss  cap_cmim   w=40.8u l=40.8u
 xcb71    bb7    vss  cap_cmim   w=40.8u l=40.8u
 xcb72    bb7    vss  cap_cmim   w=40.8u l=40.8u
 xcb73    bb7    vss  cap_cmim   w=40.8u l=40.8u
-xwbb7   bb7    vss  cparasitic c=50f
 
 .ends hr_core
