@@ -1,4 +1,7 @@
-* 2 fF between lo0 and lo1, 8 fF from every line to vss
+* ---------------------------------------------------------------------------
+* lo_coupled.spice  lo0 and lo1 coupled by 2 fF
+* ---------------------------------------------------------------------------
+
 .subckt coupled lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 vss
 C0 lo0 vss 8f
 C1 lo1 vss 8f

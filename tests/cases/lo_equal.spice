@@ -1,4 +1,7 @@
-* eight LO lines, 10 fF each to vss
+* ---------------------------------------------------------------------------
+* lo_equal.spice  eight LO lines, 10 fF each to vss
+* ---------------------------------------------------------------------------
+
 .subckt equal lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 vss
 C0 lo0 vss 10f
 C1 lo1 vss 10f

@@ -1,4 +1,7 @@
-* one capacitor value is not a number
+* ---------------------------------------------------------------------------
+* lo_garbled.spice  one capacitor value is not a number
+* ---------------------------------------------------------------------------
+
 .subckt garbled lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 vss
 C0 lo0 vss 10f
 C1 lo1 vss 10f

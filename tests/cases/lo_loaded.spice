@@ -1,4 +1,7 @@
-* lo3 loaded by 0.8 fF more than the other seven
+* ---------------------------------------------------------------------------
+* lo_loaded.spice  lo3 loaded by 0.8 fF more
+* ---------------------------------------------------------------------------
+
 .subckt loaded lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 vss
 C0 lo0 vss 1e-14
 C1 lo1 vss 1e-14

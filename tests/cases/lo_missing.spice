@@ -1,4 +1,7 @@
-* lo7 is not in this netlist
+* ---------------------------------------------------------------------------
+* lo_missing.spice  lo7 is not in this netlist
+* ---------------------------------------------------------------------------
+
 .subckt missing lo0 lo1 lo2 lo3 lo4 lo5 lo6 vss
 C0 lo0 vss 10f
 C1 lo1 vss 10f
