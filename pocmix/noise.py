@@ -93,8 +93,6 @@ def core_rules(netlist_text):
     """
     rules = []
     for name, nets, model in core_devices(netlist_text):
-        if model == "cparasitic":
-            continue
         if model == "cap_cmim":
             where = "behind"
         elif model in MOS_MODELS:
