@@ -7,7 +7,7 @@ CONFIG  := signoff/pocmix.toml
 PYTHON  ?= python3
 CORNER  ?= tt
 
-.PHONY: all test layout signoff check chain bench block crossed converge noise-check noise-cases clean FORCE
+.PHONY: all test layout extract signoff check chain bench block crossed converge noise-check noise-cases clean FORCE
 
 all: check
 
@@ -19,7 +19,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # the drawn core on its own, then the whole chain on its extraction
-signoff: layout
+signoff: extract
 	signoff run signoff/hr_core.toml
 	signoff run $(CONFIG)
 
@@ -34,6 +34,14 @@ PYTHON_EXE ?= python3
 # hr_core from the kit's PCells, written to build/gds/hr_core.gds
 layout:
 	PYTHONPYCACHEPREFIX=$(CURDIR)/build/pycache $(PYTHON_EXE) layout/hr_core.py
+
+# Magic's extraction of the core, and the netlist that the chain benches
+# simulate: the same with each device's fingers merged into one instance,
+# which halves the time of a chain transient
+extract: layout
+	signoff extract signoff/hr_core.toml hr_core
+	mkdir -p build/merged
+	$(PYTHON) -m pocmix.fingers build/extracted/hr_core.spice > build/merged/hr_core.spice
 
 # ---------------------------------------------------------------------------
 # Benches while designing
