@@ -151,22 +151,22 @@ The source resistor gives 65 to 72 % of the ahead term and the LNA most of the r
 
 H and H_s are the held transfers of the injected source and of the source EMF to I at the RF, and H_Q that of vcm to Q at LO/25. Each output spectrum, differential I and Q, is taken without a window from the last part of the run after 50 ns of settling, with its mean and slope removed, and averaged over 2 to 20 MHz. It must lie no more than 1 dB above its prediction, and in the vcm case at least 20 dB under the held figure on I. The spread given is one standard error of that mean, 1/sqrt(bins). A record shorter than 1.5 us never passes.
 
-The cases run in parallel with one ngspice thread each (`make -j`, NOISE_JOBS), into `build/noise-check/`. The 0.2 us development runs took about 4 core-seconds a simulated ns, because every noise sample is a breakpoint, so one 1.5 us case needs close to two core-hours. NOISE_RECORD=0.2e-6 gives a short development run.
+The cases run in parallel with one ngspice thread each (`make -j`, NOISE_JOBS), into `build/noise-check/`. Every noise sample is a breakpoint, so a 1.5 us case took 61 to 70 minutes of one core, and the tone case 6 minutes. NOISE_RECORD=0.2e-6 gives a short development run, which never passes.
 
-No 1.5 us case has been run, because one takes close to two core-hours, so the check has not passed yet. Development runs of 0.2 us, each with 4 bins in the band, gave the figures below, which `python3 -m pocmix.noise_check report build/noise-check` printed. The tone case measured G_conv = 20.84 dB, against 20.84 dB in the gain bench at tt and 0.3 GHz LO. The tone and source cases ran with 50 ps samples starting 13 ps late, before the sample grid was changed (`doc/failures/noise_check-breakpoints.md`), and the other cases with the samples given above.
+`make noise-check` with 1.5 us records passed on commit a9def41, whose hr_core was still the schematic with its estimated wire loads, and printed the figures below (`build/noise-check/report.txt`). The tone case measured G_conv = 20.49 dB from the source EMF to I. Each figure is the mean over 28 bins from 2 to 20 MHz, and the spread is one standard error of that mean.
 
 | Case | Output | Measured (dB/Hz) | Prediction (dB/Hz) | Difference (dB) | Spread (dB) |
 |---|---|---|---|---|---|
-| source | I | -125.08 | -126.89 | +1.81 | 1.76 |
-| source | Q | -126.79 | -126.89 | +0.10 | 1.76 |
-| slice_a | I | -135.70 | -135.23 | -0.47 | 1.76 |
-| slice_a | Q | -135.03 | -135.23 | +0.20 | 1.76 |
-| slice_b | I | -131.80 | -133.68 | +1.88 | 1.76 |
-| slice_b | Q | -133.64 | -133.68 | +0.04 | 1.76 |
-| slice_c | I | -135.37 | -135.23 | -0.14 | 1.76 |
-| slice_c | Q | -138.18 | -135.23 | -2.95 | 1.76 |
+| source | I | -127.42 | -127.25 | -0.16 | 0.75 |
+| source | Q | -127.43 | -127.25 | -0.18 | 0.75 |
+| slice_a | I | -134.88 | -135.28 | +0.40 | 0.75 |
+| slice_a | Q | -136.63 | -135.28 | -1.35 | 0.75 |
+| slice_b | I | -134.59 | -133.74 | -0.86 | 0.75 |
+| slice_b | Q | -134.00 | -133.74 | -0.26 | 0.75 |
+| slice_c | I | -134.84 | -135.28 | +0.43 | 0.75 |
+| slice_c | Q | -135.53 | -135.28 | -0.25 | 0.75 |
 
-Every difference lies within two standard errors of zero, so these short records neither confirm nor refute the 1 dB bound. The vcm case lay 27.3 dB under its held figure on I (-143.97 dB/Hz) on I and 42.5 dB under it on Q. Its I spectrum falls by about 23 dB from 5 to 40 MHz, the shape of the baseband still settling after lo_rst, so the vcm reading on I is an upper bound set by the short record.
+Every case lies within 1 dB above its prediction, as the check requires, and within two standard errors of it, so the estimate's source term, folding factor and 49/25 weight of the A and C slices hold on the clocked chain within about 1.5 dB. The vcm case lay 44.7 dB under the held figure on I (-143.47 dB/Hz) on I and 43.9 dB under it on Q, against the 20 dB required.
 
 ### 4.3 Linearity
 
