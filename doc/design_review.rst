@@ -128,9 +128,9 @@ found the cases below.
      - A mismatch sample of the hr bench prints hr_worst_db only when hr_core comes
        with the extracted wire capacitors, so the row stays unmet until the
        extracted core is simulated.
-     - test_post covers the rule. The configuration of kind analog for hr_core and
-       a check of the 0.5 % LO line capacitance rule come with the layout and are
-       not built yet.
+     - test_post covers the rule. signoff/hr_core.toml, of kind analog, holds the
+       drawn core to DRC, LVS and row lo_cap_spread_pct (0.5 %), and its fault
+       lo_line_load loads one LO line.
    * - S3
      - pocmix_ctrl can end settle and raise ready before the bias has settled, since the
        frequency of clk is not given.
@@ -269,9 +269,12 @@ were worst. Each finding below changed the plan.
        nodes.
      - minor
      - slice_bias apart from hr_core, coupling sized for the RF.
-     - Not built yet; it comes with the drawn core. A coupling of 4 pF behind
-       1.4 kohm was tried for IIP3 and cost 1.6 dB of gain, because the fourteen bias
-       resistors together load the LNA output with about 100 ohm.
+     - slice_bias holds fourteen 3 pF couplings behind 1 Mohm, and hr_core holds
+       only the slices, switches and node capacitors (0.0731 mm2 drawn). gain bench
+       at tt and 0.3 GHz LO: 25.58 dB and nf_db 4.70 dB on the schematic. A
+       coupling of 4 pF behind 1.4 kohm, tried earlier for IIP3, cost 1.6 dB of
+       gain, because the fourteen bias resistors together load the LNA output
+       with about 100 ohm.
 
 5 Review of the revised plan
 ============================
@@ -323,7 +326,10 @@ figures and worked cases by hand.
      - Layout: a capacitance-only extraction cannot see LO-line resistance.
      - minor
      - Every LO line drawn alike, the script prints each line's resistance.
-     - Not built yet; it comes with the drawn core.
+     - make layout prints 9.553 ohm for each of the eight lines (spread 0.000
+       ohm, limit 0.4 ohm). Their extracted capacitances agree within 0.049 %,
+       row lo_cap_spread_pct of the hr_core configuration, which the layout
+       fault lo_line_load (lo3 drawn 0.1 um wider, 0.83 %) fails.
    * - V7
      - The first cut's noise note quoted 6.2 dB for a noiseless receiver, while the
        measured G_static/G_conv is 9.3 dB at tt.
