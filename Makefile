@@ -48,11 +48,11 @@ extract: layout
 # ---------------------------------------------------------------------------
 
 # whole chain at one corner, printing gain and harmonic rejection
-chain:
+chain: extract
 	signoff sim $(CONFIG) gain hr --corner $(CORNER) --samples 0
 
 # any bench of the configuration: make bench BENCH=loop CORNER=ss_cold
-bench:
+bench: extract
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # a block testbench by hand at tt: make block DECK=lna_block
@@ -67,7 +67,7 @@ crossed:
 
 # hr at tt, as the sign-off run sets it and with gear at reltol 1e-4 and half
 # the step, outside the sign-off run
-converge:
+converge: extract
 	signoff sim $(CONFIG) hr --corner tt --at flo=300e6 --samples 0 --out build/converge/loose
 	signoff sim $(CONFIG) hr --corner tt --at flo=300e6 --at converge=1 --samples 0 --out build/converge/tight
 	$(PYTHON) -m pocmix.converge build/converge/loose build/converge/tight | tee build/converge/report.txt; exit $${PIPESTATUS[0]}

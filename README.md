@@ -7,12 +7,14 @@
 pocmix is a wideband harmonic-rejection downconverter for the IHP SG13G2 receiver of a software-defined radio. It takes an RF input between 0.1 and 0.3 GHz LO, delivers differential I and Q baseband voltages, and rejects the 3rd and 5th LO harmonics in two polyphase stages. Seven unit slices weighted 2:3:2 at RF and two TIAs summing 5:7:5 at baseband multiply to 29:41:29, close to 1:√2:1. Every block is transistor-level SPICE on sg13_lv devices, rppd resistors and cap_cmim capacitors.
 
 ```
- rf_in -> lna -> 7 slices (A=2, B=3, C=2) -> 3 x 8 switches -> bb0..bb7 (8 x 10 pF)
-                                   ^ lo0..lo7                     |
- clk_in (8 f_LO) -> phase_gen -----+                   rnet 5:7:5 (8 groups, 17 units a node)
- lo_rst ---------/                                         |                |
- ibias, settle -> bias (vcm, vbn, vbp, block currents)  tia (I) -> i_p i_n  tia (Q) -> q_p q_n
+ rf_in -> lna -> slice_bias -> 7 slices (A=2, B=3, C=2) -> 3 x 8 switches -> bb0..bb7 (8 x 10 pF)
+                                          ^ lo0..lo7  \_______________ hr_core (drawn) _______/
+ clk_in (8 f_LO) -> phase_gen ------------+                   rnet 5:7:5 (8 groups, 17 units a node)
+ lo_rst ---------/                                                |                |
+ ibias, settle -> bias (vcm, vbn, vbp, block currents)         tia (I) -> i_p i_n  tia (Q) -> q_p q_n
 ```
+
+hr_core, the part of the chain that sets the harmonic rejection, is drawn (section 5). Its extraction is simulated in every whole-chain testbench, and the other blocks are schematics.
 
 ## 1 Results
 
@@ -84,7 +86,7 @@ which prints the conversion gain, noise estimate, power and block currents at bo
 make check
 ```
 
-which is the command that CI runs (`.ci/run` installs the Python packages first and prints `signoff/pending` at the end).
+which is the command that CI runs (`.ci/run` installs the Python packages first and prints `signoff/pending` at the end). Both first draw and extract hr_core (`make layout`, `make extract`), which needs the klayout Python module that `$PYTHON_EXE` or `python3` provides.
 
 `signoff` is a tool that the project needs and does not contain. It runs the benches at the typical, slow and fast corners, with fixed-seed mismatch where a row asks for it, and holds every figure to its limit. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on the pending list. Python 3.11 with numpy, scipy and pytest serves the measurement package in `pocmix/`.
 
@@ -237,6 +239,25 @@ The sign-off run of section 1 spent the minutes of one core given below, read fr
 
 The run took 37 minutes on eight cores against the 45-minute bar, and about 174 core-minutes against the aim of 200. The iip3 run, 15 minutes of one core, is the longest single run.
 
-## 5 Documents
+## 5 Layout
+
+hr_core is drawn by `layout/hr_core.py`, a klayout.db script that places the kit's PCells one at a time and draws the wiring as rectangles. `make layout` runs it with `$PYTHON_EXE` and writes `build/gds/hr_core.gds`, which is never committed. The core measures 336 x 217.5 um, 0.0731 mm2, of which the 32 capacitor units take 0.053 mm2.
+
+![hr_core](doc/hr_core.png)
+
+The capacitor array fills the upper part. Each node capacitor is four 2.5 pF units in a common-centroid array of four rows and eight columns, and TopMetal2 tracks join each unit's top plate to its node's Metal4 track in the bus of eight below the array. The bottom plates share one Metal5 sheet on vss. Under the bus, the slices stand in one row in the order A B C B C B A with a dummy slice at each end, so each group has its centroid at the centre, NMOS below and PMOS above the tap strips. The switch array to the right holds one tile per LO phase, with two dummy tiles at each side because Magic couples wires up to 8 um apart. Each LO line enters at the bottom edge and runs straight up one Metal3 track past its three switches (sets C, B and A from the bottom), with the same width, length and via count in every tile, and no line wraps around.
+
+The script prints each LO line's resistance from its drawn geometry and the typical sheet and via resistances of the kit. The following table gives these with the capacitance of each line in the extraction.
+
+| Line | lo0 | lo1 | lo2 | lo3 | lo4 | lo5 | lo6 | lo7 |
+|---|---|---|---|---|---|---|---|---|
+| Resistance (ohm) | 9.553 | 9.553 | 9.553 | 9.553 | 9.553 | 9.553 | 9.553 | 9.553 |
+| Extracted wire capacitance (fF) | 10.663 | 10.663 | 10.655 | 10.655 | 10.655 | 10.655 | 10.656 | 10.659 |
+
+The resistances agree exactly, against the 0.4 ohm allowed, and the capacitances within 0.049 % of their mean, against the 0.5 % of row lo_cap_spread_pct. `signoff run signoff/hr_core.toml` holds the drawn core alone to the kit's DRC, to LVS against `cells/hr_core.spice` and to that row, and plants the layout fault `tests/faults/lo_line_load.patch`, which draws lo3 0.1 um wider and reads 0.83 %. Its run in the sign-off of section 1 ended SIGNOFF PASS.
+
+`make extract` runs `signoff extract` on the core and then `pocmix/fingers.py`, which merges the fingers of each device, written by Magic as single devices, into one instance with ng and the added junction areas, leaves out the shorted dummies and keeps every wire capacitor. The whole-chain benches simulate that netlist, which halves their time (`doc/failures/chain-extracted-cpu.md`). The two forms differ to the kit's model in the gate capacitance of the finger ends, 57 against 43 fF for one switch. At tt and 0.3 GHz LO the gain bench gave 25.60 dB with the fingers apart and 25.72 dB merged, and the hr bench 67.44 and 67.88 dB for the worst HR (signoff sim, one run each).
+
+## 6 Documents
 
 `doc/design_review.rst` holds the review of the plan and how each fault is covered. `doc/failures/` holds a short note on each design failure met on the way, with its cause and fix.
