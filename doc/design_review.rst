@@ -263,7 +263,9 @@ were worst. Each finding below changed the plan.
      - minor
      - Checked at review (72.44 against 72.53 dB). make converge repeats it on the
        extracted core.
-     - Not built yet; it comes with the drawn core.
+     - make converge on the extracted core at tt and 0.3 GHz LO: worst HR 67.88 dB
+       at the chain's setting and 67.82 dB with gear at reltol 1e-4 and half the
+       step, every figure within 0.16 dB (outside CI).
    * - R17
      - Core area: the 14 slice coupling capacitors of 10 pF outweigh the 80 pF of
        nodes.

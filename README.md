@@ -258,6 +258,15 @@ The resistances agree exactly, against the 0.4 ohm allowed, and the capacitances
 
 `make extract` runs `signoff extract` on the core and then `pocmix/fingers.py`, which merges the fingers of each device, written by Magic as single devices, into one instance with ng and the added junction areas, leaves out the shorted dummies and keeps every wire capacitor. The whole-chain benches simulate that netlist, which halves their time (`doc/failures/chain-extracted-cpu.md`). The two forms differ to the kit's model in the gate capacitance of the finger ends, 57 against 43 fF for one switch. At tt and 0.3 GHz LO the gain bench gave 25.60 dB with the fingers apart and 25.72 dB merged, and the hr bench 67.44 and 67.88 dB for the worst HR (signoff sim, one run each).
 
+`make converge` runs the hr bench at tt and 0.3 GHz LO on the extracted core twice, at the chain's trapezoidal setting and with gear at reltol 1e-4 and half the time step, and requires every HR figure to agree within 1 dB. On commit 033076d it printed the following, and passed. The tight run took 21 minutes of one core against 7.5.
+
+| Figure | Chain setting (dB) | Gear, reltol 1e-4, half step (dB) |
+|---|---|---|
+| HR3 on I | 67.88 | 67.82 |
+| HR5 on I | 75.09 | 75.07 |
+| HR3 on Q | 75.78 | 75.62 |
+| HR5 on Q | 78.39 | 78.35 |
+
 ## 6 Documents
 
 `doc/design_review.rst` holds the review of the plan and how each fault is covered. `doc/failures/` holds a short note on each design failure met on the way, with its cause and fix.
