@@ -256,7 +256,7 @@ The script prints each LO line's resistance from its drawn geometry and the typi
 
 The resistances agree exactly, against the 0.4 ohm allowed, and the capacitances within 0.049 % of their mean, against the 0.5 % of row lo_cap_spread_pct. `signoff run signoff/hr_core.toml` holds the drawn core alone to the kit's DRC, to LVS against `cells/hr_core.spice` and to that row, and plants the layout fault `tests/faults/lo_line_load.patch`, which draws lo3 0.1 um wider and reads 0.83 %. Its run in the sign-off of section 1 ended SIGNOFF PASS.
 
-`make extract` runs `signoff extract` on the core and then `pocmix/fingers.py`, which merges the fingers of each device, written by Magic as single devices, into one instance with ng and the added junction areas, leaves out the shorted dummies and keeps every wire capacitor. The whole-chain benches simulate that netlist, which halves their time (`doc/failures/chain-extracted-cpu.md`). The two forms differ to the kit's model in the gate capacitance of the finger ends, 57 against 43 fF for one switch. At tt and 0.3 GHz LO the gain bench gave 25.60 dB with the fingers apart and 25.72 dB merged, and the hr bench 67.44 and 67.88 dB for the worst HR (signoff sim, one run each).
+`make extract` runs `signoff extract` on the core and then `pocmix/fingers.py`, which merges the fingers of each device, written by Magic as single devices, into one instance with ng and the added junction areas, leaves out the shorted dummies and keeps every wire capacitor. The whole-chain benches simulate that netlist, which halves their time (`doc/failures/chain-extracted-cpu.md`). The two forms differ to the kit's model in the gate capacitance of the finger ends, 57 against 43 fF for one switch. At tt and 0.3 GHz LO the gain bench gave 25.60 dB with the fingers apart and 25.72 dB merged, and the hr bench 67.44 and 67.88 dB for the worst HR (signoff sim, one run each, on commit 3e10c4c with the fingers apart and on 033076d merged).
 
 `make converge` runs the hr bench at tt and 0.3 GHz LO on the extracted core twice, at the chain's trapezoidal setting and with gear at reltol 1e-4 and half the time step, and requires every HR figure to agree within 1 dB. On commit 033076d it printed the following, and passed. The tight run took 21 minutes of one core against 7.5.
 
