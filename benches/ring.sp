@@ -16,7 +16,7 @@ ring: phase_gen clock gap and restart
 .param vclk      = 0.6
 .param tramp     = 200p
 .param tstart    = 1n
-.param nrun      = 56
+.param nrun      = 72
 .param tgap      = 1u
 .param nrestart  = 32
 .param trelease  = {tstart + 6.3*tclk}
@@ -120,20 +120,27 @@ let buf  = tclock - tsrc - tc*floor((tclock - tsrc)/tc)
 let tw   = tphase + 0.5*tc
 let tw2  = tw + 16*tc
 
-* edges of every phase
+* edges of every phase. The rise used for the spacing is the mean over four
+* LO periods, less whole periods, because one edge read alone carries about
+* 0.1 ps of time-step noise.
 let trise = vector(8)
 let tfall = vector(8)
 let erise = vector(8)
 let efall = vector(8)
+let tmean = vector(8)
 foreach k 0 1 2 3 4 5 6 7
   meas tran tr$k when v(lo$k)=$&vhalf rise=1 td=$&tw
   meas tran tf$k when v(lo$k)=$&vhalf fall=1 td=$&tw
   meas tran er$k trig v(lo$k) val=$&vlow  rise=1 td=$&tw targ v(lo$k) val=$&vhigh rise=1 td=$&tw
   meas tran ef$k trig v(lo$k) val=$&vhigh fall=1 td=$&tw targ v(lo$k) val=$&vlow  fall=1 td=$&tw
+  meas tran rb$k when v(lo$k)=$&vhalf rise=2 td=$&tw
+  meas tran rc$k when v(lo$k)=$&vhalf rise=3 td=$&tw
+  meas tran rd$k when v(lo$k)=$&vhalf rise=4 td=$&tw
   let trise[$k] = tr$k
   let tfall[$k] = tf$k
   let erise[$k] = er$k
   let efall[$k] = ef$k
+  let tmean[$k] = (tr$k + rb$k + rc$k + rd$k - 48*tc)/4
 end
 
 * gap, spacing and edges over the eight pairs
@@ -145,7 +152,7 @@ while k < 8
   let kn = k + 1 - 8*floor((k + 1)/8)
   let gap = trise[kn] - tfall[k]
   let gap = gap - 8*tc*floor(gap/(8*tc) + 0.5)
-  let spacing = trise[kn] - trise[k]
+  let spacing = tmean[kn] - tmean[k]
   let spacing = spacing - 8*tc*floor(spacing/(8*tc))
   let dev = abs(spacing - tc)
   if gap < gapmin
