@@ -176,8 +176,12 @@ Each has a note with its cause among the design failures.
        its load capacitor has its corner near 17 MHz, so the static gain and the
        estimate grow by that much. At 4 MHz the excess is 7.7 dB.
      - serious
-     - Open. The LNA load must stay low in impedance down to 4 MHz.
-     - noise bench, row nf_db, on the pending list.
+     - Superseded by the estimate of R11, which reads the noise ahead of the
+       switches at the RF and no longer scales the held figure by the static gain.
+       The LNA load is unchanged.
+     - gain bench, row nf_db, met at every corner and both LOs. The first cut's
+       figure, which still carries the excess, is printed as nf_first_cut_db and
+       not judged.
    * - F2
      - Noise and loop benches: with lo_rst held and the clock stopped, every LO line
        sat high in the operating point, and at ss_cold the operating point of
@@ -241,7 +245,8 @@ were worst. Each finding below changed the plan.
      - serious
      - Two tones at -40 dBm, an own binding row at tt, less LNA gain and more slice
        current.
-     - iip3 bench, row iip3_transistor_dbm, not met. Seventeen recorded runs show that
+     - iip3 bench, row iip3_transistor_dbm, not met: -12.55 dBm with the extracted
+       core on commit b0ae98b. Seventeen recorded runs show that
        the plan's trade of LNA gain for slice current does not help, because the
        slices' output conductance, not their transconductance, sets the products
        (failure note on the chain IIP3). The row stays on the pending list.

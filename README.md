@@ -18,38 +18,39 @@ hr_core, the part of the chain that sets the harmonic rejection, is drawn (secti
 
 ## 1 Results
 
-The table below gives the figures of `.ci/run` on a clean clone of commit 0269da4, which ran `signoff run signoff/pocmix.toml` on 2026-12-20 and ended SIGNOFF OPEN. Every figure is from a transistor simulation of the schematic netlists with estimated wire loads, since no block is drawn yet. No figure comes from a model, because the model is not built yet. Where a row runs at several corners or frequencies, the worst figure is given with the range of all of them.
+The table below gives the figures of `make signoff` on commit b0ae98b, which ran `signoff run signoff/hr_core.toml` (SIGNOFF PASS) and `signoff run signoff/pocmix.toml` on 2026-12-20 and ended SIGNOFF OPEN. Every figure is from a transistor simulation. hr_core is its extraction in every bench that contains it (gain, hr, iip3, loop, match and startup), and the other blocks are their schematics, which signoff reports as "on the schematic". The ring and tia_block benches hold phase_gen and one TIA alone, on their schematics. No figure comes from a model, because the model is not built yet. Where a row runs at several corners or frequencies, the worst figure is given with the range of all of them.
 
 | Row | Limit | Worst | Unit | At | Status |
 |---|---|---|---|---|---|
-| Conversion gain, RF pin to differential I, tone at LO + LO/25 | at least 18 | 23.951 (23.951 to 27.824) | dB | ff_hot 0.3 GHz LO | met, schematic |
-| Worst of HR3 and HR5 at 0.3 GHz LO, five mismatch seeds, extracted core | at least 45 | - | dB | - | not measured |
-| Worst of HR3 and HR5 at 0.3 GHz LO, five mismatch seeds, stretch | at least 60 | - | dB | - | not measured (stretch) |
-| Worst of HR3 and HR5 at 0.3 GHz LO, nominal devices | at least 45 | 66.67 | dB | tt 0.3 GHz LO | met, schematic |
-| Worst of HR3 and HR5 at 0.3 GHz LO, nominal devices, every corner | at least 45 | 61.589 (61.589 to 69.242) | dB | ss_cold 0.3 GHz LO | met, schematic |
-| Noise figure from 50 ohm, DSB estimate from .noise with one phase held (section 4.1) | at most 7 | 6.207 (3.177 to 6.207) | dB | ff_hot 0.3 GHz LO | met, schematic |
-| Supply power at 0.3 GHz LO | at most 40 | 30.819 | mW | tt 0.3 GHz LO | met, schematic |
+| Conversion gain, RF pin to differential I, tone at LO + LO/25 | at least 18 | 23.692 (23.692 to 27.598) | dB | ff_hot 0.3 GHz LO | met, extracted core |
+| Worst of HR3 and HR5 at 0.3 GHz LO, five mismatch seeds, extracted core | at least 45 | 57.668 (57.668 to 64.729) | dB | tt 0.3 GHz LO, seed 1 | met, extracted core |
+| Worst of HR3 and HR5 at 0.3 GHz LO, five mismatch seeds, stretch | at least 60 | 57.668 (57.668 to 64.729) | dB | tt 0.3 GHz LO, seed 1 | missed, extracted core (stretch) |
+| Worst of HR3 and HR5 at 0.3 GHz LO, nominal devices | at least 45 | 67.877 | dB | tt 0.3 GHz LO | met, extracted core |
+| Worst of HR3 and HR5 at 0.3 GHz LO, nominal devices, every corner | at least 45 | 63.188 (63.188 to 70.016) | dB | ss_cold 0.3 GHz LO | met, extracted core |
+| Noise figure from 50 ohm, DSB estimate from .noise with one phase held (section 4.1) | at most 7 | 6.389 (3.265 to 6.389) | dB | ff_hot 0.3 GHz LO | met, extracted core |
+| Supply power at 0.3 GHz LO | at most 40 | 30.499 | mW | tt 0.3 GHz LO | met, extracted core |
 | In-band IIP3 at 0.3 GHz LO, model | at least -10 | - | dBm | - | not measured |
 | Median HR3 over 200 draws, two-stage less single-stage of equal unit area, model | at least 15 | - | dB | - | not measured |
 | Model against transistor conversion gain, magnitude of the difference | at most 1 | - | dB | - | not measured |
-| Least phase margin of every feedback loop, with its real loads | at least 45 | 58.53 (58.53 to 61.26) | deg | ss_cold | met, schematic |
-| Supply ramp end to every bias node within 1% of its final value | at most 2 | 1.888 (1.08 to 1.888) | us | ss_cold | met, schematic |
+| Least phase margin of every feedback loop, with its real loads | at least 45 | 58.85 (58.85 to 61.64) | deg | ss_cold | met, extracted core |
+| Supply ramp end to every bias node within 1% of its final value | at most 2 | 1.835 (1.053 to 1.835) | us | ss_cold | met, extracted core |
 | Self-checking and reset benches of the control logic, failed checks | at most 0 | - |  | - | not measured |
 | Worst setup slack of the routed control logic, slow and fast, 5% derate | at least 0 | - | ns | - | not measured |
 | Worst hold slack of the routed control logic, slow and fast, 5% derate | at least 0 | - | ns | - | not measured |
 | Violations left by the router in the control logic | at most 0 | - |  | - | not measured |
-| Worst S11 at the RF pin, 0.1 to 0.312 GHz | at most -10 | -12.062 (-12.438 to -12.062) | dB | ss_cold | met, schematic |
-| Worst S11 at the RF pin, 0.05 to 1.5 GHz, the plan's LNA budget | at most -10 | -4.447 (-4.611 to -4.447) | dB | ff_hot | missed, schematic (stretch) |
+| Worst S11 at the RF pin, 0.1 to 0.312 GHz | at most -10 | -11.921 (-12.327 to -11.921) | dB | ss_cold | met, extracted core |
+| Worst S11 at the RF pin, 0.05 to 1.5 GHz, the plan's LNA budget | at most -10 | -4.300 (-4.457 to -4.300) | dB | ff_hot | missed, extracted core (stretch) |
 | Clock cycles to one-hot after a 1 us clock stop | at most 8 | 2 (0 to 2) |  | ss_cold 3 GHz clock | met, schematic |
 | Least non-overlap gap between adjacent phases | at least 5, at most 25 | 27.82 (6.21 to 27.82) | ps | ss_cold 2.4 GHz clock | missed, schematic |
 | Slowest 20 to 80 % edge at the switch gates | at most 40 | 30.536 (21.087 to 30.536) | ps | ss_cold 2.4 GHz clock | met, schematic |
 | Largest systematic deviation of the phase spacing | at most 0.1 | 0.0133 (0.0067 to 0.0133) | ps | ss_cold 3 GHz clock | met, schematic |
 | TIA returns to its operating point from outputs at vdd | at least 1 | 1 |  | every corner | met, schematic |
-| In-band IIP3 of the transistor chain at 0.3 GHz LO, two-tone transient at -40 dBm | at least -10 | -13.067 | dBm | tt 0.3 GHz LO | missed, schematic |
+| In-band IIP3 of the transistor chain at 0.3 GHz LO, two-tone transient at -40 dBm | at least -10 | -12.551 | dBm | tt 0.3 GHz LO | missed, extracted core |
+| Largest deviation of the eight LO lines' extracted capacitance from their mean (hr_core) | at most 0.5 | 0.0492 | % | one extraction | met, extracted core |
 
-The five mismatch seeds of the hr row ran on the schematic core and gave 56.3 to 66.1 dB, which the bench prints as hr_worst_schematic_db and not as the row's figure. The noise figure is an estimate from .noise with phase 0 held, because ngspice has no periodic noise analysis (section 4.1). The seeded-noise check of that estimate has not run with its full 1.5 us records yet (section 4.2).
+The ring skew row read one edge of each phase in that run. From commit dedb37a the ring bench takes the mean of four LO periods, which gave 0.0058 ps at ss_cold and 3 GHz in place of 0.0133 ps. The noise figure is an estimate from .noise with phase 0 held, because ngspice has no periodic noise analysis (section 4.1), and its check with seeded noise passed (section 4.2). Three rows are missed: the transistor IIP3, with seventeen recorded attempts (section 4.3), the non-overlap gap at ss_cold and 2.4 GHz, with three, and the stretch row of the five seeds. The drawn core measures 0.0731 mm2 (section 5).
 
-The rows still open, with their reasons, are in `signoff/pending`, which CI prints after every run. That run took 37 minutes on eight cores, where the crossed-corner runs of section 4.5 shared the cores for its first 15 minutes, and about 175 core-minutes (section 4.6).
+The rows still open, with their reasons, are in `signoff/pending`, which CI prints after every run. `make signoff` took 38 minutes on eight cores, where a convergence run and two ring runs of one core each shared the cores for about 25 of them, and about 190 core-minutes (section 4.6).
 
 
 ## 2 Pins
@@ -127,18 +128,18 @@ Every contributor of both listings is placed by its instance path, as the follow
 
 The bench prints nf_db (10 log10 F), nf_ssb_db (10 log10 2F), nf_ahead and nf_behind (the two terms as factors) and the five largest contributors of each term. It also prints nf_first_cut_db, the first cut's estimate, which scales the whole held figure on I at LO/25 by the measured static over conversion gain from the RF pin, and that ratio as static_over_conv_db. The first-cut figure charges the source's own noise the gain ratio, so it is printed and not judged.
 
-The table below gives the gain bench's figures in the sign-off run of section 1, on the schematic netlists of commit 0269da4.
+The table below gives the gain bench's figures in the sign-off run of section 1, with the extracted core, on commit b0ae98b.
 
 | Corner | LO (GHz) | nf_db | nf_ssb_db | nf_ahead | nf_behind | nf_first_cut_db | static_over_conv_db | gain_db |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0.3 | 4.52 | 7.53 | 1.462 | 1.367 | 12.77 | 9.27 | 25.93 |
-| tt | 0.1 | 4.25 | 7.26 | 1.469 | 1.192 | 14.72 | 6.37 | 26.32 |
-| ss_cold | 0.3 | 3.47 | 6.48 | 1.371 | 0.851 | 12.47 | 9.79 | 27.22 |
-| ss_cold | 0.1 | 3.18 | 6.19 | 1.376 | 0.702 | 12.34 | 4.75 | 27.82 |
-| ff_hot | 0.3 | 6.21 | 9.22 | 1.605 | 2.570 | 13.98 | 9.22 | 23.95 |
-| ff_hot | 0.1 | 5.96 | 8.97 | 1.613 | 2.333 | 17.50 | 7.46 | 24.20 |
+| tt | 0.3 | 4.64 | 7.65 | 1.467 | 1.443 | 12.75 | 9.15 | 25.72 |
+| tt | 0.1 | 4.38 | 7.39 | 1.473 | 1.270 | 14.84 | 6.17 | 26.06 |
+| ss_cold | 0.3 | 3.54 | 6.55 | 1.373 | 0.885 | 12.38 | 9.63 | 27.07 |
+| ss_cold | 0.1 | 3.27 | 6.28 | 1.379 | 0.742 | 12.42 | 4.53 | 27.60 |
+| ff_hot | 0.3 | 6.39 | 9.40 | 1.614 | 2.741 | 14.04 | 9.11 | 23.69 |
+| ff_hot | 0.1 | 6.15 | 9.17 | 1.622 | 2.503 | 17.68 | 7.26 | 23.90 |
 
-The source resistor gives 65 to 72 % of the ahead term and the LNA most of the rest. The input pair and first-stage loads of the Q TIA give 76 to 78 % of the behind term, which reaches 2.57 times the source's converted noise at ff_hot and 0.3 GHz LO, just above the plan's budget of 2.5. At ss_cold the held operating point converges with the 1 Tohm shunt of the bench.
+The source resistor gives about 70 % of the ahead term and the LNA most of the rest. The input pair and first-stage loads of the Q TIA give most of the behind term, which reaches 2.74 times the source's converted noise at ff_hot and 0.3 GHz LO, above the plan's budget of 2.5, while nf_db stays under the plan's 6.5 dB. On the schematic core of commit 0269da4, with 10 pF slice couplings, the same term read 2.57. At ss_cold the held operating point converges with the 1 Tohm shunt of the bench.
 
 ### 4.2 Seeded-noise check
 
@@ -172,17 +173,17 @@ Every case lies within 1 dB above its prediction, as the check requires, and wit
 
 ### 4.3 Linearity
 
-The iip3 bench reads the third-order products of two -40 dBm tones at LO + 12 and LO + 18 MHz on the outputs, on the LNA output at the RF and on the I sum of the capacitor nodes (5:7:5 weights on nodes 7, 0, 1 less nodes 3, 4, 5). The row iip3_transistor_dbm is binding at tt and is not met. The sign-off run of section 1 gave the figures below.
+The iip3 bench reads the third-order products of two -40 dBm tones at LO + 12 and LO + 18 MHz on the outputs, on the LNA output at the RF and on the I sum of the capacitor nodes (5:7:5 weights on nodes 7, 0, 1 less nodes 3, 4, 5). The row iip3_transistor_dbm is binding at tt and is not met. The sign-off run of section 1 gave the figures below, with the extracted core.
 
 | Figure | Products on | Intercept (dBm) |
 |---|---|---|
-| iip3_lower_dbm | outputs, 6 MHz | -11.02 |
-| iip3_upper_dbm | outputs, 24 MHz | -13.07 |
-| iip3_nodes_dbm | capacitor nodes, I sum | -12.45 |
-| iip3_lna_dbm | LNA output, LO + 6 and LO + 24 MHz | -1.43 |
-| iip3_large_dbm | outputs, tones of -25 dBm | -15.12 |
+| iip3_lower_dbm | outputs, 6 MHz | -10.65 |
+| iip3_upper_dbm | outputs, 24 MHz | -12.55 |
+| iip3_nodes_dbm | capacitor nodes, I sum | -11.92 |
+| iip3_lna_dbm | LNA output, LO + 6 and LO + 24 MHz | -0.37 |
+| iip3_large_dbm | outputs, tones of -25 dBm | -14.97 |
 
-The LNA output holds about -1.4 dBm, while the capacitor nodes already carry -12.5 dBm, so the slices with their switches and nodes set the intercept, and the TIAs take it little further.
+The LNA output holds about -0.4 dBm, while the capacitor nodes already carry -11.9 dBm, so the slices with their switches and nodes set the intercept, and the TIAs take it little further.
 
 The slope of the products was checked by hand with the small-signal transient of benches/iip3.sp at -46 and -40 dBm per tone, at tt and 0.3 GHz LO, on the netlists of commit 0269da4. The products on the outputs rose by 23.5 dB (lower, slope 3.9) and 16.5 dB (upper, slope 2.75) for the 6 dB step, so the lower product fails the check of 3 within 0.5 and its -46 dBm intercept reads -8.3 dBm against -11.0 dBm at -40 dBm. On the capacitor nodes the intercepts moved by only 0.65 and 0.12 dB, a slope of 2.8 and 3.0. The lower product on the outputs is therefore the sum of two parts that do not scale alike, and the intercepts at -40 dBm are the figures to use. The runs that were made to raise the intercept are listed with their figures in `doc/failures/chain-iip3.md`.
 
@@ -192,15 +193,25 @@ The hr bench takes the reference tone at LO + 18 MHz, the third harmonic at 3 LO
 
 Before its transient, the bench runs an .ac with phase 0 held. It prints the gain from the source to a slice gate at 3 LO and 5 LO relative to LO (front_hr3_db, front_hr5_db), and HR with that roll-off taken out (hr3_i_mixer_db and so on), which is the mixer's own rejection. It also prints the baseband response at the HR bins relative to the reference bin, from a current into node 2, which no switch loads in phase 0.
 
-The table gives the nominal runs of the sign-off run of section 1. The roll-off of the front end is -2.4 to -2.9 dB at 3 LO and -5.2 to -6.1 dB at 5 LO, and the baseband response at the 24 and 30 MHz bins lies 0.1 to 0.3 and 0.2 to 0.7 dB under that at 18 MHz.
+The table gives the nominal runs of the sign-off run of section 1, with the extracted core. The roll-off of the front end is -2.3 to -2.8 dB at 3 LO and -5.1 to -5.9 dB at 5 LO, and the baseband response at the 24 and 30 MHz bins lies 0.1 to 0.3 and 0.3 to 0.7 dB under that at 18 MHz.
 
 | Corner | HR3 I | HR5 I | HR3 Q | HR5 Q | HR3 I, mixer | HR5 I, mixer | HR3 Q, mixer | HR5 Q, mixer |
 |---|---|---|---|---|---|---|---|---|
-| tt | 66.67 | 74.36 | 74.19 | 77.60 | 64.01 | 68.69 | 71.53 | 71.93 |
-| ss_cold | 61.59 | 70.54 | 62.98 | 69.12 | 58.66 | 64.43 | 60.06 | 63.01 |
-| ff_hot | 69.24 | 76.32 | 75.58 | 77.60 | 66.84 | 71.07 | 73.17 | 72.35 |
+| tt | 67.88 | 75.09 | 75.78 | 78.39 | 65.29 | 69.56 | 73.19 | 72.87 |
+| ss_cold | 63.19 | 71.89 | 64.42 | 70.67 | 60.35 | 65.95 | 61.58 | 64.73 |
+| ff_hot | 70.02 | 76.86 | 76.65 | 78.14 | 67.67 | 71.74 | 74.31 | 73.02 |
 
-All figures are in dB. The first cut read 75.4 dB for HR3 on I at tt with the reference at LO + 12, HR3 at 3 LO + 9 and HR5 at 5 LO + 6 MHz in a 333 ns window. On the plan of this section, hand runs at tt of the hr bench gave 66.7 dB with the new phase_gen and 66.8 dB with the first cut's, so the lower figure follows the tone plan and its higher baseband offsets, where the node capacitors make the node impedance reactive (design review R8), and not the LO generator. The five mismatch seeds on the schematic core gave 58.7, 66.1, 59.3, 56.3 and 64.6 dB.
+All figures are in dB. The five mismatch seeds at tt, the figures of row hr_worst_db, are given in the following table.
+
+| Seed | HR3 I | HR5 I | HR3 Q | HR5 Q | Worst |
+|---|---|---|---|---|---|
+| 1 | 57.67 | 63.93 | 69.40 | 67.73 | 57.67 |
+| 2 | 67.48 | 65.26 | 67.16 | 64.47 | 64.47 |
+| 3 | 59.04 | 59.49 | 63.29 | 65.11 | 59.04 |
+| 4 | 57.93 | 64.53 | 62.49 | 66.44 | 57.93 |
+| 5 | 81.06 | 65.19 | 64.73 | 65.15 | 64.73 |
+
+The first cut read 75.4 dB for HR3 on I at tt with the reference at LO + 12, HR3 at 3 LO + 9 and HR5 at 5 LO + 6 MHz in a 333 ns window. On the plan of this section, hand runs at tt of the hr bench gave 66.7 dB with the new phase_gen and 66.8 dB with the first cut's, so the lower figure follows the tone plan and its higher baseband offsets, where the node capacitors make the node impedance reactive (design review R8), and not the LO generator. The five seeds on the schematic core of commit 0269da4 gave 56.3 to 66.1 dB.
 
 ### 4.5 Crossed corners
 
@@ -214,11 +225,11 @@ All figures are in dB. The first cut read 75.4 dB for HR3 on I at tt with the re
 | tia_block | latch recovered | 1 | 1 | 1 | 1 |
 | bias_block | vcm, V, and servo phase margin, deg | 0.420, 80.8 | 0.380, 86.1 | 0.380, 82.5 | 0.420, 84.4 |
 | ring | one-hot clocks, gap ps, edge ps | 1, 18.4, 24.8 | 0, 9.5, 23.8 | 1, 13.1, 29.5 | 0, 6.1, 21.7 |
-| ring | skew, ps | **0.153** | 0.007 | 0.013 | 0.007 |
+| ring | skew, ps | 0.153, 0.088 from four periods | 0.007 | 0.013 | 0.007 |
 | gain | gain, dB, and nf_db | 28.25, 3.07 | 23.23, 6.69 | 24.50, 4.80 | 26.65, 4.61 |
 | gain | power, mW | 31.3 | 30.4 | 25.9 | 36.1 |
 
-Every block works at every crossed corner. One figure misses its row: the systematic phase spacing of phase_gen reads 0.153 ps at ss, 1.26 V and -20 C against 0.1 ps. The spacing error of one phase pair changes from one LO period to the next in that run (-0.000, +0.112 and +0.110 ps), so part of it is the time-step resolution of the bench. It stands on the pending list.
+Every block works at every crossed corner. In that run the systematic phase spacing of phase_gen read 0.153 ps at ss, 1.26 V and -20 C against 0.1 ps, but the spacing error of one phase pair changed from one LO period to the next (-0.000, +0.112 and +0.110 ps), which is the time-step resolution of a bench that reads each edge once. The ring bench of commit dedb37a takes the mean of four LO periods, and on it the same crossed case gave 0.088 ps, within the row. The other crossed cases were not run again.
 
 ### 4.6 CPU
 
@@ -226,18 +237,19 @@ The sign-off run of section 1 spent the minutes of one core given below, read fr
 
 | Bench | Runs | Core-minutes |
 |---|---|---|
-| gain | 6 (3 corners, 2 LOs) | 50.6 |
-| hr | 8 (3 corners, 5 seeds at tt) | 71.4 |
-| iip3 | 1 (tt, two transients) | 14.9 |
-| ring | 6 (3 corners, 2 clocks) | 14.7 |
-| loop | 3 | 9.1 |
-| startup | 3 | 2.6 |
-| match, tia_block | 6 | 0.4 |
+| gain | 6 (3 corners, 2 LOs) | 54.4 |
+| hr | 8 (3 corners, 5 seeds at tt) | 79.6 |
+| iip3 | 1 (tt, two transients) | 14.6 |
+| ring | 6 (3 corners, 2 clocks) | 17.6 |
+| loop | 3 | 9.5 |
+| startup | 3 | 2.7 |
+| match, tia_block | 6 | 0.5 |
 | fault tia_miller_cap (loop at 3 corners) | 3 | about 9 |
-| pytest | 1 | 0.7 |
-| total | | about 174 |
+| hr_core: layout, extraction, DRC, LVS, lo_cap and its fault | 1 | about 1 |
+| pytest | 1 | 1.2 |
+| total | | about 190 |
 
-The run took 37 minutes on eight cores against the 45-minute bar, and about 174 core-minutes against the aim of 200. The iip3 run, 15 minutes of one core, is the longest single run.
+The run took 38 minutes on eight cores against the 45-minute bar, and about 190 core-minutes against the aim of 200. The whole-chain benches simulate the core with its fingers merged (section 5). With Magic's netlist as written, one device a finger, a gain run took twice as long. The iip3 run, which starts last, sets the end of the run.
 
 ## 5 Layout
 
