@@ -2,26 +2,13 @@
 # fingers.py  parallel fingers of an extracted netlist merged
 # ---------------------------------------------------------------------------
 
-import re
 import sys
 from collections import defaultdict
 
+from pocmix.netlist import NetlistError, number
+
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 JUNCTION = ("as", "ad", "ps", "pd")
-SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
-         "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
-NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpfa])?", re.I)
-
-
-class NetlistError(Exception):
-    pass
-
-
-def value(text):
-    match = NUMBER.fullmatch(text)
-    if not match:
-        raise NetlistError(f"not a number: {text}")
-    return float(match[1]) * SCALE.get((match[2] or "").lower(), 1.0)
 
 
 def statements(text):
@@ -71,7 +58,7 @@ def merge(text):
         if drain == gate == source:
             dropped += 1
             continue
-        key = (model, gate, bulk, frozenset((drain, source)), value(parameters["l"]), value(parameters["w"]))
+        key = (model, gate, bulk, frozenset((drain, source)), number(parameters["l"]), number(parameters["w"]))
         if key not in groups:
             order.append(key)
             kept.append(key)
@@ -96,7 +83,7 @@ def device(key, fingers):
         flipped = finger_drain != drain
         for key_name in JUNCTION:
             side = {"as": "ad", "ad": "as", "ps": "pd", "pd": "ps"}[key_name] if flipped else key_name
-            total[key_name] += value(parameters.get(side, "0"))
+            total[key_name] += number(parameters.get(side, "0"))
     extra = " ".join(f"{key_name}={text}" for key_name, text in first.items()
                      if key_name not in ("w", "l", "ng", "m") + JUNCTION)
     count = len(fingers)

@@ -3,24 +3,15 @@
 # ---------------------------------------------------------------------------
 
 import os
-import re
 import sys
 
+from pocmix.netlist import NetlistError, number
+
 LO_NETS = [f"lo{q}" for q in range(8)]
-SCALE = {"": 1.0, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
-         "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
-NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpfa])?f?", re.I)
-
-
-class NetlistError(Exception):
-    pass
 
 
 def farads(text):
-    match = NUMBER.fullmatch(text)
-    if not match:
-        raise NetlistError(f"not a capacitance: {text}")
-    return float(match.group(1)) * SCALE[(match.group(2) or "").lower()]
+    return number(text, unit="f")
 
 
 def statements(text):

@@ -7,6 +7,7 @@ from pathlib import Path
 import pytest
 
 from pocmix import fingers
+from pocmix.netlist import number
 
 CASE = Path(__file__).resolve().parent / "cases" / "fingers_extracted.spice"
 
@@ -29,7 +30,7 @@ def test_fingers_in_either_orientation_add_up():
     lines, *_ = merged()
     slice_line = next(line for line in lines if line.startswith("X0 "))
     assert slice_line.split()[:6] == ["X0", "sa", "gn1", "vss", "vss", "sg13_lv_nmos"]
-    found = {key: fingers.value(text) for key, text in parameters(slice_line).items() if key != "pre_layout"}
+    found = {key: number(text) for key, text in parameters(slice_line).items() if key != "pre_layout"}
     assert found["w"] == pytest.approx(8e-6)
     assert found["l"] == pytest.approx(0.2e-6)
     assert found["ng"] == 2
@@ -45,7 +46,7 @@ def test_continuation_lines_are_read():
     lines, *_ = merged()
     switch = next(line for line in lines if " lo0 " in line and "sg13" in line)
     assert parameters(switch)["ng"] == "1"
-    assert fingers.value(parameters(switch)["w"]) == pytest.approx(5e-6)
+    assert number(parameters(switch)["w"]) == pytest.approx(5e-6)
 
 
 def test_other_lines_kept_and_dummies_left_out():
