@@ -5,21 +5,10 @@
 import sys
 from collections import defaultdict
 
-from pocmix.netlist import NetlistError, number
+from pocmix.netlist import NetlistError, logical_lines, number
 
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 JUNCTION = ("as", "ad", "ps", "pd")
-
-
-def statements(text):
-    """Logical lines, continuations joined."""
-    lines = []
-    for raw in text.splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:].strip()
-        else:
-            lines.append(raw.rstrip())
-    return lines
 
 
 def finger(line):
@@ -49,7 +38,7 @@ def merge(text):
     order = []
     kept = []
     dropped = 0
-    for line in statements(text):
+    for line in logical_lines(text):
         found = finger(line)
         if found is None:
             kept.append(line)

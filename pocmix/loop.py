@@ -12,6 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from pocmix import measure
+from pocmix.netlist import logical_lines
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -64,16 +65,6 @@ def return_ratio(voltage_ratio, current_ratio):
 # Netlist instrumentation
 # ---------------------------------------------------------------------------
 
-def _logical_lines(text):
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
-
-
 def _nodes(words):
     """The node words of an instance line: all up to the subcircuit name."""
     rest = [word for word in words[1:] if "=" not in word]
@@ -90,7 +81,7 @@ def instrument(netlist, loop):
     """
     parent, _, child = loop.path.rpartition(".")
     subcircuit, copy = loop.subcircuit.lower(), f"{loop.subcircuit.lower()}_probed"
-    lines = _logical_lines(netlist)
+    lines = logical_lines(netlist)
     bodies, inside = [], False
     for line in lines:
         words = line.split()

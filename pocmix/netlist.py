@@ -12,6 +12,17 @@ class NetlistError(Exception):
     pass
 
 
+def logical_lines(text):
+    """The lines of a netlist with each continuation joined to the line before it."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
 def number(text, unit=""):
     """A SPICE number with its scale suffix, and the unit letter after it where one is given."""
     tail = f"{re.escape(unit)}?" if unit else ""

@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from pocmix.measure import BOLTZMANN, T0_KELVIN, MeasureError
+from pocmix.netlist import logical_lines
 
 SOURCE_OHM = 50.0
 SLOT_WEIGHTS = (41, 29, 0, -29, -41, -29, 0, 29)
@@ -69,9 +70,8 @@ def core_devices(netlist_text):
     body = re.search(r"(?ims)^\.subckt\s+hr_core\b.*?$(.*?)^\.ends", netlist_text)
     if not body:
         raise MeasureError("the netlist holds no hr_core")
-    text = re.sub(r"\n\+", " ", body[1])
     devices = []
-    for line in text.splitlines():
+    for line in logical_lines(body[1]):
         words = line.split()
         if not words or not words[0].lower().startswith("x"):
             continue
