@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from pocmix import measure
-from pocmix.netlist import logical_lines
+from pocmix.netlist import logical_lines, without_includes
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -195,14 +195,10 @@ vlo_rst lo_rst       0 dc {vdd}
 LOADS = re.compile(r"(?im)^[rc]load_\w+ .*$")
 
 
-def _without_includes(path):
-    return "\n".join(line for line in path.read_text().splitlines() if not line.lower().startswith(".include"))
-
-
 def deck(header, cells, loop, mode, loaded):
     """One AC run of a loop: mode 'v' injects the test voltages, 'i' the test currents."""
-    top = _without_includes(ROOT / "cells" / "pocmix.spice")
-    fixture = _without_includes(ROOT / "benches" / "chain.spice")
+    top = without_includes(ROOT / "cells" / "pocmix.spice")
+    fixture = without_includes(ROOT / "benches" / "chain.spice")
     if not loaded:
         fixture = LOADS.sub("", fixture)
     text, splits = instrument(cells + "\n" + top, loop)
