@@ -7,7 +7,7 @@ CONFIG  := signoff/pocmix.toml
 PYTHON  ?= python3
 CORNER  ?= tt
 
-.PHONY: all test layout extract signoff check chain bench block crossed converge noise-check noise-cases clean FORCE
+.PHONY: all test layout extract signoff check chain bench block crossed converge noise-check noise-cases ctrl ctrl-flow clean FORCE
 
 all: check
 
@@ -71,6 +71,19 @@ converge: extract
 	signoff sim $(CONFIG) hr --corner tt --at flo=300e6 --samples 0 --out build/converge/loose
 	signoff sim $(CONFIG) hr --corner tt --at flo=300e6 --at converge=1 --samples 0 --out build/converge/tight
 	$(PYTHON) -m pocmix.converge build/converge/loose build/converge/tight | tee build/converge/report.txt; exit $${PIPESTATUS[0]}
+
+# ---------------------------------------------------------------------------
+# pocmix_ctrl
+# ---------------------------------------------------------------------------
+
+# self-checking testbench in Icarus, run in build/ctrl
+ctrl:
+	$(PYTHON) -m pocmix.ctrl_bench
+
+# the kit's stock OpenROAD flow in build/ctrl_flow/flow, then slack and
+# route violations
+ctrl-flow:
+	$(PYTHON) -m pocmix.ctrl_flow
 
 # ---------------------------------------------------------------------------
 # Noise estimate against seeded-noise transients, tt and 0.3 GHz LO
