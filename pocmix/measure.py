@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -51,6 +52,17 @@ def read_table(path):
             table[name] = data[:, column]
             column += 1
     return table
+
+
+def printed(log, name):
+    """The last value that ngspice printed as 'name = number' in a log."""
+    found = re.findall(rf"(?m)^{re.escape(name)}\s*=\s*(\S+)\s*$", log)
+    if not found:
+        raise MeasureError(f"the run printed no {name}")
+    try:
+        return float(found[-1])
+    except ValueError:
+        raise MeasureError(f"{name} = {found[-1]} is not a number") from None
 
 
 def column(table, name):

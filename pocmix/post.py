@@ -10,7 +10,8 @@ from pathlib import Path
 
 import numpy as np
 
-from pocmix import measure, noise, startup, toneplan
+from pocmix import measure, noise, toneplan
+from pocmix.measure import printed
 
 
 
@@ -151,17 +152,6 @@ def core_is_schematic(netlist):
     return re.search(r"(?im)^c\S*\s", body[1]) is None
 
 
-def printed(log, name):
-    """The last value that ngspice printed as 'name = number' in a log."""
-    found = re.findall(rf"(?m)^{re.escape(name)}\s*=\s*(\S+)\s*$", log)
-    if not found:
-        raise measure.MeasureError(f"the run printed no {name}")
-    try:
-        return float(found[-1])
-    except ValueError:
-        raise measure.MeasureError(f"{name} = {found[-1]} is not a number") from None
-
-
 TWO_TONE = {"tones": (12e6, 18e6), "products": (6e6, 24e6), "window_s": 1 / 6e6}
 SMALL_DBM, LARGE_DBM = -40.0, -25.0
 
@@ -194,19 +184,10 @@ def iip3(folder, flo):
     report(figures)
 
 
-def startup_bench(folder):
-    log_path = folder / "run.log"
-    if not log_path.is_file():
-        raise measure.MeasureError(f"{log_path} was not written")
-    log = log_path.read_text()
-    startup.startup(folder, log, 1e-6 * printed(log, "ramp_end_us"), 1e-6 * printed(log, "settle_end_us"))
-
-
 BENCHES = {
     "iip3": lambda folder: iip3(folder, setting("flo")),
     "gain": lambda folder: gain(folder, setting("flo"), setting("vdd")),
     "hr": hr,
-    "startup": startup_bench,
 }
 
 

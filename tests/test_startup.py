@@ -7,15 +7,18 @@ import math
 import numpy as np
 import pytest
 
-from pocmix import measure, post, startup
+from pocmix import measure, startup
 
 from printout import figures
 
 RAMP = 1e-6
 RELEASE = 6.12e-6
+LO_RST_RELEASE = RELEASE + 80e-9
 STOP = RELEASE + 3.2e-6
 TIME = np.linspace(0, STOP, 4661)
-LOG = "ramp_end_us = 1\nsettle_end_us = 6.12\n"
+LOG = "ramp_end_us = 1\n"
+VDD = 1.2
+CLOCK_BIAS_TAU = 20e-9
 
 LEVELS = {
     "v(xdut.vcm)": 0.40, "v(xdut.vbn)": 0.587, "v(xdut.vbp)": 0.584, "v(rf_in)": 0.523,
@@ -30,6 +33,17 @@ def settling(final, after_ramp):
     """A first-order rise from zero that enters the 1 % band exactly after_ramp past the ramp end."""
     tau = after_ramp / math.log(100)
     return final * (1 - np.exp(-np.clip(TIME - RAMP, 0, None) / tau))
+
+
+def pin(release):
+    """A control pin that follows the supply ramp and falls through vdd/2 exactly at release."""
+    return np.interp(TIME, [0, RAMP, release - 1e-9, release + 1e-9, STOP], [0, VDD, VDD, 0, 0])
+
+
+def clock_bias(after_ramp=0.5e-6, held=1.065, free=0.535):
+    """The clock input bias, pulled up while lo_rst is high and falling to its own level after."""
+    later = np.clip(TIME - LO_RST_RELEASE, 0, None)
+    return np.where(TIME < LO_RST_RELEASE, settling(held, after_ramp), free + (held - free) * np.exp(-later / CLOCK_BIAS_TAU))
 
 
 def kicked(final, size, tau):
@@ -47,7 +61,9 @@ def write_table(path, waves, time=TIME):
 def write_run(folder, ramp=None, latch=None, operating_point=None):
     """The three files of one start-up run. Every probe settles 0.5 us after the ramp unless given."""
     def waves(given):
-        return {probe: settling(level, 0.5e-6) for probe, level in LEVELS.items()} | (given or {})
+        nodes = {probe: settling(level, 0.5e-6) for probe, level in LEVELS.items()}
+        nodes["v(xdut.xpg.g1)"] = clock_bias()
+        return nodes | {"v(settle)": pin(RELEASE), "v(lo_rst)": pin(LO_RST_RELEASE)} | (given or {})
 
     write_table(folder / "startup_ramp.txt", waves(ramp))
     write_table(folder / "startup_latch.txt", waves(latch))
@@ -58,7 +74,7 @@ def write_run(folder, ramp=None, latch=None, operating_point=None):
 
 
 def run(folder, capsys, log=LOG):
-    startup.startup(folder, log, RAMP, RELEASE)
+    startup.startup(folder, log)
     return figures(capsys.readouterr().out)
 
 
@@ -164,8 +180,10 @@ def test_transient_operating_point_fails(tmp_path, capsys):
 
 def test_run_shorter_than_the_tail_fails(tmp_path, capsys):
     write_run(tmp_path)
-    short = TIME[TIME <= RELEASE + 2e-6]
-    write_table(tmp_path / "startup_latch.txt", {probe: np.full_like(short, level) for probe, level in LEVELS.items()}, short)
+    short = TIME <= RELEASE + 2e-6
+    waves = {probe: np.full(short.sum(), level) for probe, level in LEVELS.items()}
+    waves |= {"v(settle)": pin(RELEASE)[short], "v(lo_rst)": pin(LO_RST_RELEASE)[short]}
+    write_table(tmp_path / "startup_latch.txt", waves, TIME[short])
     with pytest.raises(measure.MeasureError, match="before 3 us"):
         run(tmp_path, capsys)
 
@@ -199,29 +217,109 @@ def test_garbled_operating_point_fails(tmp_path, capsys):
 def test_missing_probe_fails(tmp_path, capsys):
     write_run(tmp_path)
     waves = {probe: np.full_like(TIME, level) for probe, level in LEVELS.items() if probe != "v(xdut.xpg.g1)"}
+    waves |= {"v(settle)": pin(RELEASE), "v(lo_rst)": pin(LO_RST_RELEASE)}
     write_table(tmp_path / "startup_ramp.txt", waves)
     with pytest.raises(measure.MeasureError, match="no column v\\(xdut.xpg.g1\\)"):
         run(tmp_path, capsys)
 
 
 # ---------------------------------------------------------------------------
-# Post script
+# Release of the control pins
 # ---------------------------------------------------------------------------
 
-def test_post_reads_the_timing_from_the_log(tmp_path, capsys, monkeypatch):
+@pytest.mark.parametrize("release", [RELEASE, 5.5e-6, 6.5e-6])
+def test_release_is_read_from_the_pin(release):
+    assert startup.release_time(TIME, pin(release)) == pytest.approx(release, abs=1e-12)
+
+
+@pytest.mark.parametrize("wave, message", [
+    (np.interp(TIME, [0, RAMP, STOP], [0, VDD, VDD]), "never released"),
+    (np.zeros_like(TIME), "never rises"),
+    (np.interp(TIME, [0, RAMP, RELEASE, RELEASE + 2e-9, 6.5e-6, 6.502e-6, 7e-6, 7.002e-6, STOP],
+               [0, VDD, VDD, 0, 0, VDD, VDD, 0, 0]), "more than once"),
+    (np.where(TIME > 8e-6, VDD, pin(RELEASE)), "never released"),
+])
+def test_pin_without_one_clean_release_fails(wave, message):
+    with pytest.raises(measure.MeasureError, match=message):
+        startup.release_time(TIME, wave)
+
+
+def test_release_times_are_printed_from_the_ramp_end(tmp_path, capsys):
+    write_run(tmp_path)
+    found = run(tmp_path, capsys)
+    assert found["settle_release_ramp_us"] == pytest.approx((RELEASE - RAMP) * 1e6, rel=1e-9)
+    assert found["lo_rst_release_latch_us"] == pytest.approx((LO_RST_RELEASE - RAMP) * 1e6, rel=1e-9)
+
+
+def test_clock_bias_is_judged_while_held_and_timed_after_the_lo_rst_release(tmp_path, capsys):
+    # The held level matches the operating point with lo_rst high, and the free level
+    # is far from it, so a node judged past the release would fail.
+    write_run(tmp_path)
+    found = run(tmp_path, capsys)
+    assert found["settle_us"] == pytest.approx(0.5, rel=2e-3)
+    expected = CLOCK_BIAS_TAU * math.log(0.53 / (0.01 * 0.535)) * 1e9
+    assert found["clock_bias_after_lo_rst_ramp_ns"] == pytest.approx(expected, rel=1e-2)
+
+
+def test_lo_rst_released_before_settle_fails(tmp_path, capsys):
+    write_run(tmp_path, ramp={"v(lo_rst)": pin(RELEASE - 100e-9)})
+    with pytest.raises(measure.MeasureError, match="before settle"):
+        run(tmp_path, capsys)
+
+
+def test_settle_that_is_never_released_fails(tmp_path, capsys):
+    write_run(tmp_path, latch={"v(settle)": np.interp(TIME, [0, RAMP, STOP], [0, VDD, VDD])})
+    with pytest.raises(measure.MeasureError, match="never released"):
+        run(tmp_path, capsys)
+
+
+# ---------------------------------------------------------------------------
+# Command
+# ---------------------------------------------------------------------------
+
+def test_deck_holds_the_fixture_and_pocmix_ctrl_without_includes():
+    text = startup.deck("* header\n.param vdd=1.14\n", ".subckt lna a b\n.ends lna\n")
+    lines = text.splitlines()
+    assert lines[0].startswith("startup")
+    assert not any(line.lower().startswith(".include") for line in lines)
+    assert ".param vdd=1.14" in lines and not any(line.startswith(".param vdd ") for line in lines)
+    assert any("d_cosim" in line for line in lines)
+    assert any(line.startswith("xdut") for line in lines)
+
+
+def test_command_reads_the_timing_from_the_log(tmp_path, capsys, monkeypatch):
     write_run(tmp_path, ramp={"v(xdut.vbn)": settling(0.587, 1.3e-6)})
-    (tmp_path / "run.log").write_text(LOG)
+    monkeypatch.setattr(startup, "simulate", lambda folder, header, cells: LOG)
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        (tmp_path / name).write_text("")
+        monkeypatch.setenv(name, str(tmp_path / name))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    post.main(["post", "startup"])
+    startup.main()
     assert figures(capsys.readouterr().out)["settle_us"] == pytest.approx(1.3, rel=2e-3)
 
 
-@pytest.mark.parametrize("log", [None, "ramp_end_us = 1\n", "ramp_end_us = 1\nsettle_end_us = nan us\n"])
-def test_post_exits_nonzero_without_its_log_or_timing(tmp_path, monkeypatch, log):
+@pytest.mark.parametrize("log", ["", "ramp_end_us = nan us\n"])
+def test_command_exits_nonzero_without_its_timing(tmp_path, capsys, monkeypatch, log):
     write_run(tmp_path)
-    if log is not None:
-        (tmp_path / "run.log").write_text(log)
+    monkeypatch.setattr(startup, "simulate", lambda folder, header, cells: log)
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        (tmp_path / name).write_text("")
+        monkeypatch.setenv(name, str(tmp_path / name))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(SystemExit) as stop:
-        post.main(["post", "startup"])
+        startup.main()
     assert stop.value.code == 1
+    assert "settle_us" not in capsys.readouterr().out
+
+
+def test_failed_simulation_exits_nonzero(tmp_path, capsys, monkeypatch):
+    monkeypatch.setattr(startup, "RUN_SECONDS", 5)
+    monkeypatch.setattr(startup, "CTRL_SOURCES", [tmp_path / "missing.sv"])
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        (tmp_path / name).write_text("")
+        monkeypatch.setenv(name, str(tmp_path / name))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SystemExit) as stop:
+        startup.main()
+    assert stop.value.code == 1
+    assert "settle_us" not in capsys.readouterr().out
