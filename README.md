@@ -93,7 +93,7 @@ which is the command that CI runs (`.ci/run` installs the Python packages first 
 
 ## 4 Testbenches
 
-Each whole-chain bench includes `benches/chain.spice`, which feeds the RF through 50 ohm and 2.2 nF, the clock through 50 ohm with 10 % edges, and loads every output pin with its rated load. lo_rst and settle are driven with 50 ps edges in place of pocmix_ctrl. The following table lists the benches with the time of one run at tt on one core, read from the file times of its run folder in the sign-off run of section 1, where eight single-thread runs shared eight cores.
+Each whole-chain bench includes `benches/chain.spice`, which feeds the RF through 50 ohm and 2.2 nF, the clock through 50 ohm with 10 % edges, and loads every output pin with its rated load. lo_rst and settle are driven with 50 ps edges in place of pocmix_ctrl, except in the startup bench, where pocmix_ctrl itself drives them (section 7.5). The following table lists the benches with the time of one run at tt on one core, read from the file times of its run folder in the sign-off run of section 1, where eight single-thread runs shared eight cores.
 
 | Bench | Kind | What it prints | Minutes at tt |
 |---|---|---|---|
@@ -104,7 +104,7 @@ Each whole-chain bench includes `benches/chain.spice`, which feeds the RF throug
 | match | deck, .ac with phase 0 held | worst S11 in band and to 1.5 GHz | 0.1 |
 | iip3 | deck, two tones at LO + 12 and LO + 18 MHz, first -40 dBm each, then -25 dBm | iip3_dbm from the products at 6 and 24 MHz, the same at the LNA output and at the capacitor nodes, and iip3_large_dbm at -25 dBm | 14.9 for both transients |
 | tia_block | deck, one TIA with its equivalent source and rated load | open-loop gain, bandwidth, margins, latch recovery from outputs at vdd | 0.1 |
-| startup | deck, 1 us ramp of every supply and ibias, settle released 5.12 us after it, clock stopped, a second run from outputs at vdd | settle_us, each bias node's settling, final value and operating point | 0.8 for both transients |
+| startup | command, 1 us ramp of every supply and ibias, pocmix_ctrl in Icarus releasing settle 5.155 us after it, clock stopped, a second run from outputs at vdd | settle_us, each bias node's settling, final value and operating point | 0.8 for both transients (1.3 with pocmix_ctrl, section 7.5) |
 
 The block benches `lna_block` and `bias_block` run by hand with `make block DECK=lna_block`, and `make crossed` runs every block bench at the crossed corners (section 4.5).
 
@@ -282,3 +282,70 @@ The resistances agree exactly, against the 0.4 ohm allowed, and the capacitances
 ## 6 Documents
 
 `doc/design_review.rst` holds the review of the plan and how each fault is covered. `doc/failures/` holds a short note on each design failure met on the way, with its cause and fix.
+
+## 7 pocmix_ctrl
+
+pocmix_ctrl (`rtl/pocmix_ctrl.sv`) is the digital start-up sequencer that drives the settle and lo_rst pins of the macro. It synchronises enable to clk, holds settle and lo_rst high while the bias settles, and raises ready when the chain can be used. It is placed and routed on its own with the kit's standard cells, outside the analog macro.
+
+### 7.1 Ports
+
+The ports are listed in the following table. Every output comes from a register, so the analog pins never see a decoding glitch.
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | input | 10 to 100 MHz |
+| rst_n | input | active low, asserted asynchronously and released through a two-stage reset synchroniser |
+| enable | input | asynchronous, sampled by a two-stage synchroniser |
+| settle | output | to the settle pin, high in reset and while enable is low |
+| lo_rst | output | to the lo_rst pin, high in reset and while enable is low |
+| ready | output | high once the sequence is complete |
+
+### 7.2 Sequence and latency
+
+The latency is counted from edge E0, the first rising clk edge at which the enable synchroniser samples enable high with the internal reset released. The internal reset is released once rst_n has been high at two rising edges, so E0 is at the earliest the third edge after rst_n rises. The following table gives the outputs after E0 while enable stays high.
+
+| Output | Changes after edge | Time at 100 MHz |
+|---|---|---|
+| settle falls | E0 + 512 | 5.12 us |
+| lo_rst falls | E0 + 520 | 5.20 us |
+| ready rises | E0 + 536 | 5.36 us |
+
+Each change needs enable to be sampled high at every edge up to two edges before it. An edge that samples enable low sets settle and lo_rst high and ready low two edges later, which is within 3 cycles of the fall of enable, so an enable pulse shorter than the sequence leaves settle high throughout. Asserting rst_n sets the same levels at once. At the highest clk of 100 MHz settle lasts 5.12 us, more than twice the 2 us that the bias needs after the supply ramp.
+
+### 7.3 Testbench
+
+`make ctrl` runs `rtl/tb_pocmix_ctrl.sv` in Icarus through `pocmix/ctrl_bench.py`, which is also the ctrl_bench of the sign-off configuration. The testbench compares the outputs half a cycle after every clk edge, and 1 ns after every assertion of rst_n, with a reference model that records the sampled enable edge by edge and applies the latencies of section 7.2. With a fixed seed it drives 400 enable pulses, shorter than a cycle, up to 40 cycles, within 4 cycles of each release and up to 1500 cycles long, changed anywhere in the cycle. It asserts rst_n 54 times at random times, between clk edges too. The run starts in reset with enable unknown, before the first clk edge, and an unknown output counts as a failure at every check. Each failure is printed, and the last line is `failures = N`. The command fails on a compile error, a time-out, a run without checks or a log without that last line.
+
+On commit 5a69fe7 the bench made 172446 checks with 0 failures and measured 512, 520 and 536 cycles in its directed test. The logic fault `tests/faults/ctrl_settle_count.patch` counts settle one cycle short and gives 172 failures.
+
+### 7.4 Flow
+
+`make ctrl-flow` runs `flow/ctrl_flow.sh`, which takes pocmix_ctrl through the kit's stock OpenROAD flow in `build/ctrl_flow/flow`, and then `flow/ctrl_timing.tcl`, which times the routed database with its extracted parasitics at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners. `flow/constraint.sdc` sets a 10 ns clock with 0.2 ns of uncertainty, 5 % early and late derates on cells and nets, and 2 ns of input and output delay. The flow repairs both corners with a hold margin of 0.2 ns, on a die of 150 um with a core of 110 um. `pocmix/ctrl_flow.py` prints the worst setup and hold slack over both corners and the violations in the detailed router's report.
+
+The following table gives the figures of `signoff sim signoff/pocmix.toml ctrl_flow` on commit 5a69fe7, which took 2.5 minutes on two cores.
+
+| Figure | Slow | Fast | Limit |
+|---|---|---|---|
+| Setup slack (ns) | 6.171 | 7.458 | at least 0 |
+| Hold slack (ns) | 0.792 | 0.215 | at least 0 |
+| Route violations | 0 | 0 | at most 0 |
+
+The routed block holds 122 standard cells besides fill, 17 of them flip-flops and 41 buffers from timing repair, in 2052 um2, 18 % of the core.
+
+### 7.5 Start-up bench
+
+The startup bench runs pocmix_ctrl in Icarus through ngspice's d_cosim, with `benches/pocmix_ctrl_cosim.sv` as a wrapper of one input and one output vector. An XSPICE oscillator gives clk at 100 MHz, rst_n is released at the end of the 1 us supply ramp, and enable is high from the start. Two dac bridges with 50 ps edges give unit levels, which behavioural sources multiply by the ramped vdd_bb to drive the settle and lo_rst pins. Icarus can be started only once in an ngspice process, because a second analysis hangs or aborts inside its library, so startup is a command bench. `pocmix/startup.py` compiles the wrapper into the run folder, writes the deck from `benches/startup.sp` with the corner's models and cells, and runs the ramp and the latch transient as two ngspice processes. The operating point (settle low, lo_rst high) is taken in the first process with pocmix_ctrl left out. The settle release is read where the simulated settle pin falls through half its level.
+
+The first rising clk edge comes 5 ns after rst_n rises, E0 is the third, and d_cosim adds an output delay of 10 ns, one analog step limit. settle therefore falls 5.155 us after the ramp end and lo_rst 80 ns later, at every corner.
+
+clk_in stays stopped after lo_rst falls. lo_rst then no longer pulls the clock input bias (g1 in phase_gen) to vdd, and g1 falls to its self-bias of 0.52 to 0.56 V within 2.4 ns. The input buffer drives the clock net high, where a stopped clock leaves it. This single rising edge cannot pass the two-stage reset synchroniser of phase_gen, so the ring stays in reset. At every corner lo0 stays at vdd and lo1 at 0 V, and the LO holds phase 0 as it did while lo_rst was high. No bias node moves when lo_rst falls. The clock input bias is judged up to the lo_rst release against the operating point, which has lo_rst high, and its settling after the release is printed apart as clock_bias_after_lo_rst.
+
+The following table compares settle_us and the time of `signoff sim signoff/pocmix.toml startup --corner C` (whole command, one core) with the stand-in sources on commit 9a9ff7d and with pocmix_ctrl on commit 4a2c722.
+
+| Corner | settle_us, stand-in (us) | settle_us, pocmix_ctrl (us) | Clock bias after lo_rst (ns) | Time, stand-in (s) | Time, pocmix_ctrl (s) |
+|---|---|---|---|---|---|
+| tt | 1.241 | 1.242 | 1.8 | 57 | 76 |
+| ss_cold | 1.835 | 1.837 | 2.3 | 57 | 82 |
+| ff_hot | 1.053 | 1.053 | 1.5 | 39 | 61 |
+
+Every node settles within 0.06 us of its time with the stand-in sources, and no node moves by more than 0.25 % after the settle release, as before. The runs with pocmix_ctrl take more time points during the ramp and at the two releases (1880 against 1234 in the ramp run at tt), while the clk events leave the 10 ns steps between them unchanged.
