@@ -86,8 +86,8 @@ sforce_qn  vdd_bb q_n force 0 force_switch
 set noaskquit
 set wr_singlescale
 set wr_vecnames
-set probes = ( v(xdut.vcm) v(xdut.vbn) v(xdut.vbp) v(rf_in) v(xdut.rf) v(xdut.xlna.load_ac) v(xdut.xlna.gate_p) v(xdut.xlna.bias_p) v(xdut.xtia_i.pbf) v(xdut.xtia_q.pbf) v(xdut.xtia_i.cmo) v(xdut.xtia_q.cmo) v(i_p) v(i_n) v(q_p) v(q_n) v(xdut.xpg.g1) )
-set pins   = ( v(settle) v(lo_rst) v(xdut.lo0) v(xdut.lo1) v(xdut.xpg.clk) )
+set probes  = ( v(xdut.vcm) v(xdut.vbn) v(xdut.vbp) v(rf_in) v(xdut.rf) v(xdut.xlna.load_ac) v(xdut.xlna.gate_p) v(xdut.xlna.bias_p) v(xdut.xtia_i.pbf) v(xdut.xtia_q.pbf) v(xdut.xtia_i.cmo) v(xdut.xtia_q.cmo) v(i_p) v(i_n) v(q_p) v(q_n) v(xdut.xpg.g1) )
+set controls = ( v(settle) v(lo_rst) v(xdut.lo0) v(xdut.lo1) v(xdut.xpg.clk) )
 
 * ---------------------------------------------------------------------------
 * Operating point at full supply, settle low
@@ -107,7 +107,7 @@ end
 
 alterparam ctrl = 1
 reset
-save $probes $pins
+save $probes $controls
 
 * The DC values stay for the operating point. The transient starts from the
 * ramp's zero.
@@ -129,10 +129,10 @@ if $?latch_run
   let release = tramp + tedge
   alter @vforce[pwl] = [ 0 $&vdd $&tramp $&vdd $&release 0 ]
   tran 2n $&tstop 0 $&tstep
-  wrdata startup_latch.txt $probes $pins
+  wrdata startup_latch.txt $probes $controls
 else
   tran 2n $&tstop 0 $&tstep
-  wrdata startup_ramp.txt $probes $pins
+  wrdata startup_ramp.txt $probes $controls
 end
 
 let ramp_end_us = tramp * 1e6

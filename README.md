@@ -348,4 +348,4 @@ The following table compares settle_us and the time of `signoff sim signoff/pocm
 | ss_cold | 1.835 | 1.837 | 2.3 | 57 | 82 |
 | ff_hot | 1.053 | 1.053 | 1.5 | 39 | 61 |
 
-Every node settles within 0.06 us of its time with the stand-in sources, and no node moves by more than 0.25 % after the settle release, as before. The runs with pocmix_ctrl take more time points during the ramp and at the two releases (1880 against 1234 in the ramp run at tt), while the clk events leave the 10 ns steps between them unchanged.
+Every node settles within 0.06 us of its time with the stand-in sources, and no node moves by more than 0.25 % after the settle release, as before. The runs with pocmix_ctrl take more time points during the ramp and at the two releases (1880 against 1234 in the ramp run at tt), while the 10 ns steps between them stay. The clk events are not the cause, because a scratch run with clk at 1 MHz took as many points during the ramp, and one with the settle and lo_rst waveforms from voltage sources in place of the XSPICE parts took as few as before.
