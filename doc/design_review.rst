@@ -137,9 +137,11 @@ found the cases below.
      - serious
      - pocmix_ctrl must specify its highest clk frequency and count settle for more
        than 2 us at it. The startup bench must use that shortest settle pulse.
-     - The startup bench releases settle 5.12 us after the ramp end, 512 cycles at
-       100 MHz, row startup_us. pocmix_ctrl is not built yet, and the rule stands
-       with it on the pending list.
+     - pocmix_ctrl counts settle for 512 cycles of clk, at most 100 MHz, row
+       ctrl_bench_failures, and its fault ctrl_settle_count counts one cycle short.
+       The startup bench runs pocmix_ctrl in Icarus at 100 MHz and reads the
+       settle release, 5.155 us after the ramp end, from the simulated pin, row
+       startup_us.
    * - S4
      - No bench measures the 50 ohm match, and the noise row pushes R_F up and away
        from it.
