@@ -7,7 +7,7 @@ CONFIG  := signoff/pocmix.toml
 PYTHON  ?= python3
 CORNER  ?= tt
 
-.PHONY: all test layout extract signoff check chain bench block crossed converge noise-check noise-cases clean FORCE
+.PHONY: all test layout extract signoff check chain bench block crossed converge noise-check noise-cases plots clean FORCE
 
 all: check
 
@@ -104,6 +104,15 @@ $(NOISE_DIR)/%/record.txt: $(NOISE_DIR)/%/case.spice benches/noise_check.sp benc
 FORCE:
 
 .PRECIOUS: $(NOISE_DIR)/%/case.spice
+
+# ---------------------------------------------------------------------------
+# Datasheet plots
+# ---------------------------------------------------------------------------
+
+# PNG files under doc/ from the sign-off run folder, each captioned with
+# PLOTS_RUN, for example make plots PLOTS_RUN="signoff run, commit 9a9ff7d"
+plots:
+	$(PYTHON) doc/plots.py build/signoff/pocmix $(if $(PLOTS_RUN),--run "$(PLOTS_RUN)")
 
 clean:
 	rm -rf build
