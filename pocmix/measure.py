@@ -60,9 +60,12 @@ def printed(log, name):
     if not found:
         raise MeasureError(f"the run printed no {name}")
     try:
-        return float(found[-1])
+        value = float(found[-1])
     except ValueError:
         raise MeasureError(f"{name} = {found[-1]} is not a number") from None
+    if not math.isfinite(value):
+        raise MeasureError(f"{name} = {found[-1]} is not finite")
+    return value
 
 
 def column(table, name):

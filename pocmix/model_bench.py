@@ -45,25 +45,6 @@ def run(folder, name, text):
     return log
 
 
-def printed(log, name):
-    """The last 'name = value' line that ngspice printed."""
-    found = re.findall(rf"(?im)^\s*{re.escape(name)}\s*=\s*(\S+)", log)
-    if not found:
-        raise BenchError(f"no {name} in the log")
-    try:
-        value = float(found[-1])
-    except ValueError:
-        raise BenchError(f"{name} = {found[-1]} is not a number") from None
-    if not math.isfinite(value):
-        raise BenchError(f"{name} = {found[-1]} is not finite")
-    return value
-
-
-def complex_table(path, names):
-    table = measure.read_table(path)
-    return {name: measure.column(table, name) for name in names}
-
-
 CONTROL_TAIL = ".endc\n.end\n"
 
 
@@ -108,21 +89,26 @@ def front_deck(header, cells, flo, two_tone):
     return "\n".join(lines) + "\n" + CONTROL_TAIL
 
 
-def slice_fixture(header, cells):
-    """Bias, gate network and core, v(rf) driven, every node held at vcm."""
+def biased_core(header, cells, vbn, vbp):
+    """Bias block, gate network and core on one supply, with the bias outputs named."""
     gates = " ".join([f"gn{k}" for k in range(1, 8)] + [f"gp{k}" for k in range(1, 8)])
     los = " ".join(f"lo{k}" for k in range(8))
     nodes = " ".join(f"bb{k}" for k in range(8))
-    lines = [header, cells,
-             "vdd   vdd 0 {vdd}",
-             "vbsup bias_sup 0 {vdd}",
-             "ibias bias_sup ibias 20u",
-             "vset  settle 0 0",
-             "xbias ibias settle vcm vbn_b vbp_b ib_lna ib_i ib_q vdd 0 bias",
+    return "\n".join([header, cells,
+                      "vdd   vdd 0 {vdd}",
+                      "vbsup bias_sup 0 {vdd}",
+                      "ibias bias_sup ibias 20u",
+                      "vset  settle 0 0",
+                      f"xbias ibias settle vcm {vbn} {vbp} ib_lna ib_i ib_q vdd 0 bias",
+                      f"xsbias rf vbn vbp settle {gates} vdd 0 slice_bias",
+                      f"xcore {gates} {los} {nodes} vdd 0 hr_core"])
+
+
+def slice_fixture(header, cells):
+    """Bias, gate network and core, v(rf) driven, every node held at vcm."""
+    lines = [biased_core(header, cells, "vbn_b", "vbp_b"),
              "vshn  vbn vbn_b dc 0",
              "vshp  vbp vbp_b dc 0",
-             f"xsbias rf vbn vbp settle {gates} vdd 0 slice_bias",
-             f"xcore {gates} {los} {nodes} vdd 0 hr_core",
              "vrf rf 0 dc 0.5 ac 1",
              "vlo0 lo0 0 {vdd}",
              *[f"vlo{k} lo{k} 0 0" for k in range(1, 8)],
@@ -259,18 +245,9 @@ def baseband_fixture(header, cells):
 
     Sense sources sit between the network and the TIA inputs.
     """
-    gates = " ".join([f"gn{k}" for k in range(1, 8)] + [f"gp{k}" for k in range(1, 8)])
-    los = " ".join(f"lo{k}" for k in range(8))
     nodes = " ".join(f"bb{k}" for k in range(8))
-    lines = [header, cells,
-             "vdd   vdd 0 {vdd}",
-             "vbsup bias_sup 0 {vdd}",
-             "ibias bias_sup ibias 20u",
-             "vset  settle 0 0",
-             "xbias ibias settle vcm vbn vbp ib_lna ib_i ib_q vdd 0 bias",
-             f"xsbias rf vbn vbp settle {gates} vdd 0 slice_bias",
+    lines = [biased_core(header, cells, "vbn", "vbp"),
              "vrf rf 0 dc 0.5",
-             f"xcore {gates} {los} {nodes} vdd 0 hr_core",
              *[f"vlo{k} lo{k} 0 0" for k in range(8)],
              f"xrnet {nodes} net_ip net_in net_qp net_qn 0 rnet",
              "vs_ip net_ip sum_ip 0", "vs_in net_in sum_in 0",
@@ -480,7 +457,7 @@ def front_figures(folder, flo, two_tone):
 
 
 def op_currents(path):
-    values = [printed(path.read_text(), name) for name in ("i(vn1)", "i(vn0)", "i(vn7)")]
+    values = [measure.printed(path.read_text(), name) for name in ("i(vn1)", "i(vn0)", "i(vn7)")]
     return sum(values)
 
 
@@ -501,7 +478,7 @@ def slice_figures(folder, flo, r_on):
         group[name] = 1 / (1 / back - r_on)
     unit = group["b"] - group["a"]
     switch_set = group["a"] - 2 * unit
-    noise_v = printed((folder / "slice_noise.txt").read_text(), "onoise_spectrum")
+    noise_v = measure.printed((folder / "slice_noise.txt").read_text(), "onoise_spectrum")
     noise_a2 = (noise_v / 1e-3) ** 2 / 3
 
     # gate sensitivities, one unit slice, from the bias steps
@@ -682,13 +659,13 @@ def evaluate(folder, header, cells, flo, vdd, compare_iip3):
 
     # switch
     log = run(folder / "switch", "switch", switch_deck(header, schematic_core, vdd))
-    g_on, threshold, g_up = printed(log, "g_on"), printed(log, "vth"), printed(log, "g_up")
+    g_on, threshold, g_up = measure.printed(log, "g_on"), measure.printed(log, "vth"), measure.printed(log, "g_up")
 
     # summing network
     listed = rnet_resistors(cells)
     log = run(folder / "rnet", "rnet", rnet_deck(header, listed))
     kit_r = kit_rppd_mismatch()
-    resistors = tuple(model.Resistor(a, b, printed(log, f"g{k}"), rppd_sigma(params, kit_r))
+    resistors = tuple(model.Resistor(a, b, measure.printed(log, f"g{k}"), rppd_sigma(params, kit_r))
                       for k, (a, b, params) in enumerate(listed))
 
     # front end and slices
@@ -703,7 +680,7 @@ def evaluate(folder, header, cells, flo, vdd, compare_iip3):
     z_t, y_in = response(table, "z_t")(offset), response(table, "y_in")(offset)
     node_y = 1 / response(table, "node")(1e9)
     node_c = node_y.imag / (2 * math.pi * 1e9)
-    tia_noise = printed((folder / "baseband" / "baseband_noise.txt").read_text(), "onoise_spectrum") ** 2
+    tia_noise = measure.printed((folder / "baseband" / "baseband_noise.txt").read_text(), "onoise_spectrum") ** 2
 
     # LO pulse
     run(folder / "phase_gen", "phase_gen", phase_gen_deck(header, cells, flo, False, switch))

@@ -20,13 +20,10 @@ xr0c    bb0    sum_ip  vss rppd w=7u l=13u
 
 def test_printed_reads_the_last_value_and_refuses_the_rest():
     log = "g_on = 1.0e-2\nnoise\ng_on = 2.5e-2\n"
-    assert bench.printed(log, "g_on") == 2.5e-2
-    with pytest.raises(bench.BenchError):
-        bench.printed(log, "vth")
-    with pytest.raises(bench.BenchError):
-        bench.printed("vth = abc\n", "vth")
-    with pytest.raises(bench.BenchError):
-        bench.printed("vth = nan\n", "vth")
+    assert measure.printed(log, "g_on") == 2.5e-2
+    for garbled in ("", "vth = abc\n", "vth = nan\n"):
+        with pytest.raises(measure.MeasureError):
+            measure.printed(log + garbled, "vth")
 
 
 def test_source_factor_needs_one_source_resistor():
