@@ -727,10 +727,12 @@ def evaluate(folder, header, cells, flo, vdd, compare_iip3):
     figures["nf_model_ahead"] = parts["ahead"]
     figures["nf_model_behind"] = parts["behind"]
 
-    # gain against LO at this corner, for the datasheet
+    # Gain against LO at this corner, for the datasheet. The pulse is measured at
+    # this LO only, so the sweep covers the half of the band on its side.
+    band = np.linspace(100e6, 200e6, 6) if flo < 200e6 else np.linspace(200e6, 300e6, 6)
     with open(folder / "gain_sweep.csv", "w") as sweep:
         sweep.write("flo_hz,gain_db\n")
-        for lo in np.linspace(100e6, 300e6, 11):
+        for lo in band:
             lo_mixer = model.Mixer(**{**mixer.__dict__, "pulse": model.Pulse(
                 period=1 / lo, gap=pulse.gap, slope_rise=slope_r, slope_fall=slope_f)})
             sweep.write(f"{lo:.6g},{model.conversion_gain_db(lna, lo_mixer, lo, lo / 25):.4f}\n")
