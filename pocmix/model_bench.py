@@ -649,7 +649,12 @@ def edge_sigmas(folder, cells, flo, level, kit):
     return math.sqrt(rise_var), math.sqrt(fall_var), parts
 
 
-def evaluate(folder, header, cells, flo, vdd, compare_iip3):
+def evaluate(folder, header, cells, flo, vdd, intercept_only=False):
+    """Fit the model at this corner and compare its gain with the transistors'.
+
+    intercept_only fits what the intercept needs and holds the model's IIP3
+    against the transistor chain's two-tone transient in place of the gain.
+    """
     schematic_core = (ROOT / "cells" / "hr_core.spice").read_text()
     switch = switch_line(schematic_core)
     offset = flo / 25
@@ -721,6 +726,14 @@ def evaluate(folder, header, cells, flo, vdd, compare_iip3):
         figures["iip3_slice_dbm"] = model.cascade_iip3_dbm([(slice_iip3, lna.gain(rf))])
         figures["iip3_tia_dbm"] = model.cascade_iip3_dbm([(tia_iip3, lna.gain(rf) * abs(sums[0] - sums[1]) / 2)])
 
+    if intercept_only:
+        if not at_hr:
+            raise BenchError("the intercept is compared at 0.3 GHz LO only")
+        run(folder / "chain", "chain", chain_deck(header, cells, flo, True))
+        figures.update(transistor_figures(folder / "chain", flo, True))
+        figures["iip3_error_db"] = abs(figures["iip3_dbm"] - figures["iip3_transistor_dbm"])
+        return figures
+
     # noise
     parts = model.noise_factor(lna, mixer, flo, offset)
     figures["nf_model_db"] = 10 * math.log10(parts["factor"])
@@ -740,11 +753,9 @@ def evaluate(folder, header, cells, flo, vdd, compare_iip3):
     if at_hr:
         figures.update(mismatch_figures(folder, header, cells, schematic_core, mixer, flo, threshold, switch, kit_r, listed))
 
-    run(folder / "chain", "chain", chain_deck(header, cells, flo, compare_iip3))
-    figures.update(transistor_figures(folder / "chain", flo, compare_iip3))
+    run(folder / "chain", "chain", chain_deck(header, cells, flo, False))
+    figures.update(transistor_figures(folder / "chain", flo, False))
     figures["gain_error_db"] = abs(figures["gain_model_db"] - figures["gain_transistor_db"])
-    if compare_iip3:
-        figures["iip3_error_db"] = abs(figures["iip3_dbm"] - figures["iip3_transistor_dbm"])
     return figures
 
 
@@ -805,12 +816,14 @@ def main():
         cells = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
         flo = float(os.environ["SIGNOFF_FLO"])
         vdd = float(os.environ["SIGNOFF_VDD"])
-        corner = os.environ["SIGNOFF_CORNER"]
     except KeyError as missing:
         print(f"Error: {missing} is not set", file=sys.stderr)
         raise SystemExit(1) from None
+    if sys.argv[1:] not in ([], ["intercept"]):
+        print(f"Error: unknown arguments {' '.join(sys.argv[1:])}", file=sys.stderr)
+        raise SystemExit(1)
     try:
-        figures = evaluate(folder, header, cells, flo, vdd, corner == "tt" and math.isclose(flo, 300e6))
+        figures = evaluate(folder, header, cells, flo, vdd, intercept_only=sys.argv[1:] == ["intercept"])
     except (BenchError, measure.MeasureError, model.ModelError, NetlistError, OSError) as error:
         print(f"Error: {error}", file=sys.stderr)
         raise SystemExit(1) from None
