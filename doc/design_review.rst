@@ -48,8 +48,10 @@ the fault now, or says that nothing covers it yet.
      - serious
      - LNA at about 240 mS with its gain set by an rppd load to a decoupled replica
        of its self-bias level.
-     - noise bench nf_db, not met yet (case F1 below). The model's IIP3 is not
-       built yet.
+     - gain bench, row nf_db, met at every corner and both LOs (6.39 dB worst,
+       make signoff on commit 89d5b19). The model bench takes the LNA's gain as
+       built, and its IIP3 (row iip3_dbm, -16.27 to -11.65 dBm) misses -10 dBm
+       with the transistor chain's (row R13).
    * - R5
      - Gain at ss_cold: inverter current set only by vdd - Vtn - abs(Vtp) leaves 0.01
        to 0.1 V of overdrive and the gain can fall below 18 dB.
@@ -84,15 +86,19 @@ the fault now, or says that nothing covers it yet.
      - Edge skew below 0.15 ps random and 0.1 ps systematic, at most two stages from
        flip-flop to switch, sigmas from the kit.
      - ring bench, row ring_skew_ps, for the systematic part (met at every corner and
-       both clocks). The model and a mismatch skew run are not built yet.
+       both clocks). Model bench, row hr3_advantage_db: 29.6 to 34.0 dB, met, with
+       sigmas from the kit's mismatch parameters and simulated sensitivities. The
+       random edge skew that the model derives is 0.22 to 0.67 ps, above the
+       0.15 ps budget, which is not covered (case M1).
    * - R10
      - CI on 2 cores: 26 whole-chain transients of up to 8 CPU minutes take about
        80 minutes.
      - minor
      - Short transients in the noise and model benches, CPU time of each bench recorded.
-     - CPU times in the README. An hr run takes about 9 minutes of one core on the
-       6 MHz tone grid, still above the 8-minute budget, and the whole sign-off run
-       about 174 core-minutes.
+     - CPU times in the README. An hr run takes about 7.5 minutes of one core on
+       the 6 MHz tone grid, and the whole sign-off run about 232 core-minutes and
+       53 minutes on eight cores (make signoff on commit 89d5b19), which misses the
+       aim and the 45-minute bar. Not covered.
 
 2 Second review
 ===============
@@ -346,3 +352,55 @@ figures and worked cases by hand.
      - minor
      - The bench prints the measured ratio beside that figure.
      - gain bench, static_over_conv_db.
+
+6 Found with the model
+======================
+
+The model bench and its fault showed the cases below. Each names the run that
+showed it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 9 26 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - Model bench at every corner, 0.3 GHz LO: the random skew of each LO edge,
+       from the kit's threshold sigma and the simulated sensitivity of six devices
+       of the flip-flop output and the phase driver, is 0.34 ps (rise) and 0.45 ps
+       (fall) at tt and up to 0.67 ps at ss_cold, against 0.15 ps.
+     - serious
+     - None yet. Larger devices in the qn stage and the first driver stage cost
+       edge speed and move the non-overlap gap, whose row is already missed.
+     - Not covered (failure note on the random edge skew). hr_worst_db is met at
+       57.7 dB, its stretch row is not, and the advantage row holds.
+   * - M2
+     - Model at every corner: the single-stage 1:sqrt(2):1 mixer of the comparison
+       reads 33 dB with no mismatch, because each group's output admittance takes a
+       phase-dependent share of its current.
+     - minor
+     - The comparison keeps the same switches, phases and node loads, as the
+       specification asks, and states the single-stage nominal figure beside its
+       median.
+     - model bench, hr3_single_stage_nominal_db; test_model.
+   * - M3
+     - Model fault: one summing unit 40 % wide moved the median HR3 of this design
+       by 4 dB, because the first stage has already taken about 30 dB off the
+       third harmonic, so no model row failed.
+     - minor
+     - The planted fault wires one unit to the neighbouring node, which takes the
+       advantage to 11.1 to 13.0 dB.
+     - fault rnet_unit_node, row hr3_advantage_db.
+   * - M4
+     - Model at every corner: the model's nominal HR of this design lies 2 to 14 dB
+       above the hr bench's nominal figure for the mixer alone (74.7 against
+       60.4 dB at ss_cold), so its median of this design may read high.
+     - serious
+     - None yet. The model is held to the transistors on gain (within 0.59 dB)
+       and intercept (within 0.53 dB at tt), not on HR.
+     - Not covered.
+

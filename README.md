@@ -18,7 +18,7 @@ hr_core, the part of the chain that sets the harmonic rejection, is drawn (secti
 
 ## 1 Results
 
-The table below gives the figures of `make signoff` on commit b0ae98b, which ran `signoff run signoff/hr_core.toml` (SIGNOFF PASS) and `signoff run signoff/pocmix.toml` on 2026-12-20 and ended SIGNOFF OPEN. Every figure is from a transistor simulation. hr_core is its extraction in every bench that contains it (gain, hr, iip3, loop, match and startup), and the other blocks are their schematics, which signoff reports as "on the schematic". The ring and tia_block benches hold phase_gen and one TIA alone, on their schematics. No figure comes from a model, because the model is not built yet. Where a row runs at several corners or frequencies, the worst figure is given with the range of all of them.
+The table below gives the figures of `make signoff` on commit 89d5b19, which ran `signoff run signoff/hr_core.toml` (SIGNOFF PASS) and `signoff run signoff/pocmix.toml` on 2026-12-20, the sign-off part of the README's test command that CI runs. Every figure of the analog blocks is from a transistor simulation or from the model, as the last column says. hr_core is its extraction in every bench that contains it (gain, hr, iip3, loop, match, startup and the model's block decks), and the other blocks are their schematics, which signoff reports as "on the schematic". The ring and tia_block benches hold phase_gen and one TIA alone, on their schematics. Where a row runs at several corners or frequencies, the worst figure is given with the range of all of them. The datasheet, `doc/datasheet.rst`, gives the same figures with the conditions and curves.
 
 | Row | Limit | Worst | Unit | At | Status |
 |---|---|---|---|---|---|
@@ -29,29 +29,29 @@ The table below gives the figures of `make signoff` on commit b0ae98b, which ran
 | Worst of HR3 and HR5 at 0.3 GHz LO, nominal devices, every corner | at least 45 | 63.188 (63.188 to 70.016) | dB | ss_cold 0.3 GHz LO | met, extracted core |
 | Noise figure from 50 ohm, DSB estimate from .noise with one phase held (section 4.1) | at most 7 | 6.389 (3.265 to 6.389) | dB | ff_hot 0.3 GHz LO | met, extracted core |
 | Supply power at 0.3 GHz LO | at most 40 | 30.499 | mW | tt 0.3 GHz LO | met, extracted core |
-| In-band IIP3 at 0.3 GHz LO, model | at least -10 | - | dBm | - | not measured |
-| Median HR3 over 200 draws, two-stage less single-stage of equal unit area, model | at least 15 | - | dB | - | not measured |
-| Model against transistor conversion gain, magnitude of the difference | at most 1 | - | dB | - | not measured |
+| In-band IIP3 at 0.3 GHz LO, model | at least -10 | -16.268 (-16.268 to -11.654) | dBm | ss_cold 0.3 GHz LO | missed, model |
+| Median HR3 over 200 draws, two-stage less single-stage of equal unit area, model | at least 15 | 29.585 (29.585 to 33.989) | dB | ss_cold 0.3 GHz LO | met, model |
+| Model against transistor conversion gain, magnitude of the difference | at most 1 | 0.593 (0.225 to 0.593) | dB | ss_cold 0.1 GHz LO | met, model and extracted core |
 | Least phase margin of every feedback loop, with its real loads | at least 45 | 58.85 (58.85 to 61.64) | deg | ss_cold | met, extracted core |
-| Supply ramp end to every bias node within 1% of its final value | at most 2 | 1.835 (1.053 to 1.835) | us | ss_cold | met, extracted core |
-| Self-checking and reset benches of the control logic, failed checks | at most 0 | - |  | - | not measured |
-| Worst setup slack of the routed control logic, slow and fast, 5% derate | at least 0 | - | ns | - | not measured |
-| Worst hold slack of the routed control logic, slow and fast, 5% derate | at least 0 | - | ns | - | not measured |
-| Violations left by the router in the control logic | at most 0 | - |  | - | not measured |
+| Supply ramp end to every bias node within 1% of its final value | at most 2 | 1.837 (1.053 to 1.837) | us | ss_cold | met, extracted core, pocmix_ctrl in Icarus |
+| Self-checking and reset benches of the control logic, failed checks | at most 0 | 0 |  | Icarus | met, RTL |
+| Worst setup slack of the routed control logic, slow and fast, 5% derate | at least 0 | 6.171 | ns | slow | met, routed logic |
+| Worst hold slack of the routed control logic, slow and fast, 5% derate | at least 0 | 0.215 | ns | fast | met, routed logic |
+| Violations left by the router in the control logic | at most 0 | 0 |  | detailed route | met, routed logic |
 | Worst S11 at the RF pin, 0.1 to 0.312 GHz | at most -10 | -11.921 (-12.327 to -11.921) | dB | ss_cold | met, extracted core |
 | Worst S11 at the RF pin, 0.05 to 1.5 GHz, the plan's LNA budget | at most -10 | -4.300 (-4.457 to -4.300) | dB | ff_hot | missed, extracted core (stretch) |
 | Clock cycles to one-hot after a 1 us clock stop | at most 8 | 2 (0 to 2) |  | ss_cold 3 GHz clock | met, schematic |
 | Least non-overlap gap between adjacent phases | at least 5, at most 25 | 27.82 (6.21 to 27.82) | ps | ss_cold 2.4 GHz clock | missed, schematic |
 | Slowest 20 to 80 % edge at the switch gates | at most 40 | 30.536 (21.087 to 30.536) | ps | ss_cold 2.4 GHz clock | met, schematic |
-| Largest systematic deviation of the phase spacing | at most 0.1 | 0.0133 (0.0067 to 0.0133) | ps | ss_cold 3 GHz clock | met, schematic |
+| Largest systematic deviation of the phase spacing | at most 0.1 | 0.0083 (0.0017 to 0.0083) | ps | ff_hot 3 GHz clock | met, schematic |
 | TIA returns to its operating point from outputs at vdd | at least 1 | 1 |  | every corner | met, schematic |
 | In-band IIP3 of the transistor chain at 0.3 GHz LO, two-tone transient at -40 dBm | at least -10 | -12.551 | dBm | tt 0.3 GHz LO | missed, extracted core |
+| Model IIP3 against the transistor chain's two-tone figure at -40 dBm | at most 2 | 0.525 | dB | tt 0.3 GHz LO | met, model and extracted core |
 | Largest deviation of the eight LO lines' extracted capacitance from their mean (hr_core) | at most 0.5 | 0.0492 | % | one extraction | met, extracted core |
 
-The ring skew row read one edge of each phase in that run. From commit dedb37a the ring bench takes the mean of four LO periods, which gave 0.0058 ps at ss_cold and 3 GHz in place of 0.0133 ps. The noise figure is an estimate from .noise with phase 0 held, because ngspice has no periodic noise analysis (section 4.1), and its check with seeded noise passed (section 4.2). Three rows are missed: the transistor IIP3, with seventeen recorded attempts (section 4.3), the non-overlap gap at ss_cold and 2.4 GHz, with three, and the stretch row of the five seeds. The drawn core measures 0.0731 mm2 (section 5).
+The noise figure is an estimate from .noise with phase 0 held, because ngspice has no periodic noise analysis (section 4.1), and its check with seeded noise passed (section 4.2). Four rows are missed: the in-band IIP3 of the model and of the transistor chain, the first with the model held within 0.53 dB of the second and the second with seventeen recorded attempts (section 4.3), the non-overlap gap at ss_cold and 2.4 GHz, with three, and the stretch row of the five seeds. The drawn core measures 0.0731 mm2 (section 5). Every planted fault was caught: tia_miller_cap, rnet_unit_node (section 8), lo_line_load in the hr_core configuration and ctrl_settle_count (section 7).
 
-The rows still open, with their reasons, are in `signoff/pending`, which CI prints after every run. `make signoff` took 38 minutes on eight cores, where a convergence run and two ring runs of one core each shared the cores for about 25 of them, and about 190 core-minutes (section 4.6).
-
+The rows still open, with their reasons, are in `signoff/pending`, which CI prints after every run. The run's CPU is given in section 4.6.
 
 ## 2 Pins
 
@@ -97,14 +97,18 @@ Each whole-chain bench includes `benches/chain.spice`, which feeds the RF throug
 
 | Bench | Kind | What it prints | Minutes at tt |
 |---|---|---|---|
-| gain | deck, .noise and .ac with phase 0 held, then a transient at LO + LO/25 | gain_db on I, Q gain, I/Q phase, power_mw, each supply current, least switch overdrive, nf_db and its parts (section 4.1) | 6.7 at 0.3 GHz LO, 10.4 at 0.1 GHz LO |
-| hr | deck, .ac with phase 0 held, then a transient with tones at LO + 18, 3 LO + 24 and 5 LO + 30 MHz | hr3 and hr5 on I and Q, hr_worst_db, the front end's roll-off at 3 LO and 5 LO and HR with it taken out, the baseband response at the three bins | 8.8 to 9.3 a run, eight runs |
-| loop | command, Tian's two injections at a cut inside each loop | phase margin and crossover of every loop, loaded and unloaded, pm_worst_deg | 3.1 |
-| ring | deck, phase_gen alone with a 1 us clock stop | onehot_cycles, gap_ps, edge_ps, skew_ps, phase_gen current | 2.7 |
+| gain | deck, .noise and .ac with phase 0 held, then a transient at LO + LO/25 | gain_db on I, Q gain, I/Q phase, power_mw, each supply current, least switch overdrive, nf_db and its parts (section 4.1) | 5.4 at 0.3 GHz LO, 8.5 at 0.1 GHz LO |
+| hr | deck, .ac with phase 0 held, then a transient with tones at LO + 18, 3 LO + 24 and 5 LO + 30 MHz | hr3 and hr5 on I and Q, hr_worst_db, the front end's roll-off at 3 LO and 5 LO and HR with it taken out, the baseband response at the three bins | 7.2 to 7.7 a run, eight runs |
+| loop | command, Tian's two injections at a cut inside each loop | phase margin and crossover of every loop, loaded and unloaded, pm_worst_deg | 2.4 |
+| ring | deck, phase_gen alone with a 1 us clock stop | onehot_cycles, gap_ps, edge_ps, skew_ps, phase_gen current | 2.9 at 2.4 GHz, 2.7 at 3 GHz |
 | match | deck, .ac with phase 0 held | worst S11 in band and to 1.5 GHz | 0.1 |
-| iip3 | deck, two tones at LO + 12 and LO + 18 MHz, first -40 dBm each, then -25 dBm | iip3_dbm from the products at 6 and 24 MHz, the same at the LNA output and at the capacitor nodes, and iip3_large_dbm at -25 dBm | 14.9 for both transients |
-| tia_block | deck, one TIA with its equivalent source and rated load | open-loop gain, bandwidth, margins, latch recovery from outputs at vdd | 0.1 |
-| startup | command, 1 us ramp of every supply and ibias, pocmix_ctrl in Icarus releasing settle 5.155 us after it, clock stopped, a second run from outputs at vdd | settle_us, each bias node's settling, final value and operating point | 0.8 for both transients (1.3 with pocmix_ctrl, section 7.5) |
+| iip3 | deck, two tones at LO + 12 and LO + 18 MHz, first -40 dBm each, then -25 dBm | iip3_dbm from the products at 6 and 24 MHz, the same at the LNA output and at the capacitor nodes, and iip3_large_dbm at -25 dBm | 13.7 for both transients |
+| tia_block | deck, one TIA with its equivalent source and rated load | open-loop gain, bandwidth, margins, latch recovery from outputs at vdd | under 0.1 |
+| startup | command, 1 us ramp of every supply and ibias, pocmix_ctrl in Icarus releasing settle 5.155 us after it, clock stopped, a second run from outputs at vdd | settle_us, each bias node's settling, final value and operating point | 1.1 for both transients |
+| model | command, block simulations, the model fitted to them and one clocked transient of the chain (section 8) | gain_error_db, and at 0.3 GHz LO iip3_dbm and hr3_advantage_db, with the model's noise figure, the medians and sigmas | 6.4 at 0.1 GHz LO, 11.7 at 0.3 GHz LO with the two-tone transient that model_iip3 now runs, 10.5 without it in a single run on commit e7d7640 while other runs shared the cores |
+| model_iip3 | command, the same fit and the two-tone transient of the iip3 bench (section 8) | iip3_error_db at tt, the model's and the transistors' intercept | 15.7 in a single run on commit e7d7640 while other runs shared the cores |
+| ctrl_bench | command, the Icarus testbench of pocmix_ctrl (section 7.3) | failures | 0.1 |
+| ctrl_flow | command, the stock OpenROAD flow on pocmix_ctrl (section 7.4) | setup_slack_ns, hold_slack_ns, route_violations | 2.8 |
 
 The block benches `lna_block` and `bias_block` run by hand with `make block DECK=lna_block`, and `make crossed` runs every block bench at the crossed corners (section 4.5).
 
@@ -233,23 +237,24 @@ Every block works at every crossed corner. In that run the systematic phase spac
 
 ### 4.6 CPU
 
-The sign-off run of section 1 spent the minutes of one core given below, read from the file times of each run folder. Every run is one ngspice thread, and the eight cores ran eight at a time.
+The sign-off run of section 1 spent the minutes of one core given below, read from the file times of each run folder. Every run is one ngspice thread, and numpy runs on one thread in the model bench.
 
 | Bench | Runs | Core-minutes |
 |---|---|---|
-| gain | 6 (3 corners, 2 LOs) | 54.4 |
-| hr | 8 (3 corners, 5 seeds at tt) | 79.6 |
-| iip3 | 1 (tt, two transients) | 14.6 |
-| ring | 6 (3 corners, 2 clocks) | 17.6 |
-| loop | 3 | 9.5 |
-| startup | 3 | 2.7 |
-| match, tia_block | 6 | 0.5 |
-| fault tia_miller_cap (loop at 3 corners) | 3 | about 9 |
+| gain | 6 (3 corners, 2 LOs) | 41.1 |
+| hr | 8 (3 corners, 5 seeds at tt) | 59.0 |
+| model | 6 (3 corners, 2 LOs) | 45.5 |
+| iip3 | 1 (tt, two transients) | 13.7 |
+| ring | 6 (3 corners, 2 clocks) | 16.5 |
+| loop | 3 | 7.6 |
+| startup | 3 | 4.1 |
+| ctrl_flow, ctrl_bench | 2 | 2.9 |
+| match, tia_block | 6 | 0.3 |
+| faults tia_miller_cap (loop, 3 corners), rnet_unit_node (model, 3 corners), ctrl_settle_count | 7 | 40.4 |
 | hr_core: layout, extraction, DRC, LVS, lo_cap and its fault | 1 | about 1 |
-| pytest | 1 | 1.2 |
-| total | | about 190 |
+| total | | about 232 |
 
-The run took 38 minutes on eight cores against the 45-minute bar, and about 190 core-minutes against the aim of 200. The whole-chain benches simulate the core with its fingers merged (section 5). With Magic's netlist as written, one device a finger, a gain run took twice as long. The iip3 run, which starts last, sets the end of the run.
+The spec part of the run took 35 minutes on eight cores and the faults 18 minutes, 53 minutes in all against the 45-minute bar and about 232 core-minutes against the aim of 200. For 9 of the faults' minutes two single runs of the model bench shared the cores, and the longest fault run, the model bench at tt, took 13.8 minutes. That run still held the two-tone transient, and that transient has since moved to the bench model_iip3 of its own, which runs once at tt, so a fault run of the model bench at tt now costs about 7 minutes in place of 12. The run is over the bar, and the hr runs, which take a quarter of it, are where the most would be saved (section 4.4).
 
 ## 5 Layout
 
@@ -281,7 +286,7 @@ The resistances agree exactly, against the 0.4 ohm allowed, and the capacitances
 
 ## 6 Documents
 
-`doc/design_review.rst` holds the review of the plan and how each fault is covered. `doc/failures/` holds a short note on each design failure met on the way, with its cause and fix.
+`doc/datasheet.rst` is the datasheet of the IP. Its figures are drawn by `doc/plots.py` from a sign-off run folder with `make plots PLOTS_RUN="..."`, which names the run in the corner of each PNG and in its text chunk; the committed ones come from the run of section 1. `doc/design_review.rst` holds the review of the plan and how each fault is covered. `doc/failures/` holds a short note on each design failure met on the way, with its cause and fix.
 
 ## 7 pocmix_ctrl
 
@@ -349,3 +354,40 @@ The following table compares settle_us and the time of `signoff sim signoff/pocm
 | ff_hot | 1.053 | 1.053 | 1.5 | 39 | 61 |
 
 Every node settles within 0.06 us of its time with the stand-in sources, and no node moves by more than 0.25 % after the settle release, as before. The runs with pocmix_ctrl take more time points during the ramp and at the two releases (1880 against 1234 in the ramp run at tt), while the 10 ns steps between them stay. The clk events are not the cause, because a scratch run with clk at 1 MHz took as many points during the ramp, and one with the settle and lo_rst waveforms from voltage sources in place of the XSPICE parts took as few as before.
+
+## 8 Model
+
+`pocmix/model.py` is a model of the mixer built from the blocks' own figures. Between two switch edges the switched network is linear and constant, so each stretch of the LO period is one matrix exponential. With the node voltages written as exp(j offset t) times a periodic part, one period of these stretches gives the periodic steady state, and the mean of the four TIA input currents over it is the baseband phasor. The network holds the three group output nodes (each slice a Norton source with its output conductance and capacitance, and the capacitance of its set's eight switches), every switch as a conductance within its window, the eight node capacitors, and the 24 summing resistors with the tie nodes and the TIA input admittance eliminated. The same solution at LO + offset, 3 LO + offset and 5 LO + offset gives the conversion gain and the HR of one draw, the cascade of the LNA, slice and TIA intercepts gives the in-band IIP3, and the slot waveforms of the summing network give the noise folding.
+
+`pocmix/model_bench.py` is the command bench model. It lists every block as a cell and simulates them through the header and netlist that signoff gives, with the core extracted, at the corner of the run. The block simulations and the parameters taken from them are listed below.
+
+| Deck | Circuit | Parameters |
+|---|---|---|
+| front | the whole chain with the clock stopped and phase 0 held, .ac, .noise at the RF and two tones at LO + 12 and LO + 18 MHz | LNA gain against frequency from the EMF and from the RF pin, its noise factor at the RF, the LNA's intercept at its output and the slices' at the capacitor nodes, the LNA's own products taken off |
+| slice | bias, gate network and core with phase 0 held, every node held at vcm | unit slice gm against frequency, its output conductance and capacitance and those of a switch set from the admittance looking back into groups A and B, the slice noise current, gm against a 10 mV step of vbn and of vbp |
+| switch | one switch of the core's size at the node level | on conductance, its change with gate drive, threshold |
+| rnet | each summing resistor alone | its conductance |
+| baseband | core with every switch open, rnet and both TIAs with the rated load, a current into node 0 and out of node 4 | TIA transimpedance and input admittance at LO/25, node capacitance, output noise; at 0.3 GHz LO two tones at 12 and 18 MHz for the TIA's intercept |
+| phase_gen | phase_gen with the switch load of the ring bench, clock running | non-overlap gap and edge slopes at the switch threshold; at 0.3 GHz LO a second run with one gate offset by 50 mV on each of phases 0 to 5 for the edge sensitivities |
+| chain | the whole chain, clocked | the transistor conversion gain from the RF pin, from a tone at LO + LO/25 fitted over half a baseband period after 30 ns; at tt and 0.3 GHz LO the two-tone transient of the iip3 bench, which also gives the transistor IIP3 |
+
+The mismatch draws take their sigmas from the kit's mismatch parameters (delvto and factuo of the low-voltage MOS models per square micron, the sheet, width and length sigma of rppd) scaled by each device's drawn area, and from the simulated sensitivities above. A unit slice's gm moves with the threshold of its NMOS and PMOS through the simulated gate steps, and with their mobility in proportion, as it does at a fixed gate voltage. A switch's threshold moves its on conductance and both its edges through the LO slope. Each phase's rise and fall move with the threshold of the six devices that make them, read from the offset run. The single-stage mixer has the same switches, phases, node capacitors and node loads, and seven units of slice in three slices weighted 1:sqrt(2):1, each drawn with the sigma of its whole area. Its I output is node 0 less node 4 through one resistor of 17 units each. Both designs take 200 draws with one fixed seed, and each draw's HR3 is the worse of I and Q.
+
+The bench prints iip3_dbm, hr3_advantage_db and gain_error_db for the locked rows, iip3_error_db for the own row model_iip3_agreement_db at tt, the medians of both designs, the nominal HR of both, the model's noise figure (nf_model_db) beside the gain bench's nf_db, the sigmas, and each device's share of the edge skew. It writes draws.csv and gain_sweep.csv into its run folder for the datasheet plots. The planted fault `tests/faults/rnet_unit_node.patch` wires one summing unit to the neighbouring node.
+
+The following table gives the model bench's figures in the sign-off run of section 1. The transistor gain is that of the bench's own transient.
+
+| Corner | LO (GHz) | Model gain (dB) | Transistor gain (dB) | Error (dB) | Model NF (dB) | Model IIP3 (dBm) | Median HR3, this design (dB) | Median HR3, single-stage (dB) | Advantage (dB) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.1 | 25.61 | 26.06 | 0.45 | 4.59 | | | | |
+| tt | 0.3 | 25.47 | 25.69 | 0.22 | 4.78 | -13.08 | 65.76 | 33.17 | 32.58 |
+| ss_cold | 0.1 | 27.02 | 27.61 | 0.59 | 3.47 | | | | |
+| ss_cold | 0.3 | 26.71 | 27.11 | 0.40 | 3.69 | -16.27 | 62.67 | 33.08 | 29.58 |
+| ff_hot | 0.1 | 23.49 | 23.88 | 0.40 | 6.42 | | | | |
+| ff_hot | 0.3 | 23.45 | 23.70 | 0.24 | 6.57 | -11.65 | 66.62 | 32.63 | 33.99 |
+
+At tt and 0.3 GHz LO the model's intercept is -13.08 dBm against -12.55 dBm from the two-tone transient, 0.53 dB apart (row model_iip3_agreement_db, at most 2 dB). Its parts are +0.35 dBm for the LNA, -12.73 dBm for the slices with their switches and nodes and +2.05 dBm for the TIAs, so the slices set it, as the iip3 bench's own reading inside the chain shows (section 4.3). The model's in-band IIP3 therefore misses -10 dBm with the transistors, and the locked row iip3_dbm stays on the pending list. In that run the transistor two-tone transient was part of the model bench at tt. It is now the bench model_iip3, which `signoff sim signoff/pocmix.toml model_iip3 --corner tt --at flo=300e6` ran on commit e7d7640 with the same figures (0.525 dB), in 15.7 minutes of one core while the sign-off run's faults shared the cores; the model bench's single-tone transient at tt then gave 25.72 dB and an error of 0.25 dB.
+
+The single-stage mixer stays near 33 dB with no mismatch, because each group's output admittance (the slices' output resistance and the capacitance of the slices and their switch set) takes a share of the group's current that depends on the node voltage it sees, which differs by 45 degrees between groups A and C and group B. The model's test mixer with parameters near those at tt gives 33.1 dB for the single-stage HR3 with that admittance, 37.7 and 39.2 dB with one of its two parts, and above 100 dB with neither. The model's nominal HR of this design (71.9, 74.7 and 69.8 dB at tt, ss_cold and ff_hot) lies 2 to 14 dB above the hr bench's nominal figures for the mixer alone (section 4.4), which the model does not explain, so its medians of this design may read high; it is held to the transistors on gain and intercept only.
+
+The sigmas at tt are 0.52 % for a unit slice's gm, 1.71 mV for a switch's threshold, and 0.34 ps and 0.45 ps for an LO rise and fall, which exceed the plan's 0.15 ps (failure note on the random edge skew). A summing unit 40 % wide, tried first as the model's fault, moved the median of this design by only 4 dB, because the first stage has already taken about 30 dB off the third harmonic that the second stage sees. The fault rnet_unit_node wires one unit of the Q+ group to node 0 in place of node 1, and the advantage falls to 11.4, 13.0 and 11.1 dB at tt, ss_cold and ff_hot, so row hr3_advantage_db fails.

@@ -2,7 +2,7 @@
 
 ## 1 Failure
 
-The plan gives the random skew of each LO edge at the switch gates a budget of 0.15 ps sigma, which the two-stage median HR3 of about 67 dB needs. The model bench derives that skew from the kit's threshold mismatch and the simulated sensitivity of each edge to the devices that make it. At tt and 0.3 GHz LO it gave 0.34 ps for the rise and 0.45 ps for the fall (signoff sim of the model bench on commit 2c20934, and again with the summing fault of commit 793ca2c, which leaves phase_gen alone).
+The plan gives the random skew of each LO edge at the switch gates a budget of 0.15 ps sigma, which the two-stage median HR3 of about 67 dB needs. The model bench derives that skew from the kit's threshold mismatch and the simulated sensitivity of each edge to the devices that make it. At tt and 0.3 GHz LO it gave 0.34 ps for the rise and 0.45 ps for the fall, 0.56 and 0.67 ps at ss_cold and 0.22 and 0.32 ps at ff_hot (model bench in `make signoff` on commit 89d5b19).
 
 ## 2 Cause
 
@@ -21,4 +21,4 @@ The devices inside the flip-flop ahead of qn (the precharged stage and the input
 
 ## 3 Fix
 
-None yet. Longer or wider devices in the qn stage and the first driver stage lower the skew as the square root of their area, but they slow the edges and move the non-overlap gap, whose row is already missed at ss_cold (note on the phase_gen gap). The binding row hr_worst_db (45 dB) is met on all five seeds with the extracted core (57.7 dB worst), the stretch row (60 dB) is not, and the model's median HR3 of this design stays 33 dB above that of the single-stage mixer at tt. The skew is listed as not covered in the design review.
+None yet. Longer or wider devices in the qn stage and the first driver stage lower the skew as the square root of their area, but they slow the edges and move the non-overlap gap, whose row is already missed at ss_cold (note on the phase_gen gap). The binding row hr_worst_db (45 dB) is met on all five seeds with the extracted core (57.7 dB worst), the stretch row (60 dB) is not, and the model's median HR3 of this design stays 29.6 to 34.0 dB above that of the single-stage mixer over the corners. The skew is listed as not covered in the design review.
