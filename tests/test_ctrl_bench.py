@@ -70,21 +70,14 @@ def test_log_without_checks_fails(line):
 # Command
 # ---------------------------------------------------------------------------
 
-def test_compile_error_exits_nonzero(tmp_path, monkeypatch, capsys):
-    broken = tmp_path / "broken.sv"
-    broken.write_text("module tb_pocmix_ctrl; initial begin $display(\"failures = 0\") end\n")
-    monkeypatch.setattr(ctrl_bench, "SOURCES", [broken])
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
-    with pytest.raises(SystemExit) as stop:
-        ctrl_bench.main()
-    assert stop.value.code == 1
-    assert "failures" not in capsys.readouterr().out
-
-
-def test_bench_without_final_line_exits_nonzero(tmp_path, monkeypatch, capsys):
-    silent = tmp_path / "silent.sv"
-    silent.write_text("module tb_pocmix_ctrl; initial begin $display(\"checks = 5\"); $finish; end endmodule\n")
-    monkeypatch.setattr(ctrl_bench, "SOURCES", [silent])
+@pytest.mark.parametrize("source", [
+    "module tb_pocmix_ctrl; initial begin $display(\"failures = 0\") end\n",
+    "module tb_pocmix_ctrl; initial begin $display(\"checks = 5\"); $finish; end endmodule\n",
+], ids=["compile error", "no final line"])
+def test_broken_bench_exits_nonzero(tmp_path, monkeypatch, capsys, source):
+    bench = tmp_path / "bench.sv"
+    bench.write_text(source)
+    monkeypatch.setattr(ctrl_bench, "SOURCES", [bench])
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
     with pytest.raises(SystemExit) as stop:
         ctrl_bench.main()

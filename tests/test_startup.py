@@ -298,10 +298,7 @@ def test_command_reads_the_timing_from_the_log(tmp_path, capsys, monkeypatch):
     assert figures(capsys.readouterr().out)["settle_us"] == pytest.approx(1.3, rel=2e-3)
 
 
-@pytest.mark.parametrize("log", ["", "ramp_end_us = nan us\n"])
-def test_command_exits_nonzero_without_its_timing(tmp_path, capsys, monkeypatch, log):
-    write_run(tmp_path)
-    monkeypatch.setattr(startup, "simulate", lambda folder, header, cells: log)
+def assert_command_fails(tmp_path, capsys, monkeypatch):
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         (tmp_path / name).write_text("")
         monkeypatch.setenv(name, str(tmp_path / name))
@@ -310,16 +307,16 @@ def test_command_exits_nonzero_without_its_timing(tmp_path, capsys, monkeypatch,
         startup.main()
     assert stop.value.code == 1
     assert "settle_us" not in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("log", ["", "ramp_end_us = nan us\n"])
+def test_command_exits_nonzero_without_its_timing(tmp_path, capsys, monkeypatch, log):
+    write_run(tmp_path)
+    monkeypatch.setattr(startup, "simulate", lambda folder, header, cells: log)
+    assert_command_fails(tmp_path, capsys, monkeypatch)
 
 
 def test_failed_simulation_exits_nonzero(tmp_path, capsys, monkeypatch):
     monkeypatch.setattr(startup, "RUN_SECONDS", 5)
     monkeypatch.setattr(startup, "CTRL_SOURCES", [tmp_path / "missing.sv"])
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        (tmp_path / name).write_text("")
-        monkeypatch.setenv(name, str(tmp_path / name))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    with pytest.raises(SystemExit) as stop:
-        startup.main()
-    assert stop.value.code == 1
-    assert "settle_us" not in capsys.readouterr().out
+    assert_command_fails(tmp_path, capsys, monkeypatch)
