@@ -76,9 +76,9 @@ ready     output     high once the start-up sequence is complete
 The characteristics of section 4 hold under the conditions in the following
 table.
 
-===========================================  ==============================================
+===========================================  ===============================================
 Condition                                    Range
-===========================================  ==============================================
+===========================================  ===============================================
 Supply, each of the four pins                1.14 to 1.26 V
 Temperature                                  -20 to 85 C
 LO frequency                                 0.1 to 0.3 GHz
@@ -87,7 +87,7 @@ RF source                                    50 ohm, through a 2.2 nF board capa
 Load on each output pin                      at most 2 pF to ground, at least 10 kohm to vcm
 RF tones for the rated figures               at most -40 dBm each
 pocmix_ctrl clock                            10 to 100 MHz
-===========================================  ==============================================
+===========================================  ===============================================
 
 clk_in may stop only while lo_rst is high. A stop with lo_rst low leaves the
 ring to recover on the next edges, and at ff_hot several LO lines can then be
@@ -110,34 +110,34 @@ extracted (the other blocks schematics), from one on schematics alone, or from
 the logic flow. Limits in parentheses are the project's own rows, and a row
 marked stretch gates nothing.
 
-=====================================================  =============  ==========  ===================  ================
-Characteristic                                         Limit          Worst       At                   Source
-=====================================================  =============  ==========  ===================  ================
-Conversion gain, RF pin to differential I (dB)         at least 18    23.69       ff_hot, 0.3 GHz LO   extracted core
-Model against transistor gain (dB)                     at most 1      0.59        ss_cold, 0.1 GHz LO  model
-Worst HR3 and HR5, five mismatch seeds (dB)            at least 45    57.67       tt, seed 1           extracted core
-Same, stretch (dB)                                     at least 60    57.67       tt, seed 1           extracted core
-Worst HR3 and HR5, nominal devices (dB)                at least 45    63.19       ss_cold              extracted core
-Median HR3 advantage over a single-stage mixer (dB)    at least 15    29.58       ss_cold              model
-Noise figure, DSB estimate from 50 ohm (dB)            at most 7      6.39        ff_hot, 0.3 GHz LO   extracted core
-In-band IIP3, model (dBm)                              at least -10   -16.27      ss_cold              model
-In-band IIP3, transistor chain, two tones (dBm)        (at least -10) -12.55      tt                   extracted core
-Model IIP3 against the transistor chain (dB)           (at most 2)    0.53        tt                   model
-Supply power (mW)                                      at most 40     30.50       tt, 0.3 GHz LO       extracted core
-Least phase margin of every loop (deg)                 at least 45    58.85       ss_cold              extracted core
-Start-up, ramp end to 1 % on every bias node (us)      at most 2      1.837       ss_cold              extracted core
-Worst S11 at the RF pin, 0.1 to 0.312 GHz (dB)         (at most -10)  -11.92      ss_cold              extracted core
-Worst S11, 0.05 to 1.5 GHz (dB), stretch               (at most -10)  -4.30       ff_hot               extracted core
-LO one-hot after a 1 us clock stop (cycles)            (at most 8)    2           ss_cold, 3 GHz       schematic
-LO non-overlap gap (ps)                                (5 to 25)      27.82       ss_cold, 2.4 GHz     schematic
-LO edge, 20 to 80 % (ps)                               (at most 40)   30.54       ss_cold, 2.4 GHz     schematic
-LO systematic phase spacing error (ps)                 (at most 0.1)  0.0083      ff_hot, 3 GHz        schematic
-LO line capacitance spread, drawn core (%)             (at most 0.5)  0.049       one extraction       extracted core
-pocmix_ctrl testbench failures                         at most 0      0           Icarus               logic
-pocmix_ctrl setup slack, slow and fast, 5 % derate     at least 0     6.171 ns    slow                 routed logic
-pocmix_ctrl hold slack, slow and fast, 5 % derate      at least 0     0.215 ns    fast                 routed logic
-pocmix_ctrl route violations                           at most 0      0           detailed route       routed logic
-=====================================================  =============  ==========  ===================  ================
+=====================================================  ==============  ==========  ===================  ================
+Characteristic                                         Limit           Worst       At                   Source
+=====================================================  ==============  ==========  ===================  ================
+Conversion gain, RF pin to differential I (dB)         at least 18     23.69       ff_hot, 0.3 GHz LO   extracted core
+Model against transistor gain (dB)                     at most 1       0.59        ss_cold, 0.1 GHz LO  model
+Worst HR3 and HR5, five mismatch seeds (dB)            at least 45     57.67       tt, seed 1           extracted core
+Same, stretch (dB)                                     at least 60     57.67       tt, seed 1           extracted core
+Worst HR3 and HR5, nominal devices (dB)                at least 45     63.19       ss_cold              extracted core
+Median HR3 advantage over a single-stage mixer (dB)    at least 15     29.58       ss_cold              model
+Noise figure, DSB estimate from 50 ohm (dB)            at most 7       6.39        ff_hot, 0.3 GHz LO   extracted core
+In-band IIP3, model (dBm)                              at least -10    -16.27      ss_cold              model
+In-band IIP3, transistor chain, two tones (dBm)        (at least -10)  -12.55      tt                   extracted core
+Model IIP3 against the transistor chain (dB)           (at most 2)     0.53        tt                   model
+Supply power (mW)                                      at most 40      30.50       tt, 0.3 GHz LO       extracted core
+Least phase margin of every loop (deg)                 at least 45     58.85       ss_cold              extracted core
+Start-up, ramp end to 1 % on every bias node (us)      at most 2       1.837       ss_cold              extracted core
+Worst S11 at the RF pin, 0.1 to 0.312 GHz (dB)         (at most -10)   -11.92      ss_cold              extracted core
+Worst S11, 0.05 to 1.5 GHz (dB), stretch               (at most -10)   -4.30       ff_hot               extracted core
+LO one-hot after a 1 us clock stop (cycles)            (at most 8)     2           ss_cold, 3 GHz       schematic
+LO non-overlap gap (ps)                                (5 to 25)       27.82       ss_cold, 2.4 GHz     schematic
+LO edge, 20 to 80 % (ps)                               (at most 40)    30.54       ss_cold, 2.4 GHz     schematic
+LO systematic phase spacing error (ps)                 (at most 0.1)   0.0083      ff_hot, 3 GHz        schematic
+LO line capacitance spread, drawn core (%)             (at most 0.5)   0.049       one extraction       extracted core
+pocmix_ctrl testbench failures                         at most 0       0           Icarus               logic
+pocmix_ctrl setup slack, slow and fast, 5 % derate     at least 0      6.171 ns    slow                 routed logic
+pocmix_ctrl hold slack, slow and fast, 5 % derate      at least 0      0.215 ns    fast                 routed logic
+pocmix_ctrl route violations                           at most 0       0           detailed route       routed logic
+=====================================================  ==============  ==========  ===================  ================
 
 Three rows are missed and stand on the pending list of the sign-off
 configuration with their reasons: the in-band IIP3 of the model and of the
@@ -145,16 +145,16 @@ transistor chain, and the non-overlap gap at ss_cold and 2.4 GHz (section 9).
 The gain and noise figure against LO frequency and corner are given in the
 following table, from the same run.
 
-=========  ========  =========  ==========  ==================  ============
+=========  ========  =========  ==========  ==================  =============
 Corner     LO (GHz)  Gain (dB)  Model (dB)  Noise figure (dB)   Model NF (dB)
-=========  ========  =========  ==========  ==================  ============
+=========  ========  =========  ==========  ==================  =============
 tt         0.1       26.06      25.61       4.38                4.59
 tt         0.3       25.72      25.47       4.64                4.78
 ss_cold    0.1       27.60      27.02       3.26                3.47
 ss_cold    0.3       27.07      26.71       3.54                3.69
 ff_hot     0.1       23.90      23.49       6.15                6.42
 ff_hot     0.3       23.69      23.45       6.39                6.57
-=========  ========  =========  ==========  ==================  ============
+=========  ========  =========  ==========  ==================  =============
 
 .. image:: gain.png
    :alt: conversion gain against LO frequency at three corners, transistors and model
