@@ -254,7 +254,7 @@ The sign-off run of section 1 spent the minutes of one core given below, read fr
 | hr_core: layout, extraction, DRC, LVS, lo_cap and its fault | 1 | about 1 |
 | total | | about 232 |
 
-The spec part of the run took 35 minutes on eight cores and the faults 18 minutes, 53 minutes in all against the 45-minute bar and about 232 core-minutes against the aim of 200. For 9 of the faults' minutes two single runs of the model bench shared the cores, and the longest fault run, the model bench at tt, took 13.8 minutes. That run still held the two-tone transient, and that transient has since moved to the bench model_iip3 of its own, which runs once at tt, so a fault run of the model bench at tt now costs about 7 minutes in place of 12. The run is over the bar, and the hr runs, which take a quarter of it, are where the most would be saved (section 4.4).
+The spec part of the run took 35 minutes on eight cores and the faults 18 minutes, 53 minutes in all against the 45-minute bar and about 232 core-minutes against the aim of 200. For 9 of the faults' minutes two single runs of the model bench shared the cores, and the longest fault run, the model bench at tt, took 13.8 minutes. That run still held the two-tone transient, and that transient has since moved to the bench model_iip3 of its own, which runs once at tt, so a fault run of the model bench at tt now costs about 7 minutes in place of 12. The run is over the bar, and the hr runs, which take a quarter of it, are where the most would be saved (section 4.4). .ci/run on a clean clone of commit 9f4a2e1, with model_iip3 as a bench of its own, took about 70 minutes: 1.8 for pytest, 48 for the spec part and 18.6 for the faults, which signoff runs after the spec part. The iip3 and model_iip3 runs, 19.5 and 13.4 minutes, started last and ran alone for the last 17 minutes of the spec part, so their rows now come first among the rows of the project.
 
 ## 5 Layout
 
