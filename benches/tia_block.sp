@@ -213,6 +213,13 @@ let pm_cm = pm_cm_loaded
 if pm_cm_unloaded < pm_cm_loaded
   let pm_cm = pm_cm_unloaded
 end
+let pm_worst = pm_dm_loaded
+if pm_dm_unloaded < pm_worst
+  let pm_worst = pm_dm_unloaded
+end
+if pm_cm < pm_worst
+  let pm_worst = pm_cm
+end
 let bw_mhz = bw / 1e6
 let dm_fc_mhz = dm_fc / 1e6
 let cm_fc_mhz = cm_fc / 1e6
@@ -226,6 +233,7 @@ set pm_dm_unloaded_deg = "$&pm_dm_unloaded"
 set dm_crossover_mhz = "$&dm_fc_mhz"
 set pm_cm_deg = "$&pm_cm"
 set cm_crossover_mhz = "$&cm_fc_mhz"
+set pm_worst_deg = "$&pm_worst"
 
 * ---------------------------------------------------------------------------
 * latch recovery and supply current
@@ -254,6 +262,7 @@ echo "pm_dm_unloaded_deg = $pm_dm_unloaded_deg"
 echo "dm_crossover_mhz = $dm_crossover_mhz"
 echo "pm_cm_deg = $pm_cm_deg"
 echo "cm_crossover_mhz = $cm_crossover_mhz"
+echo "pm_worst_deg = $pm_worst_deg"
 echo "tia_current_ma = $&current_ma"
 echo "out_cm = $out_cm"
 echo "latch_recovered = $&latch_recovered"
