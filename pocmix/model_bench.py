@@ -23,6 +23,9 @@ TONE_V = 6.325e-3                      # -40 dBm available from 50 ohm
 HR_OFFSETS = {1: 12e6, 3: 9e6, 5: 6e6}  # the hr bench's tone plan at 0.3 GHz LO
 GATE_STEP = 10e-3                      # bias step for the slice and switch sensitivities
 EDGE_STEP = 50e-3                      # gate offset for the LO edge sensitivities
+TWO_TONE_OFFSETS = (12e6, 18e6)        # two-tone plan of the chain at 0.3 GHz LO
+TWO_TONE_WINDOW = 1 / 6e6
+TWO_TONE_DBM = -40.0
 
 
 class BenchError(Exception):
@@ -365,16 +368,24 @@ def phase_gen_deck(header, cells, flo, perturbed, switch):
 
 
 def chain_deck(header, cells, flo, two_tone):
-    """One clocked transient of the whole chain for its conversion gain."""
+    """One clocked transient of the whole chain: two tones at 0.3 GHz LO, else one at LO + LO/25."""
     fclk = 8 * flo
     tclk = 1 / fclk
     tedge = 0.1 / fclk
     if two_tone:
-        tones = (flo + 12e6, flo + 18e6)
-        tstop = 30e-9 + 1 / 6e6
+        tones = (flo + TWO_TONE_OFFSETS[0], flo + TWO_TONE_OFFSETS[1])
+        tstop = 30e-9 + TWO_TONE_WINDOW
+        probes = ["v(xdut.rf)", *(f"v(xdut.bb{k})" for k in (0, 1, 3, 4, 5, 7)), "v(xdut.gn1)", "v(xdut.gp1)"]
+        reads = ["let lna = v(xdut.rf)",
+                 "let nodes = 5*(v(xdut.bb7) + v(xdut.bb1) - v(xdut.bb3) - v(xdut.bb5)) + 7*(v(xdut.bb0) - v(xdut.bb4))",
+                 "let gate_n = v(xdut.gn1)",
+                 "let gate_p = v(xdut.gp1)",
+                 "wrdata chain.txt vi rf lna nodes gate_n gate_p"]
     else:
         tones = (flo * 26 / 25, None)
         tstop = 30e-9 + 0.5 * 25 / flo
+        probes = []
+        reads = ["wrdata chain.txt vi rf"]
     top = without_includes(ROOT / "cells" / "pocmix.spice")
     fixture = without_includes(ROOT / "benches" / "chain.spice")
     lines = ["* whole chain, clocked", header, cells, top, fixture,
@@ -385,11 +396,11 @@ def chain_deck(header, cells, flo, two_tone):
              "vsettle settle 0 0",
              f"vlo_rst lo_rst 0 pulse({{vdd}} 0 {6.3 * tclk} 50p 50p 1 2)",
              ".control", "set wr_singlescale", "set wr_vecnames",
-             "save v(i_p) v(i_n) v(rf_in)",
+             "save " + " ".join(["v(i_p)", "v(i_n)", "v(rf_in)", *probes]),
              f"tran 10p {tstop}",
              "let vi = v(i_p) - v(i_n)",
              "let rf = v(rf_in)",
-             "wrdata chain.txt vi rf"]
+             *reads]
     return "\n".join(lines) + "\n" + CONTROL_TAIL
 
 
@@ -486,11 +497,12 @@ def slice_figures(folder, flo, r_on):
     gm_n = abs(op_currents(folder / "slice_op_n.txt") - base) / GATE_STEP / 7
     gm_p = abs(op_currents(folder / "slice_op_p.txt") - base) / GATE_STEP / 7
     at_rf = gm(rf)
-    shift_n = abs(single(measure.read_table(folder / "slice_ac_n.txt"), "gm") / at_rf - 1) / GATE_STEP
-    shift_p = abs(single(measure.read_table(folder / "slice_ac_p.txt"), "gm") / at_rf - 1) / GATE_STEP
+    change_n = (single(measure.read_table(folder / "slice_ac_n.txt"), "gm") / at_rf - 1) / GATE_STEP
+    change_p = (single(measure.read_table(folder / "slice_ac_p.txt"), "gm") / at_rf - 1) / GATE_STEP
     return {"gm": gm, "g_out": unit.real, "c_out": unit.imag / omega, "c_set": switch_set.imag / omega,
             "noise_a2": noise_a2,
-            "gm_n": gm_n, "gm_p": gm_p, "shift_n": shift_n, "shift_p": shift_p}
+            "gm_n": gm_n, "gm_p": gm_p, "shift_n": abs(change_n), "shift_p": abs(change_p),
+            "slope_n": change_n.real, "slope_p": change_p.real}
 
 
 def crossings(time, signal, level, rising, start):
@@ -613,20 +625,66 @@ def fit_tone(time, signal, freq, start, also=()):
     return float(math.hypot(solution[2], solution[3]))
 
 
-def transistor_figures(folder, flo, two_tone):
+def transistor_figures(folder, flo):
+    """Conversion gain of the single-tone chain transient, fitted over half a baseband period."""
     table = measure.read_table(folder / "chain.txt")
     time, vi = measure.column(table, "time"), measure.column(table, "vi")
     rf = measure.column(table, "rf")
-    if two_tone:
-        start = time[-1] - 1 / 6e6
-        tone = measure.tone_amplitude(time, vi, 12e6, start, time[-1])
-        pin = measure.tone_amplitude(time, rf, flo + 12e6, start, time[-1])
-        figures = {"gain_transistor_db": 20 * math.log10(tone / pin),
-                   "iip3_transistor_dbm": min(post.two_tone(time, vi, -40.0))}
-    else:
-        tone = fit_tone(time, vi, flo / 25, 30e-9)
-        pin = fit_tone(time, rf, flo * 26 / 25, 30e-9, also=(flo, 2 * flo))
-        figures = {"gain_transistor_db": 20 * math.log10(tone / pin)}
+    tone = fit_tone(time, vi, flo / 25, 30e-9)
+    pin = fit_tone(time, rf, flo * 26 / 25, 30e-9, also=(flo, 2 * flo))
+    return {"gain_transistor_db": 20 * math.log10(tone / pin)}
+
+
+def spacing_share(time, nodes, gate_n, gate_p, slope_n, slope_p):
+    """Gate voltages at the tone spacing, and the share of each product at the nodes that they make.
+
+    slope_n and slope_p are the relative change of the slice's gm per volt at its NMOS
+    and PMOS gate. A gate voltage at the spacing modulates gm, so each tone gets
+    sidebands on the product frequencies at half the depth of that modulation. The
+    share is that sideband against the product-to-tone ratio at the capacitor nodes.
+    """
+    start, stop = time[-1] - TWO_TONE_WINDOW, time[-1]
+    low, high = TWO_TONE_OFFSETS
+    spacing = high - low
+    v_n = measure.tone_phasor(time, gate_n, spacing, start, stop)
+    v_p = measure.tone_phasor(time, gate_p, spacing, start, stop)
+    depth = abs(slope_n * v_n + slope_p * v_p) / 2
+    shares = []
+    for tone, product in ((low, 2 * low - high), (high, 2 * high - low)):
+        carried = measure.tone_amplitude(time, nodes, tone, start, stop)
+        made = measure.tone_amplitude(time, nodes, product, start, stop)
+        if not (carried > 0 and made > 0):
+            raise BenchError(f"the nodes carry no tone or no product at {product / 1e6:g} MHz")
+        shares.append(depth / (made / carried))
+    return abs(v_n), abs(v_p), shares
+
+
+def two_tone_figures(folder, flo, slope_n, slope_p):
+    """Gain, intercepts and the gate voltage at the spacing from the two-tone chain transient."""
+    table = measure.read_table(folder / "chain.txt")
+    time = measure.column(table, "time")
+    if time[-1] - time[0] < TWO_TONE_WINDOW:
+        raise BenchError("the two-tone record is shorter than its window")
+    start, stop = time[-1] - TWO_TONE_WINDOW, time[-1]
+    vi = measure.column(table, "vi")
+    tone = measure.tone_amplitude(time, vi, TWO_TONE_OFFSETS[0], start, stop)
+    pin = measure.tone_amplitude(time, measure.column(table, "rf"), flo + TWO_TONE_OFFSETS[0], start, stop)
+    lower, upper = post.two_tone(time, vi, TWO_TONE_DBM)
+    figures = {"gain_transistor_db": measure.ratio_db(tone, pin),
+               "iip3_transistor_lower_dbm": lower,
+               "iip3_transistor_upper_dbm": upper,
+               "iip3_transistor_dbm": min(lower, upper),
+               "iip3_transistor_lna_dbm": min(post.two_tone(time, measure.column(table, "lna"), TWO_TONE_DBM,
+                                                            shift=flo)),
+               "iip3_transistor_nodes_dbm": min(post.two_tone(time, measure.column(table, "nodes"), TWO_TONE_DBM))}
+
+    # slice gates at the tone spacing
+    gate_n, gate_p, shares = spacing_share(time, measure.column(table, "nodes"), measure.column(table, "gate_n"),
+                                           measure.column(table, "gate_p"), slope_n, slope_p)
+    figures["gate_n_spacing_mv"] = gate_n * 1e3
+    figures["gate_p_spacing_mv"] = gate_p * 1e3
+    figures["gate_share_lower_pct"] = shares[0] * 100
+    figures["gate_share_upper_pct"] = shares[1] * 100
     return figures
 
 
@@ -649,18 +707,11 @@ def edge_sigmas(folder, cells, flo, level, kit):
     return math.sqrt(rise_var), math.sqrt(fall_var), parts
 
 
-def evaluate(folder, header, cells, flo, vdd, intercept_only=False):
-    """Fit the model at this corner and compare its gain with the transistors'.
-
-    intercept_only fits what the intercept needs and holds the model's IIP3
-    against the transistor chain's two-tone transient in place of the gain.
-    """
+def fit_mixer(folder, header, cells, flo, vdd):
+    """The blocks behind the LNA, simulated and fitted; the TIA held linear."""
     schematic_core = (ROOT / "cells" / "hr_core.spice").read_text()
     switch = switch_line(schematic_core)
     offset = flo / 25
-    rf = flo + offset
-    at_hr = math.isclose(flo, 300e6)
-    figures = {}
 
     # switch
     log = run(folder / "switch", "switch", switch_deck(header, schematic_core, vdd))
@@ -673,9 +724,7 @@ def evaluate(folder, header, cells, flo, vdd, intercept_only=False):
     resistors = tuple(model.Resistor(a, b, measure.printed(log, f"g{k}"), rppd_sigma(params, kit_r))
                       for k, (a, b, params) in enumerate(listed))
 
-    # front end and slices
-    run(folder / "front", "front", front_deck(header, cells, flo, at_hr))
-    lna_gain, pin_gain, lna_factor, lna_iip3, slice_iip3 = front_figures(folder / "front", flo, at_hr)
+    # slices
     run(folder / "slice", "slice", slice_deck(header, cells, flo, vdd))
     found = slice_figures(folder / "slice", flo, 1 / g_on)
 
@@ -691,20 +740,50 @@ def evaluate(folder, header, cells, flo, vdd, intercept_only=False):
     run(folder / "phase_gen", "phase_gen", phase_gen_deck(header, cells, flo, False, switch))
     rises, falls, slope_r, slope_f = edges(folder / "phase_gen" / "phases.txt", flo, threshold)
 
-    lna = model.Lna(gain=lna_gain, pin_gain=pin_gain, noise_factor=lna_factor, iip3_v=lna_iip3)
     unit_slice = model.Slice(gm=found["gm"], g_out=found["g_out"], c_out=found["c_out"],
-                             iip3_v=slice_iip3, noise_a2=found["noise_a2"])
+                             iip3_v=math.inf, noise_a2=found["noise_a2"])
     pulse = model.Pulse(period=1 / flo, gap=gap(rises, falls, 1 / flo), slope_rise=slope_r, slope_fall=slope_f)
     tia = model.Tia(z_t=z_t, y_in=y_in, iip3_a=math.inf, noise_v2=tia_noise)
     mixer = model.Mixer(units=dict(model.TWO_STAGE_UNITS), slice=unit_slice,
                         switch=model.Switch(g_on=g_on, dg_dv=(g_up - g_on) / GATE_STEP, c_set=found["c_set"]),
                         pulse=pulse,
                         nodes=(node_c,) * model.SLOTS, resistors=resistors, tia=tia)
+    return {"mixer": mixer, "slice": found, "schematic_core": schematic_core, "switch": switch,
+            "threshold": threshold, "kit_r": kit_r, "listed": listed}
+
+
+def draws(folder, header, cells, flo, vdd):
+    """HR3 draws of both designs from the block fit alone, with no chain transient."""
+    if not math.isclose(flo, 300e6):
+        raise BenchError("the HR draws are made at 0.3 GHz LO only")
+    fit = fit_mixer(folder, header, cells, flo, vdd)
+    return mismatch_figures(folder, header, cells, fit["schematic_core"], fit["mixer"], flo, fit["threshold"],
+                            fit["switch"], fit["kit_r"], fit["listed"])
+
+
+def evaluate(folder, header, cells, flo, vdd):
+    """Fit the model at this corner and hold its gain, and at 0.3 GHz LO its intercept, against the transistors."""
+    offset = flo / 25
+    rf = flo + offset
+    at_hr = math.isclose(flo, 300e6)
+    figures = {}
+
+    fit = fit_mixer(folder, header, cells, flo, vdd)
+    mixer, found = fit["mixer"], fit["slice"]
+    z_t, y_in, tia_noise = mixer.tia.z_t, mixer.tia.y_in, mixer.tia.noise_v2
+
+    # front end
+    run(folder / "front", "front", front_deck(header, cells, flo, at_hr))
+    lna_gain, pin_gain, lna_factor, lna_iip3, slice_iip3 = front_figures(folder / "front", flo, at_hr)
+    lna = model.Lna(gain=lna_gain, pin_gain=pin_gain, noise_factor=lna_factor, iip3_v=lna_iip3)
+    unit_slice = model.Slice(**{**mixer.slice.__dict__, "iip3_v": slice_iip3})
+    mixer = model.Mixer(**{**mixer.__dict__, "slice": unit_slice})
+    pulse = mixer.pulse
 
     figures["gain_model_db"] = model.conversion_gain_db(lna, mixer, flo, offset)
     figures["lna_gain_db"] = 20 * math.log10(abs(lna.gain(rf)))
     figures["slice_gm_ms"] = abs(unit_slice.gm(rf)) * 1e3
-    figures["switch_ron_ohm"] = 1 / g_on
+    figures["switch_ron_ohm"] = 1 / mixer.switch.g_on
     figures["gap_ps"] = pulse.gap * 1e12
     figures["tia_zt_ohm"] = abs(z_t)
 
@@ -726,14 +805,6 @@ def evaluate(folder, header, cells, flo, vdd, intercept_only=False):
         figures["iip3_slice_dbm"] = model.cascade_iip3_dbm([(slice_iip3, lna.gain(rf))])
         figures["iip3_tia_dbm"] = model.cascade_iip3_dbm([(tia_iip3, lna.gain(rf) * abs(sums[0] - sums[1]) / 2)])
 
-    if intercept_only:
-        if not at_hr:
-            raise BenchError("the intercept is compared at 0.3 GHz LO only")
-        run(folder / "chain", "chain", chain_deck(header, cells, flo, True))
-        figures.update(transistor_figures(folder / "chain", flo, True))
-        figures["iip3_error_db"] = abs(figures["iip3_dbm"] - figures["iip3_transistor_dbm"])
-        return figures
-
     # noise
     parts = model.noise_factor(lna, mixer, flo, offset)
     figures["nf_model_db"] = 10 * math.log10(parts["factor"])
@@ -747,14 +818,20 @@ def evaluate(folder, header, cells, flo, vdd, intercept_only=False):
         sweep.write("flo_hz,gain_db\n")
         for lo in band:
             lo_mixer = model.Mixer(**{**mixer.__dict__, "pulse": model.Pulse(
-                period=1 / lo, gap=pulse.gap, slope_rise=slope_r, slope_fall=slope_f)})
+                period=1 / lo, gap=pulse.gap, slope_rise=pulse.slope_rise, slope_fall=pulse.slope_fall)})
             sweep.write(f"{lo:.6g},{model.conversion_gain_db(lna, lo_mixer, lo, lo / 25):.4f}\n")
 
     if at_hr:
-        figures.update(mismatch_figures(folder, header, cells, schematic_core, mixer, flo, threshold, switch, kit_r, listed))
+        figures.update(mismatch_figures(folder, header, cells, fit["schematic_core"], mixer, flo, fit["threshold"],
+                                        fit["switch"], fit["kit_r"], fit["listed"]))
 
-    run(folder / "chain", "chain", chain_deck(header, cells, flo, False))
-    figures.update(transistor_figures(folder / "chain", flo, False))
+    # transistor chain
+    run(folder / "chain", "chain", chain_deck(header, cells, flo, at_hr))
+    if at_hr:
+        figures.update(two_tone_figures(folder / "chain", flo, found["slope_n"], found["slope_p"]))
+        figures["iip3_error_db"] = abs(figures["iip3_dbm"] - figures["iip3_transistor_dbm"])
+    else:
+        figures.update(transistor_figures(folder / "chain", flo))
     figures["gain_error_db"] = abs(figures["gain_model_db"] - figures["gain_transistor_db"])
     return figures
 
@@ -819,11 +896,12 @@ def main():
     except KeyError as missing:
         print(f"Error: {missing} is not set", file=sys.stderr)
         raise SystemExit(1) from None
-    if sys.argv[1:] not in ([], ["intercept"]):
+    if sys.argv[1:] not in ([], ["draws"]):
         print(f"Error: unknown arguments {' '.join(sys.argv[1:])}", file=sys.stderr)
         raise SystemExit(1)
     try:
-        figures = evaluate(folder, header, cells, flo, vdd, intercept_only=sys.argv[1:] == ["intercept"])
+        step = draws if sys.argv[1:] == ["draws"] else evaluate
+        figures = step(folder, header, cells, flo, vdd)
     except (BenchError, measure.MeasureError, model.ModelError, NetlistError, OSError) as error:
         print(f"Error: {error}", file=sys.stderr)
         raise SystemExit(1) from None
