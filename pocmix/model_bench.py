@@ -653,7 +653,8 @@ def spacing_share(time, nodes, gate_n, gate_p, slope_n, slope_p):
     for tone, product in ((low, 2 * low - high), (high, 2 * high - low)):
         carried = measure.tone_amplitude(time, nodes, tone, start, stop)
         made = measure.tone_amplitude(time, nodes, product, start, stop)
-        if not (carried > 0 and made > 0):
+        # A product under -180 dBc of its tone is rounding noise, not a measurement.
+        if not (carried > 0 and made > 1e-9 * carried):
             raise BenchError(f"the nodes carry no tone or no product at {product / 1e6:g} MHz")
         shares.append(depth / (made / carried))
     return abs(v_n), abs(v_p), shares

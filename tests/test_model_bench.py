@@ -140,3 +140,119 @@ def test_a_missing_block_result_fails(tmp_path):
         bench.front_figures(tmp_path, 300e6, True)
     with pytest.raises(Exception):
         bench.slice_figures(tmp_path, 300e6, 40.0)
+
+
+# ---------------------------------------------------------------------------
+# Two-tone chain transient
+# ---------------------------------------------------------------------------
+
+FLO = 300e6
+SPACING_N, SPACING_P = 2.0, -1.0       # relative gm change per volt at each gate
+
+
+def cosine(time, freq, amplitude=1.0, phase=0.0):
+    return amplitude * np.cos(2 * np.pi * freq * time + phase)
+
+
+def chain_record(path, products=(1e-4, 1e-4), lna_products=(1e-5, 1e-5), gate=(2e-3, 1e-3), omit=None):
+    """A two-tone chain record: tones of 0.1 V at the output for 6 mV at the RF pin.
+
+    The nodes carry only the products that the gate voltages at 6 MHz make through
+    the slices' gm slopes, so the gate share there is exactly one.
+    """
+    time = np.linspace(0, 30e-9 + 1 / 6e6, 40001)
+    tones = cosine(time, 12e6) + cosine(time, 18e6)
+    gate_n, gate_p = cosine(time, 6e6, gate[0], 0.4), cosine(time, 6e6, gate[1], 0.4)
+    columns = {"time": time,
+               "vi": 0.1 * tones + cosine(time, 6e6, products[0]) + cosine(time, 24e6, products[1]),
+               "rf": cosine(time, FLO + 12e6, 6e-3) + cosine(time, FLO + 18e6, 6e-3) + cosine(time, FLO, 1e-3),
+               "lna": (cosine(time, FLO + 12e6, 0.05) + cosine(time, FLO + 18e6, 0.05)
+                       + cosine(time, FLO + 6e6, lna_products[0]) + cosine(time, FLO + 24e6, lna_products[1])),
+               "nodes": 0.1 * (1 + SPACING_N * gate_n + SPACING_P * gate_p) * tones,
+               "gate_n": gate_n, "gate_p": gate_p}
+    if omit:
+        del columns[omit]
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{v:.12e}" for v in row) for row in rows) + "\n")
+    return time, columns
+
+
+def intercept_dbm(tone, product):
+    return -40.0 + 10 * math.log10(tone / product)
+
+
+def test_two_tone_gain_and_intercepts_of_a_known_record(tmp_path):
+    chain_record(tmp_path / "chain.txt")
+    found = bench.two_tone_figures(tmp_path, FLO, SPACING_N, SPACING_P)
+    assert found["gain_transistor_db"] == pytest.approx(20 * math.log10(0.1 / 6e-3), abs=0.01)
+    assert found["iip3_transistor_dbm"] == pytest.approx(intercept_dbm(0.1, 1e-4), abs=0.02)
+    assert found["iip3_transistor_lna_dbm"] == pytest.approx(intercept_dbm(0.05, 1e-5), abs=0.02)
+    assert found["gate_n_spacing_mv"] == pytest.approx(2.0, rel=1e-3)
+    assert found["gate_p_spacing_mv"] == pytest.approx(1.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("products, worse", [((1e-4, 4e-4), "iip3_transistor_upper_dbm"),
+                                             ((4e-4, 1e-4), "iip3_transistor_lower_dbm")])
+def test_two_tone_intercept_takes_the_worse_product_in_either_order(tmp_path, products, worse):
+    chain_record(tmp_path / "chain.txt", products=products)
+    found = bench.two_tone_figures(tmp_path, FLO, SPACING_N, SPACING_P)
+    assert found["iip3_transistor_dbm"] == found[worse]
+    assert found[worse] == pytest.approx(intercept_dbm(0.1, 4e-4), abs=0.02)
+    assert found["iip3_transistor_lower_dbm"] - found["iip3_transistor_upper_dbm"] == pytest.approx(
+        10 * math.log10(products[1] / products[0]), abs=0.02)
+
+
+def test_gate_share_of_products_made_by_the_gates_alone_is_one(tmp_path):
+    time, columns = chain_record(tmp_path / "chain.txt")
+    gate_n, gate_p, shares = bench.spacing_share(time, columns["nodes"], columns["gate_n"], columns["gate_p"],
+                                                 SPACING_N, SPACING_P)
+    assert gate_n == pytest.approx(2e-3, rel=1e-3)
+    assert gate_p == pytest.approx(1e-3, rel=1e-3)
+    assert shares == pytest.approx([1.0, 1.0], abs=0.01)
+
+    # the PMOS slope with its sign swapped: depth 5 in place of 3
+    _, _, swapped = bench.spacing_share(time, columns["nodes"], columns["gate_n"], columns["gate_p"],
+                                        SPACING_N, -SPACING_P)
+    assert swapped == pytest.approx([5 / 3, 5 / 3], abs=0.02)
+
+
+def test_gate_share_is_a_half_beside_an_equal_product_in_phase(tmp_path):
+    time, columns = chain_record(tmp_path / "chain.txt")
+    # each gate sideband is 0.1 x 3 x 1 mV / 2 = 0.15 mV, on the phase of the gate voltage
+    nodes = columns["nodes"] + cosine(time, 6e6, 0.15e-3, -0.4) + cosine(time, 24e6, 0.15e-3, 0.4)
+    _, _, shares = bench.spacing_share(time, nodes, columns["gate_n"], columns["gate_p"], SPACING_N, SPACING_P)
+    assert shares == pytest.approx([0.5, 0.5], abs=0.01)
+
+
+@pytest.mark.parametrize("omit", ["gate_n", "gate_p", "nodes", "lna"])
+def test_two_tone_record_without_a_probe_fails(tmp_path, omit):
+    chain_record(tmp_path / "chain.txt", omit=omit)
+    with pytest.raises(measure.MeasureError):
+        bench.two_tone_figures(tmp_path, FLO, SPACING_N, SPACING_P)
+
+
+def test_two_tone_record_missing_short_or_garbled_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        bench.two_tone_figures(tmp_path, FLO, SPACING_N, SPACING_P)
+    time, columns = chain_record(tmp_path / "chain.txt")
+    lines = (tmp_path / "chain.txt").read_text().splitlines()
+    (tmp_path / "chain.txt").write_text("\n".join(lines[:10000]) + "\n")
+    with pytest.raises(bench.BenchError):
+        bench.two_tone_figures(tmp_path, FLO, SPACING_N, SPACING_P)
+    lines[500] = lines[500].replace("e", "x", 1)
+    (tmp_path / "chain.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(measure.MeasureError):
+        bench.two_tone_figures(tmp_path, FLO, SPACING_N, SPACING_P)
+
+
+def test_nodes_without_a_product_fail_the_gate_share(tmp_path):
+    time, columns = chain_record(tmp_path / "chain.txt")
+    tones = 0.1 * (cosine(time, 12e6) + cosine(time, 18e6))
+    with pytest.raises(bench.BenchError):
+        bench.spacing_share(time, tones, columns["gate_n"], columns["gate_p"], SPACING_N, SPACING_P)
+
+
+def test_draws_refuse_the_low_lo(tmp_path):
+    with pytest.raises(bench.BenchError):
+        bench.draws(tmp_path, "", "", 102e6, 1.2)
