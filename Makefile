@@ -7,7 +7,7 @@ CONFIG  := signoff/pocmix.toml
 PYTHON  ?= python3
 CORNER  ?= tt
 
-.PHONY: all test layout extract signoff check chain bench block crossed converge noise-check noise-cases ctrl ctrl-flow plots clean FORCE
+.PHONY: all test layout extract signoff check chain bench block crossed converge iip3 noise-check noise-cases ctrl ctrl-flow plots clean FORCE
 
 all: check
 
@@ -71,6 +71,21 @@ converge: extract
 	signoff sim $(CONFIG) hr --corner tt --at flo=300e6 --samples 0 --out build/converge/loose
 	signoff sim $(CONFIG) hr --corner tt --at flo=300e6 --at converge=1 --samples 0 --out build/converge/tight
 	$(PYTHON) -m pocmix.converge build/converge/loose build/converge/tight | tee build/converge/report.txt; exit $${PIPESTATUS[0]}
+
+# benches/iip3.sp at tt and 0.3 GHz LO on the extracted core, outside the
+# sign-off run: tones of -40, -25 and -46 dBm, then the intercepts and the
+# slope of the products. The deck runs on copies of the cells, with hr_core
+# replaced by its merged extraction, because its includes name the schematics.
+IIP3_DIR := build/iip3
+
+iip3: extract
+	rm -rf $(IIP3_DIR)
+	mkdir -p $(IIP3_DIR)/benches $(IIP3_DIR)/cells
+	cp cells/*.spice $(IIP3_DIR)/cells/
+	cp build/merged/hr_core.spice $(IIP3_DIR)/cells/hr_core.spice
+	cp benches/iip3.sp benches/chain.spice benches/corner_tt.spice benches/.spiceinit $(IIP3_DIR)/benches/
+	cd $(IIP3_DIR)/benches && SPICE_USERINIT_DIR=$(CURDIR)/benches ngspice -b iip3.sp > run.log 2>&1
+	SIGNOFF_DIR=$(IIP3_DIR)/benches SIGNOFF_FLO=300e6 $(PYTHON) -m pocmix.post iip3 | tee $(IIP3_DIR)/figures.txt; exit $${PIPESTATUS[0]}
 
 # ---------------------------------------------------------------------------
 # pocmix_ctrl

@@ -20,12 +20,15 @@ iip3  in-band two-tone intermodulation of the whole chain
 
 * Two tones at LO + 12 and LO + 18 MHz. Their third-order products land on 6
 * and 24 MHz, and a 167 ns window holds every tone whole. The first run takes
-* -40 dBm available per tone, the second -25 dBm for the large-signal figure.
+* -40 dBm available per tone, the second -25 dBm for the large-signal figure and
+* the third -46 dBm for the slope of the products.
 .param vsmall = 6.325m
 .param vlarge = 35.57m
+.param vquiet = 3.170m
 .param flow   = {flo+12e6}
 .param fhigh  = {flo+18e6}
 .csparam vlarge = {vlarge}
+.csparam vquiet = {vquiet}
 .csparam flow   = {flow}
 .csparam fhigh  = {fhigh}
 vrf1    rf_source rf_2 dc 0 sin(0 {vsmall} {flow})
@@ -53,4 +56,11 @@ alter @vrf2[sin] = [ 0 $&vlarge $&fhigh ]
 tran 10p $&tstop
 let vi = v(i_p) - v(i_n)
 wrdata iip3_large.txt vi
+
+* run 6 dB under the first
+alter @vrf1[sin] = [ 0 $&vquiet $&flow ]
+alter @vrf2[sin] = [ 0 $&vquiet $&fhigh ]
+tran 10p $&tstop
+let vi = v(i_p) - v(i_n)
+wrdata iip3_quiet.txt vi
 .endc

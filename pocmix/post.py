@@ -153,7 +153,8 @@ def core_is_schematic(netlist):
 
 
 TWO_TONE = {"tones": (12e6, 18e6), "products": (6e6, 24e6), "window_s": 1 / 6e6}
-SMALL_DBM, LARGE_DBM = -40.0, -25.0
+SMALL_DBM, LARGE_DBM, QUIET_DBM = -40.0, -25.0, -46.0
+SLOPE, SLOPE_TOLERANCE = 3.0, 0.5
 
 
 def intercept_dbm(tone_dbm, fundamental, product):
@@ -161,17 +162,36 @@ def intercept_dbm(tone_dbm, fundamental, product):
     return tone_dbm + measure.ratio_db(fundamental, product) / 2
 
 
-def two_tone(time, signal, tone_dbm, shift=0.0):
-    """Lower and upper intercept of a two-tone record, with the tones shifted up by shift."""
+def two_tone_amplitudes(time, signal, shift=0.0):
+    """Amplitudes of both tones and both products in the last window, the tones shifted up by shift."""
     start, stop = time[-1] - TWO_TONE["window_s"], time[-1]
     tones = [measure.tone_amplitude(time, signal, shift + freq, start, stop) for freq in TWO_TONE["tones"]]
     products = [measure.tone_amplitude(time, signal, shift + freq, start, stop) for freq in TWO_TONE["products"]]
+    return tones, products
+
+
+def two_tone(time, signal, tone_dbm, shift=0.0):
+    """Lower and upper intercept of a two-tone record, with the tones shifted up by shift."""
+    tones, products = two_tone_amplitudes(time, signal, shift)
     return [intercept_dbm(tone_dbm, tone, product) for tone, product in zip(tones, products)]
+
+
+def product_slopes(quiet, loud, quiet_dbm, loud_dbm):
+    """Rise of the lower and upper product in dB per dB of tone power between two records.
+
+    quiet and loud are (time, signal) pairs of the same bench at two tone levels.
+    """
+    if not loud_dbm > quiet_dbm:
+        raise measure.MeasureError("the louder record must have the higher tone level")
+    _, low = two_tone_amplitudes(*quiet)
+    _, high = two_tone_amplitudes(*loud)
+    return [measure.ratio_db(b, a) / (loud_dbm - quiet_dbm) for a, b in zip(low, high)]
 
 
 def iip3(folder, flo):
     small = measure.read_table(folder / "iip3.txt")
     large = measure.read_table(folder / "iip3_large.txt")
+    quiet = measure.read_table(folder / "iip3_quiet.txt")
     time = measure.column(small, "time")
     lower, upper = two_tone(time, measure.column(small, "vi"), SMALL_DBM)
     figures = {"iip3_lower_dbm": lower, "iip3_upper_dbm": upper, "iip3_dbm": min(lower, upper)}
@@ -181,6 +201,12 @@ def iip3(folder, flo):
     figures["iip3_nodes_dbm"] = min(two_tone(time, measure.column(small, "nodes"), SMALL_DBM))
 
     figures["iip3_large_dbm"] = min(two_tone(measure.column(large, "time"), measure.column(large, "vi"), LARGE_DBM))
+
+    # slope of the products from -46 to -40 dBm
+    slopes = product_slopes((measure.column(quiet, "time"), measure.column(quiet, "vi")),
+                            (time, measure.column(small, "vi")), QUIET_DBM, SMALL_DBM)
+    figures["iip3_slope_lower"], figures["iip3_slope_upper"] = slopes
+    figures["iip3_slope_pass"] = float(all(abs(slope - SLOPE) <= SLOPE_TOLERANCE for slope in slopes))
     report(figures)
 
 

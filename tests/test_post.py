@@ -250,22 +250,27 @@ def test_intercept_of_a_product_30_db_down_is_15_db_up():
     assert post.intercept_dbm(-25.0, 1.0, 10 ** (-30 / 20)) == pytest.approx(-10.0)
 
 
-def through_cubic(time, cubic, shift=0.0, extra=(0.0, 0.0)):
-    """Two unit tones at 12 and 18 MHz above shift through y = x - cubic x^3.
+def through_cubic(time, cubic, shift=0.0, extra=(0.0, 0.0), level=1.0):
+    """Two tones of amplitude level at 12 and 18 MHz above shift through y = x - cubic x^3.
 
     extra adds a further tone on the lower and upper product bins.
     """
-    x = np.cos(2 * np.pi * (shift + 12e6) * time) + np.cos(2 * np.pi * (shift + 18e6) * time)
+    x = level * (np.cos(2 * np.pi * (shift + 12e6) * time) + np.cos(2 * np.pi * (shift + 18e6) * time))
     return (x - cubic * x ** 3 + extra[0] * np.cos(2 * np.pi * (shift + 6e6) * time)
             + extra[1] * np.cos(2 * np.pi * (shift + 24e6) * time))
 
 
-def two_tone_run(tmp_path, cubic=1e-3, lna_cubic=1e-4, large_cubic=3e-3, extra=(0.0, 0.0)):
+QUIET = 10 ** (-6 / 20)
+
+
+def two_tone_run(tmp_path, cubic=1e-3, lna_cubic=1e-4, large_cubic=3e-3, extra=(0.0, 0.0), quiet_extra=(0.0, 0.0)):
     time = np.linspace(0, 30e-9 + 1 / 6e6, 120001)
     write(tmp_path / "iip3.txt", {"time": time, "vi": through_cubic(time, cubic, extra=extra),
                                   "lna": through_cubic(time, lna_cubic, shift=FLO),
                                   "nodes": through_cubic(time, cubic)})
     write(tmp_path / "iip3_large.txt", {"time": time, "vi": through_cubic(time, large_cubic)})
+    write(tmp_path / "iip3_quiet.txt", {"time": time,
+                                        "vi": through_cubic(time, cubic, extra=quiet_extra, level=QUIET)})
 
 
 def intercept_of(cubic, tone_dbm):
@@ -309,4 +314,51 @@ def test_iip3_without_its_large_signal_record_fails(tmp_path):
     two_tone_run(tmp_path)
     (tmp_path / "iip3_large.txt").unlink()
     with pytest.raises(measure.MeasureError, match="not written"):
+        post.iip3(tmp_path, FLO)
+
+
+# slope of the products
+
+def test_products_of_a_cubic_rise_three_db_per_db(tmp_path, capsys):
+    two_tone_run(tmp_path)
+    post.iip3(tmp_path, FLO)
+    found = figures(capsys.readouterr().out)
+    assert found["iip3_slope_lower"] == pytest.approx(3.0, abs=0.01)
+    assert found["iip3_slope_upper"] == pytest.approx(3.0, abs=0.01)
+    assert found["iip3_slope_pass"] == 1
+
+
+def test_product_slopes_of_known_levels():
+    time = np.linspace(0, 30e-9 + 1 / 6e6, 60001)
+    quiet = (time, 1e-4 * np.cos(2 * np.pi * 6e6 * time) + 1e-4 * np.cos(2 * np.pi * 24e6 * time))
+    loud = (time, 1e-3 * np.cos(2 * np.pi * 6e6 * time) + 1e-2 * np.cos(2 * np.pi * 24e6 * time))
+    lower, upper = post.product_slopes(quiet, loud, -46.0, -36.0)
+    assert lower == pytest.approx(2.0, abs=1e-3)
+    assert upper == pytest.approx(4.0, abs=1e-3)
+    with pytest.raises(measure.MeasureError):
+        post.product_slopes(loud, quiet, -36.0, -46.0)
+
+
+# A steady tone on one product bin, in phase with the cubic's product, makes that
+# product rise too slowly, in either order.
+@pytest.mark.parametrize("steady_tone, slow, cubic_only", [((-2e-4, 0.0), "iip3_slope_lower", "iip3_slope_upper"),
+                                                            ((0.0, -2e-4), "iip3_slope_upper", "iip3_slope_lower")])
+def test_a_product_off_the_slope_fails_the_check(tmp_path, capsys, steady_tone, slow, cubic_only):
+    two_tone_run(tmp_path, extra=steady_tone, quiet_extra=steady_tone)
+    post.iip3(tmp_path, FLO)
+    found = figures(capsys.readouterr().out)
+    assert found[slow] == pytest.approx(20 * math.log10(9.5e-4 / (0.75e-3 * QUIET ** 3 + 2e-4)) / 6, abs=0.02)
+    assert found[cubic_only] == pytest.approx(3.0, abs=0.01)
+    assert found["iip3_slope_pass"] == 0
+
+
+@pytest.mark.parametrize("damage", ["missing", "garbled"])
+def test_iip3_without_a_readable_quiet_record_fails(tmp_path, damage):
+    two_tone_run(tmp_path)
+    path = tmp_path / "iip3_quiet.txt"
+    if damage == "missing":
+        path.unlink()
+    else:
+        path.write_text(path.read_text().replace("e-", "x-", 1))
+    with pytest.raises(measure.MeasureError):
         post.iip3(tmp_path, FLO)
