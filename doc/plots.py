@@ -364,7 +364,8 @@ def noise_plot(run, out, caption):
 # ---------------------------------------------------------------------------
 
 def two_tone_plot(run, out, caption):
-    freq, amplitude = read_spectrum(run_path(run, "iip3", "tt", FLO_HR) / "iip3.txt")
+    folder = run_path(run, "model", "tt", FLO_HR)
+    freq, amplitude = read_spectrum(folder / "chain" / "chain.txt")
     level = 20 * np.log10(np.maximum(amplitude, 1e-15))
     floor = np.floor(level.min() / 10) * 10 - 10
     figure_, axes = new_figure()
@@ -386,9 +387,9 @@ def two_tone_plot(run, out, caption):
     handles, labels = axes.get_legend_handles_labels()
     order = [labels.index(label) for label in ("tones", "third-order products", "other bins") if label in labels]
     axes.legend([handles[i] for i in order], [labels[i] for i in order], fontsize=8, loc="upper right")
-    log = run_path(run, "iip3", "tt", FLO_HR) / "post.log"
+    log = folder / "command.log"
     figures = read_figures(log)
-    lower, upper = (figure(figures, f"iip3_{side}_dbm", log) for side in ("lower", "upper"))
+    lower, upper = (figure(figures, f"iip3_transistor_{side}_dbm", log) for side in ("lower", "upper"))
     low_tone, high_tone = (tone / 1e6 for tone in post.TWO_TONE["tones"])
     axes.text(0.02, 0.97, f"Tones at LO + {low_tone:.0f} and LO + {high_tone:.0f} MHz, "
               f"{post.SMALL_DBM:.0f} dBm each\n"

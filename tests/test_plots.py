@@ -35,9 +35,20 @@ def two_tone_table(path, tones):
     write_table(path, {"time": time, "vi": signal, "lna": 0 * time, "nodes": 0 * time})
 
 
+# the model bench's printout at 0.3 GHz LO, two-tone figures only
+MODEL_LOG = """\
+edge skew from pg_drv.xp1: rise 0.062 ps, fall 0.041 ps sigma
+iip3_dbm = -13.08
+gain_transistor_db = 25.7
+iip3_transistor_lower_dbm = -10.6479
+iip3_transistor_upper_dbm = -12.5509
+iip3_transistor_dbm = -12.5509
+"""
+
+
 @pytest.fixture
 def run(tmp_path, monkeypatch):
-    """A small run folder with every input of the plots but the model's."""
+    """A small run folder with the model's two-tone transient and the transistor benches' inputs."""
     monkeypatch.setattr(plots, "GDS", tmp_path / "no.gds")
     folder = tmp_path / "run"
     spec_folder = folder / "spec"
@@ -51,10 +62,10 @@ def run(tmp_path, monkeypatch):
     gain = spec_folder / "gain" / f"tt_flo_{FLO}"
     gain.mkdir(parents=True)
     shutil.copy(CASES / "gain_post.log", gain / "post.log")
-    iip3 = spec_folder / "iip3" / f"tt_flo_{FLO}"
-    iip3.mkdir(parents=True)
-    shutil.copy(CASES / "iip3_post.log", iip3 / "post.log")
-    two_tone_table(iip3 / "iip3.txt", {12e6: 0.06, 18e6: 0.06, 6e6: 1e-4, 24e6: 2e-4})
+    chain = spec_folder / "model" / f"tt_flo_{FLO}" / "chain"
+    chain.mkdir(parents=True)
+    (chain.parent / "command.log").write_text(MODEL_LOG)
+    two_tone_table(chain / "chain.txt", {12e6: 0.06, 18e6: 0.06, 6e6: 1e-4, 24e6: 2e-4})
     return folder
 
 
@@ -175,6 +186,18 @@ def test_model_inputs(run, tmp_path, capsys):
     sweep = plots.model_sweep(run, "tt")
     assert sweep[0][0] == 100e6 and sweep[1][-1] == 25.7
     assert plots.model_sweep(run, "ff_hot") is None
+
+
+def test_two_tone_plot_reads_the_model_run(run, tmp_path):
+    plots.main([str(run), "--only", "two_tone", "--out", str(tmp_path)])
+    assert (tmp_path / "two_tone.png").is_file()
+    log = run / "spec" / "model" / f"tt_flo_{FLO}" / "command.log"
+    log.write_text(MODEL_LOG.replace("iip3_transistor_upper_dbm", "iip3_upper_dbm"))
+    with pytest.raises(SystemExit, match="two_tone"):
+        plots.main([str(run), "--only", "two_tone", "--out", str(tmp_path)])
+    (log.parent / "chain" / "chain.txt").unlink()
+    with pytest.raises(SystemExit, match="two_tone"):
+        plots.main([str(run), "--only", "two_tone", "--out", str(tmp_path)])
 
 
 def test_draws_asked_for_but_absent(run, tmp_path):
