@@ -177,19 +177,25 @@ Every case lies within 1 dB above its prediction, as the check requires, and wit
 
 ### 4.3 Linearity
 
-The iip3 bench reads the third-order products of two -40 dBm tones at LO + 12 and LO + 18 MHz on the outputs, on the LNA output at the RF and on the I sum of the capacitor nodes (5:7:5 weights on nodes 7, 0, 1 less nodes 3, 4, 5). The row iip3_transistor_dbm is binding at tt and is not met. The sign-off run of section 1 gave the figures below, with the extracted core.
+The in-band intercept of the transistor chain is read from the model bench's chain transient at 0.3 GHz LO (section 8). Two tones of -40 dBm available each at LO + 12 and LO + 18 MHz give third-order products at 6 and 24 MHz, which are read on a 6 MHz grid in the last 167 ns of the record. The intercept is read on the outputs, on the LNA output at the RF and on the I sum of the capacitor nodes (5:7:5 weights on nodes 7, 0, 1 less nodes 3, 4, 5). The worse product on the outputs is judged by row iip3_transistor_dbm at every corner, so one transient a corner serves this row and the model's agreement. The table gives the figures of `signoff sim signoff/pocmix.toml model --corner C --at flo=300e6 --samples 0` on commit e365a18, with the extracted core.
 
-| Figure | Products on | Intercept (dBm) |
-|---|---|---|
-| iip3_lower_dbm | outputs, 6 MHz | -10.65 |
-| iip3_upper_dbm | outputs, 24 MHz | -12.55 |
-| iip3_nodes_dbm | capacitor nodes, I sum | -11.92 |
-| iip3_lna_dbm | LNA output, LO + 6 and LO + 24 MHz | -0.37 |
-| iip3_large_dbm | outputs, tones of -25 dBm | -14.97 |
+| Figure | Read on | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| iip3_transistor_lower_dbm | outputs, 6 MHz | -10.65 | -18.98 | -5.59 |
+| iip3_transistor_upper_dbm | outputs, 24 MHz | -12.55 | -18.99 | -9.14 |
+| iip3_transistor_dbm | outputs, worse product | -12.55 | -18.99 | -9.14 |
+| iip3_transistor_nodes_dbm | capacitor nodes, I sum, worse product | -11.92 | -19.09 | -7.68 |
+| iip3_transistor_lna_dbm | LNA output, LO + 6 and LO + 24 MHz, worse product | -0.37 | -6.66 | +0.14 |
+| gate_n_spacing_mv | NMOS gate of one slice at 6 MHz, peak | 0.059 | 0.095 | 0.023 |
+| gate_p_spacing_mv | PMOS gate of one slice at 6 MHz, peak | 0.049 | 0.081 | 0.015 |
+| gate_share_lower_pct | share of the 6 MHz product at the nodes made through the gates | 0.83 | 0.38 | 0.97 |
+| gate_share_upper_pct | share of the 24 MHz product at the nodes made through the gates | 0.75 | 0.37 | 0.88 |
 
-The LNA output holds about -0.4 dBm, while the capacitor nodes already carry -11.9 dBm, so the slices with their switches and nodes set the intercept, and the TIAs take it little further.
+Row iip3_transistor_dbm (at least -10 dBm) is met at ff_hot only. At ss_cold both products and the capacitor nodes lie near -19 dBm, so the slices with their switches and nodes set the figure there, as they do at tt.
 
-The slope of the products was checked by hand with the small-signal transient of benches/iip3.sp at -46 and -40 dBm per tone, at tt and 0.3 GHz LO, on the netlists of commit 0269da4. The products on the outputs rose by 23.5 dB (lower, slope 3.9) and 16.5 dB (upper, slope 2.75) for the 6 dB step, so the lower product fails the check of 3 within 0.5 and its -46 dBm intercept reads -8.3 dBm against -11.0 dBm at -40 dBm. On the capacitor nodes the intercepts moved by only 0.65 and 0.12 dB, a slope of 2.8 and 3.0. The lower product on the outputs is therefore the sum of two parts that do not scale alike, and the intercepts at -40 dBm are the figures to use. The runs that were made to raise the intercept are listed with their figures in `doc/failures/chain-iip3.md`.
+The gate share estimates how much of each product the tones' second-order product at their spacing makes on its way through the slice gates. The slice deck's 10 mV steps of vbn and vbp give the relative change of a slice's gm per volt at each gate (+2.16 and -2.11 per volt at tt, NMOS and PMOS). A gate voltage at the spacing modulates gm, so each tone gets sidebands on the product frequencies at half the depth of that modulation, and the share is that sideband against the product-to-tone ratio on the I sum of the nodes. The estimate assumes that gm follows the gate voltage quasi-statically at 6 MHz, that every slice sees the gate voltage of slice a1 (gn1, gp1), and that the path from the slice outputs to the I sum passes a product and its tone alike. It leaves out any current at the spacing that reaches the slice drains. The NMOS and PMOS slopes are nearly equal and opposite and both gates follow the LNA output, so the complementary slice cancels most of this path, and the share stays under 1 % at every corner. With the two paths added in magnitude, as if they did not cancel, it would stay under 9 %, which moves an intercept by less than 0.4 dB.
+
+`make iip3` runs benches/iip3.sp at tt and 0.3 GHz LO on the extracted core, outside the sign-off run, with tones of -40, -25 and -46 dBm. Besides the intercepts of the table it prints iip3_large_dbm at -25 dBm, the rise of each product on the outputs from -46 to -40 dBm in dB per dB (iip3_slope_lower, iip3_slope_upper), and iip3_slope_pass, which is 1 when both lie within 3 +/- 0.5. On the netlists of commit 0269da4 a hand run of the same check gave slopes of 3.9 (lower) and 2.75 (upper) on the outputs and 2.8 and 3.0 on the capacitor nodes, so the lower product on the outputs is the sum of two parts that do not scale alike, and the intercepts at -40 dBm are the figures to use. The runs that were made to raise the intercept are listed with their figures in `doc/failures/chain-iip3.md`.
 
 ### 4.4 Harmonic rejection
 
@@ -369,25 +375,43 @@ Every node settles within 0.06 us of its time with the stand-in sources, and no 
 | rnet | each summing resistor alone | its conductance |
 | baseband | core with every switch open, rnet and both TIAs with the rated load, a current into node 0 and out of node 4 | TIA transimpedance and input admittance at LO/25, node capacitance, output noise; at 0.3 GHz LO two tones at 12 and 18 MHz for the TIA's intercept |
 | phase_gen | phase_gen with the switch load of the ring bench, clock running | non-overlap gap and edge slopes at the switch threshold; at 0.3 GHz LO a second run with one gate offset by 50 mV on each of phases 0 to 5 for the edge sensitivities |
-| chain | the whole chain, clocked | the transistor conversion gain from the RF pin, from a tone at LO + LO/25 fitted over half a baseband period after 30 ns; at tt and 0.3 GHz LO the two-tone transient of the iip3 bench, which also gives the transistor IIP3 |
+| chain | the whole chain, clocked | at 0.1 GHz LO the transistor conversion gain from the RF pin, from a tone at LO + LO/25 fitted over half a baseband period after 30 ns; at 0.3 GHz LO the two-tone transient of section 4.3, which gives the transistor gain at LO + 12 MHz, the transistor intercepts and the slice gates' voltage at the tone spacing |
 
 The mismatch draws take their sigmas from the kit's mismatch parameters (delvto and factuo of the low-voltage MOS models per square micron, the sheet, width and length sigma of rppd) scaled by each device's drawn area, and from the simulated sensitivities above. A unit slice's gm moves with the threshold of its NMOS and PMOS through the simulated gate steps, and with their mobility in proportion, as it does at a fixed gate voltage. A switch's threshold moves its on conductance and both its edges through the LO slope. Each phase's rise and fall move with the threshold of the six devices that make them, read from the offset run. The single-stage mixer has the same switches, phases, node capacitors and node loads, and seven units of slice in three slices weighted 1:sqrt(2):1, each drawn with the sigma of its whole area. Its I output is node 0 less node 4 through one resistor of 17 units each. Both designs take 200 draws with one fixed seed, and each draw's HR3 is the worse of I and Q.
 
-The bench prints iip3_dbm, hr3_advantage_db and gain_error_db for the locked rows, iip3_error_db for the own row model_iip3_agreement_db at tt, the medians of both designs, the nominal HR of both, the model's noise figure (nf_model_db) beside the gain bench's nf_db, the sigmas, and each device's share of the edge skew. It writes draws.csv and gain_sweep.csv into its run folder for the datasheet plots. The planted fault `tests/faults/rnet_unit_node.patch` wires one summing unit to the neighbouring node.
+The bench prints iip3_dbm, hr3_advantage_db and gain_error_db for the locked rows and, at 0.3 GHz LO, iip3_transistor_dbm and iip3_error_db (the magnitude of the model's iip3_dbm less iip3_transistor_dbm) for the own rows iip3_transistor_dbm and model_iip3_agreement_db. It also prints the medians of both designs, the nominal HR of both, the model's noise figure (nf_model_db) beside the gain bench's nf_db, the sigmas, and each device's share of the edge skew. It writes draws.csv and gain_sweep.csv into its run folder for the datasheet plots.
 
-The following table gives the model bench's figures in the sign-off run of section 1. The transistor gain is that of the bench's own transient.
+The command bench model_draws (`python3 -m pocmix.model_bench draws`) runs only the switch, rnet, slice, baseband and phase_gen decks, with the offset phase_gen run, and the 200 draws. It runs no front-end deck, no TIA tones and no chain transient, and prints the same medians, nominal HR and sigmas. Its row hr3_advantage_blocks_db at tt is the target of the model's fault. At tt and 0.3 GHz LO it gave the same 32.58 dB as the model bench, in 3.7 minutes of wall time against 15.1 for the model bench, on commit e365a18 while other runs shared the machine.
+
+The following table gives the model bench's figures. The rows at 0.3 GHz LO are from `signoff sim signoff/pocmix.toml model --corner C --at flo=300e6 --samples 0` on commit e365a18, three corners run side by side while other runs shared the machine, with wall times of 15.1, 14.7 and 14.9 minutes at tt, ss_cold and ff_hot, of which the two-tone chain transient took 9.4, 9.1 and 9.0 minutes. The rows at 0.1 GHz LO are from the sign-off run of section 1, whose chain transient at that LO is the single-tone transient the bench still runs. The transistor gain is that of the bench's own transient.
 
 | Corner | LO (GHz) | Model gain (dB) | Transistor gain (dB) | Error (dB) | Model NF (dB) | Model IIP3 (dBm) | Median HR3, this design (dB) | Median HR3, single-stage (dB) | Advantage (dB) |
 |---|---|---|---|---|---|---|---|---|---|
 | tt | 0.1 | 25.61 | 26.06 | 0.45 | 4.59 | | | | |
 | tt | 0.3 | 25.47 | 25.69 | 0.22 | 4.78 | -13.08 | 65.76 | 33.17 | 32.58 |
 | ss_cold | 0.1 | 27.02 | 27.61 | 0.59 | 3.47 | | | | |
-| ss_cold | 0.3 | 26.71 | 27.11 | 0.40 | 3.69 | -16.27 | 62.67 | 33.08 | 29.58 |
+| ss_cold | 0.3 | 26.71 | 26.94 | 0.23 | 3.69 | -16.27 | 62.67 | 33.08 | 29.58 |
 | ff_hot | 0.1 | 23.49 | 23.88 | 0.40 | 6.42 | | | | |
-| ff_hot | 0.3 | 23.45 | 23.70 | 0.24 | 6.57 | -11.65 | 66.62 | 32.63 | 33.99 |
+| ff_hot | 0.3 | 23.45 | 23.68 | 0.23 | 6.57 | -11.65 | 66.62 | 32.63 | 33.99 |
 
-At tt and 0.3 GHz LO the model's intercept is -13.08 dBm against -12.55 dBm from the two-tone transient, 0.53 dB apart (row model_iip3_agreement_db, at most 2 dB). Its parts are +0.35 dBm for the LNA, -12.73 dBm for the slices with their switches and nodes and +2.05 dBm for the TIAs, so the slices set it, as the iip3 bench's own reading inside the chain shows (section 4.3). The model's in-band IIP3 therefore misses -10 dBm with the transistors, and the locked row iip3_dbm stays on the pending list. In that run the transistor two-tone transient was part of the model bench at tt. It is now the bench model_iip3, which `signoff sim signoff/pocmix.toml model_iip3 --corner tt --at flo=300e6` ran on commit e7d7640 with the same figures (0.525 dB), in 15.7 minutes of one core while the sign-off run's faults shared the cores; the model bench's single-tone transient at tt then gave 25.72 dB and an error of 0.25 dB.
+The same runs hold the model's intercept against the transistor chain's, as the next table shows. The model's parts are the LNA at its output and the slices with their switches and nodes, both from the held front deck, and the TIAs from their own two-tone deck.
+
+| Corner | Model IIP3 (dBm) | LNA part (dBm) | Slice part (dBm) | TIA part (dBm) | Transistor IIP3 (dBm) | iip3_error_db (dB) |
+|---|---|---|---|---|---|---|
+| tt | -13.08 | +0.35 | -12.73 | +2.05 | -12.55 | 0.53 |
+| ss_cold | -16.27 | -3.32 | -15.87 | -1.86 | -18.99 | 2.72 |
+| ff_hot | -11.65 | +0.37 | -11.23 | +3.45 | -9.14 | 2.51 |
+
+Row model_iip3_agreement_db (at most 2 dB) is met at tt and missed at ss_cold, where the model reads 2.7 dB above the transistors, and at ff_hot, where it reads 2.5 dB below them. The model was not changed to follow the transistors. The gate share of section 4.3 stays under 1 % at every corner, so the tones' second-order product at the slice gates does not explain either error. The held front deck, from which the model takes its LNA and slice parts, and the clocked chain read the same LNA output and nodes differently, as the next table shows for the products at 6 and 24 MHz (intercepts referred to the -40 dBm tones, in dBm). These figures were read with pocmix.post's two-tone reader from the front and chain records of the same run folders.
+
+| Corner | LNA output, held | LNA output, clocked | Nodes, held | Nodes, clocked |
+|---|---|---|---|---|
+| tt | +2.43, +0.35 | +1.01, -0.37 | -10.61, -12.89 | -11.46, -11.92 |
+| ss_cold | -2.18, -3.32 | -6.46, -6.66 | -9.80, -16.08 | -19.01, -19.09 |
+| ff_hot | +1.64, +0.37 | +1.65, +0.14 | -10.31, -11.45 | -7.26, -7.68 |
+
+The operating point is the same in both (LNA output within 1 mV at every corner), and the LO content on the LNA output is under 0.2 mV, so neither accounts for the difference. Two mechanisms fit these figures, and neither has been tested by a run. First, in the held deck the tones reach the nodes at the RF, where the 10 pF node capacitor holds the node and the slice drains behind their closed switches, while in the clocked chain the drains follow the nodes' baseband voltage, which the node resistance sets. The held deck therefore sees a smaller drain swing than the clocked chain, and most so at ss_cold, where the switch resistance (68 ohm) and the resistors are highest and the slice headroom is least. Second, at ss_cold the clocked LNA output carries about 3 dB more product than the held one with the same DC, which fits the nodes' own products returning to the LNA output through the slices' gate-drain capacitance. At ff_hot the two products on the outputs differ by 3.5 dB (-5.59 and -9.14 dBm), so two mechanisms partly cancel there, which the model's cascade cannot show, since it adds every part in phase. A slice part taken from a held deck whose nodes carry the swing that the clocked chain puts on them at baseband would test the drain-swing mechanism.
 
 The single-stage mixer stays near 33 dB with no mismatch, because each group's output admittance (the slices' output resistance and the capacitance of the slices and their switch set) takes a share of the group's current that depends on the node voltage it sees, which differs by 45 degrees between groups A and C and group B. The model's test mixer with parameters near those at tt gives 33.1 dB for the single-stage HR3 with that admittance, 37.7 and 39.2 dB with one of its two parts, and above 100 dB with neither. The model's nominal HR of this design (71.9, 74.7 and 69.8 dB at tt, ss_cold and ff_hot) lies 2 to 14 dB above the hr bench's nominal figures for the mixer alone (section 4.4), which the model does not explain, so its medians of this design may read high; it is held to the transistors on gain and intercept only.
 
-The sigmas at tt are 0.52 % for a unit slice's gm, 1.71 mV for a switch's threshold, and 0.34 ps and 0.45 ps for an LO rise and fall, which exceed the plan's 0.15 ps (failure note on the random edge skew). A summing unit 40 % wide, tried first as the model's fault, moved the median of this design by only 4 dB, because the first stage has already taken about 30 dB off the third harmonic that the second stage sees. The fault rnet_unit_node wires one unit of the Q+ group to node 0 in place of node 1, and the advantage falls to 11.4, 13.0 and 11.1 dB at tt, ss_cold and ff_hot, so row hr3_advantage_db fails.
+The sigmas at tt are 0.52 % for a unit slice's gm, 1.71 mV for a switch's threshold, and 0.34 ps and 0.45 ps for an LO rise and fall, which exceed the plan's 0.15 ps (failure note on the random edge skew). A summing unit 40 % wide, tried first as the model's fault, moved the median of this design by only 4 dB, because the first stage has already taken about 30 dB off the third harmonic that the second stage sees. The fault rnet_unit_node (`tests/faults/rnet_unit_node.patch`) wires one unit of the Q+ group to node 0 in place of node 1. In the sign-off run of section 1 the advantage fell to 11.4, 13.0 and 11.1 dB at tt, ss_cold and ff_hot on the model bench. The fault now aims at row hr3_advantage_blocks_db of the short bench model_draws. With the patch applied to a copy of commit 5e96aac, `signoff sim signoff/pocmix.toml model_draws --corner tt --at flo=300e6 --samples 0` gave 11.38 dB (median HR3 44.53 dB against 33.15 dB for the single-stage mixer), so the row fails, in 3.8 minutes of wall time.
