@@ -14,13 +14,13 @@ The model reads high at ss_cold and low at ff_hot, so no single factor on one pa
 
 ## Cause
 
-Not yet found. The same runs rule out one candidate and narrow the others.
+At ss_cold the model's slice part is optimistic because it is taken from the held front deck, whose slice drains swing less than in the clocked chain. The same runs, and the chain and front decks of the ss_cold and ff_hot run folders run again by hand with the group output nodes sa, sb and sc saved, give the following.
 
-- The tones' second-order product at their spacing reaches the slice gates at 0.02 to 0.09 mV, and through the slices' gm slopes (+2.2 and -2.1 per volt at tt on the NMOS and PMOS gates) it makes under 1 % of each product at the nodes, because the complementary slice cancels it.
-- The held front deck, from which the model takes its LNA and slice parts, sees the same operating point as the clocked chain (LNA output within 1 mV), and the LO on the LNA output is under 0.2 mV.
-- At ss_cold the clocked chain reads the nodes at -19.0 and -19.1 dBm and the LNA output at -6.5 and -6.7 dBm, where the held deck reads -9.8 and -16.1 dBm and -2.2 and -3.3 dBm. In the held deck the node capacitor holds the slice drains at the RF, while clocked they follow the baseband node voltage, which the node and switch resistance set. The nodes' products may also return to the LNA output through the slices' gate-drain capacitance.
-- At ff_hot the two products on the outputs differ by 3.5 dB (-5.59 and -9.14 dBm), so two mechanisms partly cancel there, while the model's cascade adds every part in phase.
+- The tones' second-order product at their spacing reaches the slice gates at 0.02 to 0.09 mV, and through the slices' gm slopes (+2.4 and -2.0 per volt at ss_cold on the NMOS and PMOS gates) it makes under 1 % of each product at the nodes, because the complementary slice cancels it.
+- The held deck and the clocked chain share their operating point (LNA output within 1 mV), and the LO on the LNA output is under 0.2 mV.
+- In the held deck the node capacitors hold the drains at the RF. Clocked, the drains follow the baseband node voltage and step between nodes at each LO edge. At ss_cold the drains swing 42 to 65 mV at LO + 12 MHz against 25 to 37 mV held, and reach 0.198 V against 0.318 V held, at the slice NMOS saturation voltage of about 0.2 V. The clocked nodes read -19.0 and -19.1 dBm against -9.8 and -16.1 dBm held.
+- At ff_hot the drains keep more than 0.3 V, and the two products on the outputs differ by 3.5 dB (-5.59 and -9.14 dBm), so two mechanisms partly cancel there, while the model's cascade adds every part in phase. This has not been tested by a run.
 
 ## Fix
 
-None yet, and the model was not changed to follow the transistors. A slice part taken from a held deck whose nodes carry the swing that the clocked chain puts on them at baseband would test the drain-swing mechanism. Until then row model_iip3_agreement_db is not met at ss_cold and ff_hot.
+None yet, and the model was not changed to follow the transistors. A slice part taken from a deck in which the drains carry the clocked chain's swing would follow the transistors for a physical reason. Until then row model_iip3_agreement_db is not met at ss_cold and ff_hot, and the slices' drain headroom at ss_cold, which the plan's linearity budget asks for, is also what the transistor intercept needs there.
