@@ -410,14 +410,14 @@ Row model_iip3_agreement_db (at most 2 dB) is met at tt and missed at ss_cold, w
 | ss_cold | -2.18, -3.32 | -6.46, -6.66 | -9.80, -16.08 | -19.01, -19.09 |
 | ff_hot | +1.64, +0.37 | +1.65, +0.14 | -10.31, -11.45 | -7.26, -7.68 |
 
-The operating point is the same in both (LNA output within 1 mV at every corner), and the LO content on the LNA output is under 0.2 mV, so neither accounts for the difference. The slice drains do. The chain and front decks of the ss_cold and ff_hot run folders were run again by hand with the three group output nodes (sa, sb, sc, the slice drains) saved, as the next table shows. The swing is the drain's amplitude at LO + 12 MHz.
+The operating point is the same in both (LNA output within 1 mV at every corner), and the LO content on the LNA output is under 0.2 mV, so neither accounts for the difference. The slice drains differ. The chain and front decks of the ss_cold and ff_hot run folders were run again by hand with the three group output nodes (sa, sb, sc, the slice drains) saved, as the next table shows. The swing is the drain's amplitude at LO + 12 MHz.
 
 | Corner | Drain swing, held (mV) | Drain swing, clocked (mV) | Lowest drain voltage, held (V) | Lowest drain voltage, clocked (V) |
 |---|---|---|---|---|
 | ss_cold | 24.8, 37.5, 24.8 | 42.1, 65.0, 47.4 | 0.318 | 0.198 |
 | ff_hot | 14.5, 21.5, 14.5 | 16.7, 28.1, 26.2 | 0.381 | 0.326 |
 
-In the held deck the tones reach the nodes at the RF, where the 10 pF node capacitors hold the nodes and, through the closed switches, the drains. In the clocked chain the drains follow the nodes' baseband voltage, which the node and switch resistance set, and they also step between nodes at every LO edge. At ss_cold the clocked drains therefore swing 1.7 to 1.9 times as far as the held ones and reach 0.198 V, at the saturation voltage of the slice NMOS that the design review of the third release gives for ss_cold (0.197 V, finding T2). The model takes its slice part from the held deck, so it misses this, and it reads 2.7 dB high there. At ff_hot the drains keep more than 0.3 V, the two products on the outputs differ by 3.5 dB (-5.59 and -9.14 dBm), and the model reads 2.5 dB low. Two mechanisms that partly cancel on the transistors fit this, since the model's cascade adds every part in phase, but no run has tested it. The model was not changed to follow the transistors. A slice part taken from a deck in which the drains carry the clocked chain's swing would follow the transistors for a physical reason, and is the next step.
+In the held deck the tones reach the nodes at the RF, where the 10 pF node capacitors hold the nodes and, through the closed switches, the drains. In the clocked chain the drains follow the nodes' baseband voltage, which the node and switch resistance set, and they also step between nodes at every LO edge. At ss_cold the clocked drains therefore swing 1.7 to 1.9 times as far as the held ones and reach 0.198 V, at the saturation voltage of the slice NMOS that the design review of the third release gives for ss_cold (0.197 V, finding T2). The model takes its slice part from the held deck and cannot see this, which fits its reading 2.7 dB high there, although no run has yet shown that the drain swing alone accounts for the whole 2.7 dB. At ff_hot the drains keep more than 0.3 V, the two products on the outputs differ by 3.5 dB (-5.59 and -9.14 dBm), and the model reads 2.5 dB low. Two mechanisms that partly cancel on the transistors fit this, since the model's cascade adds every part in phase, but no run has tested it. The model was not changed to follow the transistors. A slice part taken from a deck in which the drains carry the clocked chain's swing would follow the transistors for a physical reason, and is the next step.
 
 The single-stage mixer stays near 33 dB with no mismatch, because each group's output admittance (the slices' output resistance and the capacitance of the slices and their switch set) takes a share of the group's current that depends on the node voltage it sees, which differs by 45 degrees between groups A and C and group B. The model's test mixer with parameters near those at tt gives 33.1 dB for the single-stage HR3 with that admittance, 37.7 and 39.2 dB with one of its two parts, and above 100 dB with neither. The model's nominal HR of this design (71.9, 74.7 and 69.8 dB at tt, ss_cold and ff_hot) lies 2 to 14 dB above the hr bench's nominal figures for the mixer alone (section 4.4), which the model does not explain, so its medians of this design may read high; it is held to the transistors on gain and intercept only.
 

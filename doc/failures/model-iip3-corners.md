@@ -14,7 +14,7 @@ The model reads high at ss_cold and low at ff_hot, so no single factor on one pa
 
 ## Cause
 
-At ss_cold the model's slice part is optimistic because it is taken from the held front deck, whose slice drains swing less than in the clocked chain. The same runs, and the chain and front decks of the ss_cold and ff_hot run folders run again by hand with the group output nodes sa, sb and sc saved, give the following.
+The runs point to the model's slice part at ss_cold. It is taken from the held front deck, whose slice drains swing less than in the clocked chain, and no run has yet shown that this accounts for the whole 2.7 dB. The same runs, and the chain and front decks of the ss_cold and ff_hot run folders run again by hand with the group output nodes sa, sb and sc saved, give the following.
 
 - The tones' second-order product at their spacing reaches the slice gates at 0.02 to 0.09 mV, and through the slices' gm slopes (+2.4 and -2.0 per volt at ss_cold on the NMOS and PMOS gates) it makes under 1 % of each product at the nodes, because the complementary slice cancels it.
 - The held deck and the clocked chain share their operating point (LNA output within 1 mV), and the LO on the LNA output is under 0.2 mV.
