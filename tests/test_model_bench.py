@@ -256,3 +256,16 @@ def test_nodes_without_a_product_fail_the_gate_share(tmp_path):
 def test_draws_refuse_the_low_lo(tmp_path):
     with pytest.raises(bench.BenchError):
         bench.draws(tmp_path, "", "", 102e6, 1.2)
+
+
+@pytest.mark.parametrize("arguments", [["intercept"], ["draws", "extra"], ["draw"]])
+def test_unknown_mode_is_refused(monkeypatch, tmp_path, arguments):
+    (tmp_path / "header.spice").write_text("* header\n")
+    (tmp_path / "cells.spice").write_text("* cells\n")
+    for name, value in (("DIR", tmp_path), ("HEADER", tmp_path / "header.spice"),
+                        ("NETLIST", tmp_path / "cells.spice"), ("FLO", "300e6"), ("VDD", "1.2")):
+        monkeypatch.setenv(f"SIGNOFF_{name}", str(value))
+    monkeypatch.setattr("sys.argv", ["model_bench", *arguments])
+    with pytest.raises(SystemExit) as stop:
+        bench.main()
+    assert stop.value.code == 1
