@@ -195,7 +195,7 @@ Row iip3_transistor_dbm (at least -10 dBm) is met at ff_hot only. At ss_cold bot
 
 The gate share estimates how much of each product the tones' second-order product at their spacing makes on its way through the slice gates. The slice deck's 10 mV steps of vbn and vbp give the relative change of a slice's gm per volt at each gate (+2.16 and -2.11 per volt at tt, NMOS and PMOS). A gate voltage at the spacing modulates gm, so each tone gets sidebands on the product frequencies at half the depth of that modulation, and the share is that sideband against the product-to-tone ratio on the I sum of the nodes. The estimate assumes that gm follows the gate voltage quasi-statically at 6 MHz, that every slice sees the gate voltage of slice a1 (gn1, gp1), and that the path from the slice outputs to the I sum passes a product and its tone alike. It leaves out any current at the spacing that reaches the slice drains. The NMOS and PMOS slopes are nearly equal and opposite and both gates follow the LNA output, so the complementary slice cancels most of this path, and the share stays under 1 % at every corner. With the two paths added in magnitude, as if they did not cancel, it would stay under 9 %, which moves an intercept by less than 0.4 dB.
 
-`make iip3` runs benches/iip3.sp at tt and 0.3 GHz LO on the extracted core, outside the sign-off run, with tones of -40, -25 and -46 dBm. Besides the intercepts of the table it prints iip3_large_dbm at -25 dBm, the rise of each product on the outputs from -46 to -40 dBm in dB per dB (iip3_slope_lower, iip3_slope_upper), and iip3_slope_pass, which is 1 when both lie within 3 +/- 0.5. On the netlists of commit 0269da4 a hand run of the same check gave slopes of 3.9 (lower) and 2.75 (upper) on the outputs and 2.8 and 3.0 on the capacitor nodes, so the lower product on the outputs is the sum of two parts that do not scale alike, and the intercepts at -40 dBm are the figures to use. The runs that were made to raise the intercept are listed with their figures in `doc/failures/chain-iip3.md`.
+`make iip3` runs benches/iip3.sp at tt and 0.3 GHz LO on the extracted core, outside the sign-off run, with tones of -40, -25 and -46 dBm. Besides the intercepts of the table it prints iip3_large_dbm at -25 dBm, the rise of each product on the outputs from -46 to -40 dBm in dB per dB (iip3_slope_lower, iip3_slope_upper), and iip3_slope_pass, which is 1 when both lie within 3 +/- 0.5. On commit 5e96aac it took 28.8 minutes of one core and gave the same intercepts as the model bench at tt (-10.65 and -12.55 dBm on the outputs, -11.92 dBm on the nodes, -0.37 dBm on the LNA output), -14.97 dBm at -25 dBm, and slopes of 3.87 (lower) and 2.75 (upper), so iip3_slope_pass is 0. A hand run on commit 0269da4 had given 3.9 and 2.75 on the outputs and 2.8 and 3.0 on the capacitor nodes, so the lower product on the outputs is the sum of two parts that do not scale alike, and the intercepts at -40 dBm are the figures to use. The runs that were made to raise the intercept are listed with their figures in `doc/failures/chain-iip3.md`.
 
 ### 4.4 Harmonic rejection
 
@@ -381,7 +381,7 @@ The mismatch draws take their sigmas from the kit's mismatch parameters (delvto 
 
 The bench prints iip3_dbm, hr3_advantage_db and gain_error_db for the locked rows and, at 0.3 GHz LO, iip3_transistor_dbm and iip3_error_db (the magnitude of the model's iip3_dbm less iip3_transistor_dbm) for the own rows iip3_transistor_dbm and model_iip3_agreement_db. It also prints the medians of both designs, the nominal HR of both, the model's noise figure (nf_model_db) beside the gain bench's nf_db, the sigmas, and each device's share of the edge skew. It writes draws.csv and gain_sweep.csv into its run folder for the datasheet plots.
 
-The command bench model_draws (`python3 -m pocmix.model_bench draws`) runs only the switch, rnet, slice, baseband and phase_gen decks, with the offset phase_gen run, and the 200 draws. It runs no front-end deck, no TIA tones and no chain transient, and prints the same medians, nominal HR and sigmas. Its row hr3_advantage_blocks_db at tt is the target of the model's fault. At tt and 0.3 GHz LO it gave the same 32.58 dB as the model bench, in 3.7 minutes of wall time against 15.1 for the model bench, on commit e365a18 while other runs shared the machine.
+The command bench model_draws (`python3 -m pocmix.model_bench draws`) runs only the switch, rnet, slice, baseband and phase_gen decks, with the offset phase_gen run, and the 200 draws. It runs no front-end deck, no TIA tones and no chain transient, and prints the same medians, nominal HR and sigmas. Its row hr3_advantage_blocks_db at tt is the target of the model's fault. At tt and 0.3 GHz LO it gave the same 32.58 dB as the model bench, in 3.7 minutes of wall time against 15.1 for the model bench, on commit e365a18 while other runs shared the machine. Run again on commit 016747d, with the configuration that judges the new rows, the model bench gave the same figures at tt and ss_cold in 16.4 and 16.3 minutes, and signoff judged iip3_transistor_dbm missed at both and model_iip3_agreement_db met at tt and missed at ss_cold.
 
 The following table gives the model bench's figures. The rows at 0.3 GHz LO are from `signoff sim signoff/pocmix.toml model --corner C --at flo=300e6 --samples 0` on commit e365a18, three corners run side by side while other runs shared the machine, with wall times of 15.1, 14.7 and 14.9 minutes at tt, ss_cold and ff_hot, of which the two-tone chain transient took 9.4, 9.1 and 9.0 minutes. The rows at 0.1 GHz LO are from the sign-off run of section 1, whose chain transient at that LO is the single-tone transient the bench still runs. The transistor gain is that of the bench's own transient.
 
