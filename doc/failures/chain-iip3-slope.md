@@ -6,7 +6,7 @@
 
 ## Cause
 
-The lower product on the outputs is the sum of two parts that do not scale alike. A hand run on commit 0269da4 gave slopes of 2.8 and 3.0 on the capacitor nodes, so the excess rise of the lower product is added behind the nodes. The failure note on the chain IIP3 describes a partial cancellation between the slices' output conductance and the gate path in the lower product, which a change of tone level moves.
+The lower product on the outputs is the sum of two parts that do not scale alike. A hand run on commit 0269da4 gave slopes of 2.8 and 3.0 on the capacitor nodes, so on that commit the excess rise of the lower product was added behind the nodes. The nodes were not read at -46 dBm on this commit, and the part that grows faster has not been found.
 
 ## Fix
 
