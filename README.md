@@ -404,7 +404,7 @@ The same runs hold the model's intercept against the transistor chain's, as the 
 
 Row model_iip3_agreement_db (at most 2 dB) is met at tt and missed at ss_cold, where the model reads 2.7 dB above the transistors, and at ff_hot, where it reads 2.5 dB below them. The model was not changed to follow the transistors. The gate share of section 4.3 stays under 1 % at every corner, so the tones' second-order product at the slice gates does not explain either error. The held front deck, from which the model takes its LNA and slice parts, and the clocked chain read the same LNA output and nodes differently, as the next table shows for the products at 6 and 24 MHz (intercepts referred to the -40 dBm tones, in dBm). These figures were read with pocmix.post's two-tone reader from the front and chain records of the same run folders.
 
-| Corner | LNA output, held | LNA output, clocked | Nodes, held | Nodes, clocked |
+| Corner | LNA output held, lower and upper | LNA output clocked, lower and upper | Nodes held, lower and upper | Nodes clocked, lower and upper |
 |---|---|---|---|---|
 | tt | +2.43, +0.35 | +1.01, -0.37 | -10.61, -12.89 | -11.46, -11.92 |
 | ss_cold | -2.18, -3.32 | -6.46, -6.66 | -9.80, -16.08 | -19.01, -19.09 |
@@ -412,7 +412,7 @@ Row model_iip3_agreement_db (at most 2 dB) is met at tt and missed at ss_cold, w
 
 The operating point is the same in both (LNA output within 1 mV at every corner), and the LO content on the LNA output is under 0.2 mV, so neither accounts for the difference. The slice drains differ. The chain and front decks of the ss_cold and ff_hot run folders were run again by hand with the three group output nodes (sa, sb, sc, the slice drains) saved, as the next table shows. The swing is the drain's amplitude at LO + 12 MHz.
 
-| Corner | Drain swing, held (mV) | Drain swing, clocked (mV) | Lowest drain voltage, held (V) | Lowest drain voltage, clocked (V) |
+| Corner | Drain swing held, groups A, B, C (mV) | Drain swing clocked, groups A, B, C (mV) | Lowest drain voltage, held (V) | Lowest drain voltage, clocked (V) |
 |---|---|---|---|---|
 | ss_cold | 24.8, 37.5, 24.8 | 42.1, 65.0, 47.4 | 0.318 | 0.198 |
 | ff_hot | 14.5, 21.5, 14.5 | 16.7, 28.1, 26.2 | 0.381 | 0.326 |
