@@ -86,7 +86,7 @@ sforce_qn  vdd_bb q_n force 0 force_switch
 set noaskquit
 set wr_singlescale
 set wr_vecnames
-set probes  = ( v(xdut.vcm) v(xdut.vbn) v(xdut.vbp) v(rf_in) v(xdut.rf) v(xdut.xlna.load_ac) v(xdut.xlna.gate_p) v(xdut.xlna.bias_p) v(xdut.xtia_i.pbf) v(xdut.xtia_q.pbf) v(xdut.xtia_i.cmo) v(xdut.xtia_q.cmo) v(i_p) v(i_n) v(q_p) v(q_n) v(xdut.xpg.g1) )
+set probes  = ( v(xdut.vcm) v(xdut.vbn) v(xdut.vbp) v(xdut.tie15) v(xdut.tie37) v(xdut.xbias.trim) v(rf_in) v(xdut.rf) v(xdut.xlna.load_ac) v(xdut.xlna.gate_p) v(xdut.xlna.bias_p) v(xdut.xtia_i.pbf) v(xdut.xtia_q.pbf) v(xdut.xtia_i.cmo) v(xdut.xtia_q.cmo) v(i_p) v(i_n) v(q_p) v(q_n) v(xdut.xpg.g1) )
 set controls = ( v(settle) v(lo_rst) v(xdut.lo0) v(xdut.lo1) v(xdut.xpg.clk) )
 
 * ---------------------------------------------------------------------------

@@ -2,10 +2,7 @@
 * bias.spice  reference currents, vcm and slice gate bias
 * ---------------------------------------------------------------------------
 
-.subckt bias ibias settle vcm vbn vbp ib_lna ib_i ib_q vdd vss
-
-* settle is left open inside: every node here settles well within the pulse,
-* and the slice gate bypass it drives sits in slice_bias.
+.subckt bias ibias settle vcm vbn vbp cm_sense_a cm_sense_b ib_lna ib_i ib_q vdd vdd_mix vss
 
 * ---------------------------------------------------------------------------
 * Input mirror
@@ -26,7 +23,6 @@ xplna    ib_lna  pgate   vdd  vdd  sg13_lv_pmos w=20u l=4u ng=4       $ unit
 xpi      ib_i    pgate   vdd  vdd  sg13_lv_pmos w=20u l=4u ng=4       $ unit
 xpq      ib_q    pgate   vdd  vdd  sg13_lv_pmos w=20u l=4u ng=4       $ unit
 xpvbn    vbn     pgate   vdd  vdd  sg13_lv_pmos w=100u l=4u ng=20     $ 5 units, 100 uA
-xptail   tail    pgate   vdd  vdd  sg13_lv_pmos w=40u l=4u ng=8       $ 2 units, 40 uA servo tail
 xcpgate  vdd     pgate   vdd  vdd  sg13_lv_pmos w=100u l=2u ng=10     $ about 2 pF against supply steps
 
 * ---------------------------------------------------------------------------
@@ -48,32 +44,70 @@ xnvbn    vbn     vbn     vss  vss  sg13_lv_nmos w=3u l=0.2u ng=1      $ slice de
 xcvbn    vss     vbn     vss  vss  sg13_lv_nmos w=250u l=2u ng=25     $ MOS capacitor, about 5 pF
 
 * ---------------------------------------------------------------------------
-* Slice PMOS gate bias
+* Slice PMOS gate bias, on the slices' own supply
 * ---------------------------------------------------------------------------
 
-* vbp is the gate of a PMOS diode at slice density, so it stays low impedance
-* when settle ties the 7 slice gates to it. A fixed sink sets most of the diode
-* current and the servo trims the rest.
-xpvbp    vbp     vbp     vdd  vdd  sg13_lv_pmos w=12u l=0.2u ng=2     $ slice unit density, 1/4 of w=48u ng=8
+* vbp is the gate of a PMOS diode at slice density on vdd_mix, so the slice
+* PMOS keeps its gate-source voltage when vdd_mix moves against vdd_bb, and
+* vbp stays low impedance when settle ties the 7 slice gates to it. A fixed
+* sink sets most of the diode current and the servo trims the rest.
+xpvbp    vbp     vbp     vdd_mix vdd_mix sg13_lv_pmos w=12u l=0.2u ng=2   $ slice unit density, 1/4 of w=48u ng=8
 xnbase   vbp     ibias   vss  vss  sg13_lv_nmos w=10u l=4u ng=5       $ 100 uA, 5 x ibias
-xntrim   vbp     trim    vss  vss  sg13_lv_nmos w=2u l=1u ng=1        $ servo trim, 0 to about 50 uA
-xcvbp    vdd     vbp     vdd  vdd  sg13_lv_pmos w=100u l=2u ng=10     $ about 2 pF, keeps the vbp pole near 90 MHz
+xntrim   vbp     trim    vss  vss  sg13_lv_nmos w=3u l=1u ng=1        $ servo trim, 0 to about 60 uA
+xcvbp    vdd_mix vbp     vdd_mix vdd_mix sg13_lv_pmos w=100u l=2u ng=10   $ about 2 pF
 
 * ---------------------------------------------------------------------------
-* Replica slice and servo amplifier
+* Slice common-mode servo
 * ---------------------------------------------------------------------------
 
-* Quarter of one slice unit, so its output sits at vcm with zero net current
-* exactly when the units do.
-xrepn    rep_out vbn     vss  vss  sg13_lv_nmos w=4u l=0.2u ng=1      $ 1/4 of w=16u ng=4
-xrepp    rep_out vbp     vdd  vdd  sg13_lv_pmos w=12u l=0.2u ng=2     $ 1/4 of w=48u ng=8
+* Two transconductors share the integrating node trim. The slow one runs
+* always and sets the crossover with settle low, well under the 50 kHz pole of
+* the slice gate networks. The fast one adds about 40 times its gm while
+* settle shorts those networks. Each has its own mirror, sized so that its
+* input-side drain sits near trim at its own current, which holds both offsets
+* near zero and alike.
+xctrim   trim    vss     cap_cmim w=100u l=100u                       $ 15 pF, dominant pole of the servo
 
-* PMOS pair because both inputs sit at vcm. A rise of rep_out lowers trim,
-* which raises vbp and lowers the replica PMOS current.
-xsa      sdiode  vcm     tail tail sg13_lv_pmos w=20u l=2u ng=4       $ low Vt at long L for tail headroom at ss_cold
-xsb      trim    rep_out tail tail sg13_lv_pmos w=20u l=2u ng=4
-xsla     sdiode  sdiode  vss  vss  sg13_lv_nmos w=4u l=2u ng=1
-xslb     trim    sdiode  vss  vss  sg13_lv_nmos w=4u l=2u ng=1
-xctrim   vss     trim    vss  vss  sg13_lv_nmos w=650u l=2u ng=65     $ about 14 pF, dominant pole of the servo
+* Each sense node drives half of the sense side, so both follow the mean of
+* the two tie nodes. A rise of the slice common mode lowers trim, which raises
+* vbp and lowers the slice PMOS current.
+
+* Tail references. The tails sit at vcm plus one PMOS gate-source voltage,
+* about 0.2 V under vdd at ss_cold, so their sources run near weak inversion
+* from diodes of their own density rather than from pgate.
+xnsref   sref    ibias   vss  vss  sg13_lv_nmos w=2u l=4u ng=1        $ 20 uA
+xpsref   sref    sref    vdd  vdd  sg13_lv_pmos w=40u l=1u ng=8       $ slow tail reference, diode
+xnfref   fsrc    ibias   vss  vss  sg13_lv_nmos w=2u l=4u ng=1        $ 20 uA
+
+* The fast tail follows settle_soft through xnfon, so it fades over about
+* 1 us. Cut at once, the fast pair's gate charge kicked vcm by 1.6 %.
+xnfon    fref    settle  fsrc vss  sg13_lv_nmos w=2u l=0.5u ng=1
+xpfref   fref    fref    vdd  vdd  sg13_lv_pmos w=40u l=1u ng=8       $ fast tail reference, diode
+
+* slow transconductor, 0.25 uA
+xptslow  stail   sref    vdd  vdd  sg13_lv_pmos w=0.4u l=1u ng=1
+xsa1     scasc   vcm        stail stail sg13_lv_pmos w=20u l=2u ng=4
+xsa2     scasc   vcm        stail stail sg13_lv_pmos w=20u l=2u ng=4
+xsb1     trim    cm_sense_a stail stail sg13_lv_pmos w=20u l=2u ng=4
+xsb2     trim    cm_sense_b stail stail sg13_lv_pmos w=20u l=2u ng=4
+xsca     scasc   scasc   sdiode vss sg13_lv_nmos w=2u l=4u ng=1
+xsla     sdiode  sdiode  vss  vss  sg13_lv_nmos w=2u l=4u ng=1
+xscb     trim    scasc   smid vss  sg13_lv_nmos w=2u l=4u ng=1
+xslb     smid    sdiode  vss  vss  sg13_lv_nmos w=2u l=4u ng=1
+
+* fast transconductor, 40 uA while settle is high
+xptfast  ftail   fref    vdd  vdd  sg13_lv_pmos w=40u l=1u ng=8
+xfa1     fcasc   vcm        ftail ftail sg13_lv_pmos w=20u l=2u ng=4
+xfa2     fcasc   vcm        ftail ftail sg13_lv_pmos w=20u l=2u ng=4
+xfb1     fout    cm_sense_a ftail ftail sg13_lv_pmos w=20u l=2u ng=4
+xfb2     fout    cm_sense_b ftail ftail sg13_lv_pmos w=20u l=2u ng=4
+xfca     fcasc   fcasc   fdiode vss sg13_lv_nmos w=40u l=1u ng=8
+xfla     fdiode  fdiode  vss  vss  sg13_lv_nmos w=40u l=1u ng=8
+xfcb     fout    fcasc   fmid vss  sg13_lv_nmos w=40u l=1u ng=8
+xflb     fmid    fdiode  vss  vss  sg13_lv_nmos w=40u l=1u ng=8
+
+* The off fast stage leaks about 0.2 uA at ff_hot, as much as the slow stage
+* runs on, so its output leaves trim through a switch that settle turns hard off.
+xnfout   trim    settle  fout vss  sg13_lv_nmos w=2u l=0.13u ng=1
 
 .ends bias

@@ -11,7 +11,8 @@
 .include bias.spice
 
 * The four supply pins let a bench read each block's current. vdd_rf feeds the
-* LNA, vdd_mix the slices, vdd_bb the TIAs and bias, vdd_lo the phase generator.
+* LNA, vdd_mix the slices and the vbp diode of the bias block, vdd_bb the TIAs
+* and the rest of bias, vdd_lo the phase generator.
 .subckt pocmix rf_in clk_in lo_rst settle ibias i_p i_n q_p q_n
 + vdd_rf vdd_mix vdd_bb vdd_lo vss
 
@@ -36,14 +37,14 @@ xsbias  rf vbn vbp settle_soft gn1 gn2 gn3 gn4 gn5 gn6 gn7 gp1 gp2 gp3 gp4 gp5 g
 xcore   gn1 gn2 gn3 gn4 gn5 gn6 gn7 gp1 gp2 gp3 gp4 gp5 gp6 gp7
 +       lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 bb0 bb1 bb2 bb3 bb4 bb5 bb6 bb7 vdd_mix vss hr_core
 
-xrnet   bb0 bb1 bb2 bb3 bb4 bb5 bb6 bb7 sum_ip sum_in sum_qp sum_qn vss rnet
+xrnet   bb0 bb1 bb2 bb3 bb4 bb5 bb6 bb7 sum_ip sum_in sum_qp sum_qn tie15 tie37 vss rnet
 
 xtia_i  sum_ip sum_in i_p i_n vcm ib_i settle_soft vdd_bb vss tia
 xtia_q  sum_qp sum_qn q_p q_n vcm ib_q settle_soft vdd_bb vss tia
 
 xpg     clk_in lo_rst lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 vdd_lo vss phase_gen
 
-xbias   ibias settle_soft vcm vbn vbp ib_lna ib_i ib_q vdd_bb vss bias
+xbias   ibias settle_soft vcm vbn vbp tie15 tie37 ib_lna ib_i ib_q vdd_bb vdd_mix vss bias
 
 * wire from the bias block to the two TIAs and the slice gates
 xwvcm   vcm vss cparasitic c=40f

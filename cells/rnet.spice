@@ -2,11 +2,13 @@
 * rnet.spice  5:7:5 polyphase summing resistors
 * ---------------------------------------------------------------------------
 
-.subckt rnet bb0 bb1 bb2 bb3 bb4 bb5 bb6 bb7 sum_ip sum_in sum_qp sum_qn vss
+.subckt rnet bb0 bb1 bb2 bb3 bb4 bb5 bb6 bb7 sum_ip sum_in sum_qp sum_qn tie15 tie37 vss
 
 * One group is centred on each node, so every node sees 5 + 7 + 5 units.
 * Groups 1 and 5, and 3 and 7, join their sums: the pairs are in antiphase,
-* so the joined node rests at common mode and only loads its nodes.
+* so the joined node rests at common mode and only loads its nodes. The two
+* tie nodes are ports, because the bias servo senses the slices' output
+* common mode on them.
 * Widths set the 5:7:5 conductances at one length. 65 um2 and more keeps the
 * ratio error near 0.2 % sigma, and the contact resistance scales with 1/w too.
 

@@ -35,7 +35,8 @@ class Loop:
     """A loop of the instance at path (parent.child, the child a subcircuit of that type).
 
     Its cuts are driven together with the given signs: (1, -1) for a differential
-    loop, (1, 1) for its common mode.
+    loop, (1, 1) for its common mode. settle gives the level of the settle pin in
+    both runs, high for the start-up state.
     """
 
     name: str
@@ -43,6 +44,7 @@ class Loop:
     subcircuit: str
     cuts: tuple
     signs: tuple = (1,)
+    settle: bool = False
 
 
 # ---------------------------------------------------------------------------
@@ -181,14 +183,15 @@ LOOPS = (
     Loop("lna", "pocmix.xlna", "lna", (Cut("xmn", 1, False), Cut("xcc", 0, False)), (1, 1)),
     *_tia("tia_i", "pocmix.xtia_i"),
     *_tia("tia_q", "pocmix.xtia_q"),
-    Loop("servo", "pocmix.xbias", "bias", (Cut("xsb", 1, False),)),
+    *(Loop(name, "pocmix.xbias", "bias", tuple(Cut(device, 1, False) for device in ("xsb1", "xsb2", "xfb1", "xfb2")),
+           (1, 1, 1, 1), settle)
+      for name, settle in (("slice_cm", False), ("slice_cm_settle", True))),
 )
 
 # Static chain: clock held, lo_rst asserted so that one phase closes its switches.
 STIMULUS = """\
 vrf     rf_source    0 dc 0
 vclock  clock_source 0 dc -0.6
-vsettle settle       0 dc 0
 vlo_rst lo_rst       0 dc {vdd}
 """
 
@@ -205,8 +208,9 @@ def deck(header, cells, loop, mode, loaded):
     where = "xdut." + loop.path.split(".", 1)[1]
     # A 1 Tohm shunt on every node lets the operating point converge at ss_cold,
     # where it otherwise fails with the probes in place and no output load.
+    settle = "{vdd}" if loop.settle else "0"
     lines = [f"* loop {loop.name}, {'loaded' if loaded else 'unloaded'}, {mode} injection", header, text, fixture, STIMULUS,
-             ".options rshunt=1e12"]
+             f"vsettle settle       0 dc {settle}", ".options rshunt=1e12"]
     lets, names = [], []
     for number, (sign, cut, split) in enumerate(zip(loop.signs, loop.cuts, splits)):
         lines.append(f".param probe_v{number}={sign if mode == 'v' else 0} probe_i{number}={sign if mode == 'i' else 0}")

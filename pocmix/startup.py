@@ -25,6 +25,8 @@ NODES = {
     "vcm":          ("v(xdut.vcm)",),
     "vbn":          ("v(xdut.vbn)",),
     "vbp":          ("v(xdut.vbp)",),
+    "slice_cm":     ("v(xdut.tie15)", "v(xdut.tie37)"),
+    "servo":        ("v(xdut.xbias.trim)",),
     "rf_in":        ("v(rf_in)",),
     "rf_out":       ("v(xdut.rf)",),
     "lna_load":     ("v(xdut.xlna.load_ac)",),
