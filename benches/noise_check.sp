@@ -60,14 +60,14 @@ xsbias  rf vbn vbp settle_soft gn1 gn2 gn3 gn4 gn5 gn6 gn7 gp1 gp2 gp3 gp4 gp5 g
 xcore   gn1 gn2 gn3 gn4 gn5 gn6 gn7 gp1 gp2 gp3 gp4 gp5 gp6 gp7
 +       lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 bb0 bb1 bb2 bb3 bb4 bb5 bb6 bb7 vdd_mix vss hr_core
 
-xrnet   bb0 bb1 bb2 bb3 bb4 bb5 bb6 bb7 sum_ip sum_in sum_qp sum_qn vss rnet
+xrnet   bb0 bb1 bb2 bb3 bb4 bb5 bb6 bb7 sum_ip sum_in sum_qp sum_qn tie15 tie37 vss rnet
 
 xtia_i  sum_ip sum_in i_p i_n vcm ib_i settle_soft vdd_bb vss tia
 xtia_q  sum_qp sum_qn q_p q_n vcm ib_q settle_soft vdd_bb vss tia
 
 xpg     clk_in lo_rst lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 vdd_lo vss phase_gen
 
-xbias   ibias settle_soft vcm_bias vbn vbp ib_lna ib_i ib_q vdd_bb vss bias
+xbias   ibias settle_soft vcm_bias vbn vbp tie15 tie37 ib_lna ib_i ib_q vdd_bb vdd_mix vss bias
 vinject vcm_bias vcm dc 0 ac 0 trrandom(2 {tsample} {tdelay} {sigma_vcm} 0)
 
 * wire from the bias block to the two TIAs and the slice gates
