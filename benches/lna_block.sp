@@ -21,7 +21,8 @@ vddbias  vdd_bias 0        dc {vdd} pwl(0 0 200n {vdd})
 iibias   vdd_bias ibias    20u
 vsettle  settle   0        dc 0 pwl(0 0 200n {vdd} 1.28u {vdd} 1.30u 0)
 
-xbias    ibias settle vcm vbn vbp ib_lna ib_i ib_q vdd_bias 0 bias
+* vbp drives nothing here, so the slice common-mode servo senses vcm itself.
+xbias    ibias settle vcm vbn vbp vcm vcm ib_lna ib_i ib_q vdd_bias vdd_bias 0 bias
 xdi      ib_i     ib_i     0    0  sg13_lv_nmos w=2u l=1u ng=2
 xdq      ib_q     ib_q     0    0  sg13_lv_nmos w=2u l=1u ng=2
 

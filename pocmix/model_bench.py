@@ -99,7 +99,9 @@ def biased_core(header, cells, vbn, vbp):
                       "vbsup bias_sup 0 {vdd}",
                       "ibias bias_sup ibias 20u",
                       "vset  settle 0 0",
-                      f"xbias ibias settle vcm {vbn} {vbp} ib_lna ib_i ib_q vdd 0 bias",
+                      f"* held nodes leave the servo no loop, so it holds a quarter-slice replica at vcm\n"
+                      f"xbias ibias settle vcm {vbn} {vbp} replica replica ib_lna ib_i ib_q vdd vdd 0 bias\n"
+                      f"xrepn replica {vbn} 0 0 sg13_lv_nmos w=4u l=0.2u\nxrepp replica {vbp} vdd vdd sg13_lv_pmos w=12u l=0.2u ng=2",
                       f"xsbias rf vbn vbp settle {gates} vdd 0 slice_bias",
                       f"xcore {gates} {los} {nodes} vdd 0 hr_core"])
 
@@ -249,7 +251,7 @@ def baseband_fixture(header, cells):
     lines = [biased_core(header, cells, "vbn", "vbp"),
              "vrf rf 0 dc 0.5",
              *[f"vlo{k} lo{k} 0 0" for k in range(8)],
-             f"xrnet {nodes} net_ip net_in net_qp net_qn 0 rnet",
+             f"xrnet {nodes} net_ip net_in net_qp net_qn tie15 tie37 0 rnet",
              "vs_ip net_ip sum_ip 0", "vs_in net_in sum_in 0",
              "vs_qp net_qp sum_qp 0", "vs_qn net_qn sum_qn 0",
              "xtia_i sum_ip sum_in i_p i_n vcm ib_i settle vdd 0 tia",

@@ -79,3 +79,21 @@ def test_differential_loop_gain_from_two_cuts():
     current_run = {"i0": np.full(2, into_a), "i1": np.full(2, -into_a)}
     assert loop.loop_gain(voltage_run, current_run, (1, -1)) == pytest.approx(np.full(2, expected))
 
+
+
+def test_slice_common_mode_loop_runs_with_settle_high_and_low():
+    loops = {item.name: item for item in loop.LOOPS}
+    assert not loops["slice_cm"].settle and loops["slice_cm_settle"].settle
+    for name in ("slice_cm", "slice_cm_settle"):
+        assert loops[name].path == "pocmix.xbias"
+        assert {cut.instance for cut in loops[name].cuts} == {"xsb1", "xsb2", "xfb1", "xfb2"}
+        assert loops[name].signs == (1, 1, 1, 1)
+
+
+@pytest.mark.parametrize("settle, level", [(False, "dc 0"), (True, "dc {vdd}")])
+def test_deck_drives_settle_as_the_loop_asks(settle, level):
+    cells = NETLIST.replace("top", "pocmix")
+    item = loop.Loop("amp", "pocmix.xone", "amp", (loop.Cut("xrf", 1),), settle=settle)
+    text = loop.deck("* header", cells, item, "v", True)
+    driven = [line for line in text.splitlines() if line.startswith("vsettle")]
+    assert len(driven) == 1 and driven[0].split()[1:] == ["settle", "0", *level.split()]

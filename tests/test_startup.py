@@ -21,7 +21,8 @@ VDD = 1.2
 CLOCK_BIAS_TAU = 20e-9
 
 LEVELS = {
-    "v(xdut.vcm)": 0.40, "v(xdut.vbn)": 0.587, "v(xdut.vbp)": 0.584, "v(rf_in)": 0.523,
+    "v(xdut.vcm)": 0.40, "v(xdut.vbn)": 0.587, "v(xdut.vbp)": 0.584, "v(xdut.tie15)": 0.399,
+    "v(xdut.tie37)": 0.401, "v(xdut.xbias.trim)": 0.448, "v(rf_in)": 0.523,
     "v(xdut.rf)": 0.523, "v(xdut.xlna.load_ac)": 0.523, "v(xdut.xlna.gate_p)": 0.533,
     "v(xdut.xlna.bias_p)": 0.533, "v(xdut.xtia_i.pbf)": 0.649, "v(xdut.xtia_q.pbf)": 0.649,
     "v(xdut.xtia_i.cmo)": 0.471, "v(xdut.xtia_q.cmo)": 0.471, "v(i_p)": 0.401, "v(i_n)": 0.402,
@@ -128,6 +129,19 @@ def test_worst_node_wins_in_either_order(tmp_path, capsys, slow, fast):
     given = {slow: settling(LEVELS[slow], 1.5e-6), fast: settling(LEVELS[fast], 0.7e-6)}
     write_run(tmp_path, ramp=given, latch=given)
     assert run(tmp_path, capsys)["settle_us"] == pytest.approx(1.5, rel=2e-3)
+
+
+def test_slice_common_mode_is_the_mean_of_the_two_tie_nodes(tmp_path, capsys):
+    # Each tie node alone leaves the band at the release, their mean stays inside it.
+    given = {"v(xdut.tie15)": kicked(0.399, 0.015, 50e-9), "v(xdut.tie37)": kicked(0.401, -0.015, 50e-9)}
+    write_run(tmp_path, ramp=given, latch=given)
+    assert run(tmp_path, capsys)["settle_us"] == pytest.approx(0.5, rel=2e-3)
+
+
+def test_servo_node_is_judged(tmp_path, capsys):
+    write_run(tmp_path, ramp={"v(xdut.xbias.trim)": settling(0.448, 1.8e-6)})
+    found = run(tmp_path, capsys)
+    assert found["settle_us"] == pytest.approx(1.8, rel=2e-3)
 
 
 @pytest.mark.parametrize("ramp, latch", [(1.1e-6, 1.6e-6), (1.6e-6, 1.1e-6)])
