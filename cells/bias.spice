@@ -53,38 +53,38 @@ xcvbn    vss     vbn     vss  vss  sg13_lv_nmos w=250u l=2u ng=25     $ MOS capa
 * sink sets most of the diode current and the servo trims the rest.
 xpvbp    vbp     vbp     vdd_mix vdd_mix sg13_lv_pmos w=12u l=0.2u ng=2   $ slice unit density, 1/4 of w=48u ng=8
 xnbase   vbp     ibias   vss  vss  sg13_lv_nmos w=10u l=4u ng=5       $ 100 uA, 5 x ibias
-xntrim   vbp     trim    vss  vss  sg13_lv_nmos w=3u l=1u ng=1        $ servo trim, 0 to about 60 uA
+xntrim   vbp     trim    vss  vss  sg13_lv_nmos w=3u l=1u ng=1        $ servo trim, about 22 uA
 xcvbp    vdd_mix vbp     vdd_mix vdd_mix sg13_lv_pmos w=100u l=2u ng=10   $ about 2 pF
 
 * ---------------------------------------------------------------------------
 * Slice common-mode servo
 * ---------------------------------------------------------------------------
 
-* Two transconductors share the integrating node trim. The slow one runs
-* always and sets the crossover with settle low, well under the 50 kHz pole of
-* the slice gate networks. The fast one adds about 40 times its gm while
-* settle shorts those networks. Each has its own mirror, sized so that its
-* input-side drain sits near trim at its own current, which holds both offsets
-* near zero and alike.
-xctrim   trim    vss     cap_cmim w=100u l=100u                       $ 15 pF, dominant pole of the servo
+* The servo holds the mean of the two rnet tie nodes at vcm. Two
+* transconductors share the integrating node trim. The slow one runs always
+* and crosses over near 20 kHz, well under the 50 kHz pole of the slice gate
+* networks. The fast one adds about 40 times its gm while settle shorts those
+* networks, for a crossover near 1 MHz. Each has its own cascoded mirror,
+* sized so that its input-side drain sits near trim at its own current, which
+* keeps both offsets under 1 mV and alike. A rise of the slice common mode
+* lowers trim, which raises vbp and lowers the slice PMOS current.
+xctrim   trim    vss     cap_cmim w=100u l=100u                       $ 15 pF; a MOS capacitor leaked 45 nA at ff_hot
 
-* Each sense node drives half of the sense side, so both follow the mean of
-* the two tie nodes. A rise of the slice common mode lowers trim, which raises
-* vbp and lowers the slice PMOS current.
-
-* Tail references. The tails sit at vcm plus one PMOS gate-source voltage,
-* about 0.2 V under vdd at ss_cold, so their sources run near weak inversion
-* from diodes of their own density rather than from pgate.
+* tail references
+* The tails sit at vcm plus one PMOS gate-source voltage, about 0.25 V under
+* vdd at ss_cold, so they mirror diodes of their own low density, not pgate.
 xnsref   sref    ibias   vss  vss  sg13_lv_nmos w=2u l=4u ng=1        $ 20 uA
 xpsref   sref    sref    vdd  vdd  sg13_lv_pmos w=40u l=1u ng=8       $ slow tail reference, diode
 xnfref   fsrc    ibias   vss  vss  sg13_lv_nmos w=2u l=4u ng=1        $ 20 uA
-
-* The fast tail follows settle_soft through xnfon, so it fades over about
-* 1 us. Cut at once, the fast pair's gate charge kicked vcm by 1.6 %.
-xnfon    fref    settle  fsrc vss  sg13_lv_nmos w=2u l=0.5u ng=1
 xpfref   fref    fref    vdd  vdd  sg13_lv_pmos w=40u l=1u ng=8       $ fast tail reference, diode
 
+* The fast reference runs through xnfon, whose gate follows settle_soft, so
+* the fast tail fades over about 1 us. Cut at once, it kicked vcm by 1.6 %
+* through the gate charge of the fast pair.
+xnfon    fref    settle  fsrc vss  sg13_lv_nmos w=2u l=0.5u ng=1
+
 * slow transconductor, 0.25 uA
+* Each sense node drives one half of the sense side.
 xptslow  stail   sref    vdd  vdd  sg13_lv_pmos w=0.4u l=1u ng=1
 xsa1     scasc   vcm        stail stail sg13_lv_pmos w=20u l=2u ng=4
 xsa2     scasc   vcm        stail stail sg13_lv_pmos w=20u l=2u ng=4
@@ -95,7 +95,7 @@ xsla     sdiode  sdiode  vss  vss  sg13_lv_nmos w=2u l=4u ng=1
 xscb     trim    scasc   smid vss  sg13_lv_nmos w=2u l=4u ng=1
 xslb     smid    sdiode  vss  vss  sg13_lv_nmos w=2u l=4u ng=1
 
-* fast transconductor, 40 uA while settle is high
+* fast transconductor, 20 uA while settle is high
 xptfast  ftail   fref    vdd  vdd  sg13_lv_pmos w=40u l=1u ng=8
 xfa1     fcasc   vcm        ftail ftail sg13_lv_pmos w=20u l=2u ng=4
 xfa2     fcasc   vcm        ftail ftail sg13_lv_pmos w=20u l=2u ng=4
@@ -106,8 +106,9 @@ xfla     fdiode  fdiode  vss  vss  sg13_lv_nmos w=40u l=1u ng=8
 xfcb     fout    fcasc   fmid vss  sg13_lv_nmos w=40u l=1u ng=8
 xflb     fmid    fdiode  vss  vss  sg13_lv_nmos w=40u l=1u ng=8
 
-* The off fast stage leaks about 0.2 uA at ff_hot, as much as the slow stage
-* runs on, so its output leaves trim through a switch that settle turns hard off.
+* Off, the fast stage still leaks about 0.2 uA at ff_hot, as much as the slow
+* stage runs on, so it reaches trim through a switch that settle low holds
+* 0.4 V under its source.
 xnfout   trim    settle  fout vss  sg13_lv_nmos w=2u l=0.13u ng=1
 
 .ends bias

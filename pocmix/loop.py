@@ -36,7 +36,8 @@ class Loop:
 
     Its cuts are driven together with the given signs: (1, -1) for a differential
     loop, (1, 1) for its common mode. settle gives the level of the settle pin in
-    both runs, high for the start-up state.
+    both runs, high for the start-up state. A loop that the output pins' loads do
+    not reach runs loaded only.
     """
 
     name: str
@@ -45,6 +46,7 @@ class Loop:
     cuts: tuple
     signs: tuple = (1,)
     settle: bool = False
+    unloaded: bool = True
 
 
 # ---------------------------------------------------------------------------
@@ -184,7 +186,7 @@ LOOPS = (
     *_tia("tia_i", "pocmix.xtia_i"),
     *_tia("tia_q", "pocmix.xtia_q"),
     *(Loop(name, "pocmix.xbias", "bias", tuple(Cut(device, 1, False) for device in ("xsb1", "xsb2", "xfb1", "xfb2")),
-           (1, 1, 1, 1), settle)
+           (1, 1, 1, 1), settle, unloaded=False)
       for name, settle in (("slice_cm", False), ("slice_cm_settle", True))),
 )
 
@@ -262,7 +264,7 @@ def main():
     margins = {}
     try:
         for loop in LOOPS:
-            for loaded in (True, False):
+            for loaded in (True, False) if loop.unloaded else (True,):
                 phase, crossing = margin(folder, header, cells, loop, loaded)
                 label = f"pm_{loop.name}" + ("" if loaded else "_unloaded")
                 margins[label] = phase

@@ -88,6 +88,7 @@ def test_slice_common_mode_loop_runs_with_settle_high_and_low():
         assert loops[name].path == "pocmix.xbias"
         assert {cut.instance for cut in loops[name].cuts} == {"xsb1", "xsb2", "xfb1", "xfb2"}
         assert loops[name].signs == (1, 1, 1, 1)
+        assert not loops[name].unloaded
 
 
 @pytest.mark.parametrize("settle, level", [(False, "dc 0"), (True, "dc {vdd}")])
@@ -97,3 +98,20 @@ def test_deck_drives_settle_as_the_loop_asks(settle, level):
     text = loop.deck("* header", cells, item, "v", True)
     driven = [line for line in text.splitlines() if line.startswith("vsettle")]
     assert len(driven) == 1 and driven[0].split()[1:] == ["settle", "0", *level.split()]
+
+
+def test_loop_without_unloaded_run_prints_loaded_only(tmp_path, monkeypatch, capsys):
+    header, cells = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("* header\n")
+    cells.write_text("* cells\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(cells))
+    margins = {("both", True): 70.0, ("both", False): 50.0, ("loaded", True): 60.0}
+    monkeypatch.setattr(loop, "LOOPS", (loop.Loop("both", "a.b", "c", ()), loop.Loop("loaded", "a.b", "c", (), unloaded=False)))
+    monkeypatch.setattr(loop, "margin", lambda folder, header, cells, item, loaded: (margins[item.name, loaded], 1e6))
+    loop.main()
+    out = capsys.readouterr().out
+    assert "pm_both_unloaded_deg = 50" in out and "pm_loaded_deg = 60" in out
+    assert "pm_loaded_unloaded" not in out
+    assert "pm_worst_deg = 50" in out
