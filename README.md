@@ -11,7 +11,7 @@ pocmix is a wideband harmonic-rejection downconverter for the IHP SG13G2 receive
                                           ^ lo0..lo7  \_______________ hr_core (drawn) _______/
  clk_in (8 f_LO) -> phase_gen ------------+                   rnet 5:7:5 (8 groups, 17 units a node)
  lo_rst ---------/                                                |                |
- ibias, settle -> bias (vcm, vbn, vbp, block currents)         tia (I) -> i_p i_n  tia (Q) -> q_p q_n
+ ibias, settle -> bias (vcm, vbn, vbp servo on tie15, tie37)   tia (I) -> i_p i_n  tia (Q) -> q_p q_n
 ```
 
 hr_core, the part of the chain that sets the harmonic rejection, is drawn (section 5). Its extraction is simulated in every whole-chain testbench, and the other blocks are schematics.
@@ -66,8 +66,8 @@ The pins of the analog macro are listed in the following table.
 | ibias | input | 20 uA sunk by the IP |
 | i_p i_n q_p q_n | output | common mode vcm (vdd/3); rated load at most 2 pF to ground and at least 10 kohm to the common mode on each pin |
 | vdd_rf | supply | LNA, 1.14 to 1.26 V |
-| vdd_mix | supply | slices, 1.14 to 1.26 V |
-| vdd_bb | supply | TIAs and bias, 1.14 to 1.26 V |
+| vdd_mix | supply | slices and the vbp diode of the bias block, 1.14 to 1.26 V |
+| vdd_bb | supply | TIAs and the rest of the bias block, 1.14 to 1.26 V |
 | vdd_lo | supply | phase generator, 1.14 to 1.26 V |
 | vss | ground | |
 
@@ -99,18 +99,19 @@ Each whole-chain bench includes `benches/chain.spice`, which feeds the RF throug
 |---|---|---|---|
 | gain | deck, .noise and .ac with phase 0 held, then a transient at LO + LO/25 | gain_db on I, Q gain, I/Q phase, power_mw, each supply current, least switch overdrive, nf_db and its parts (section 4.1) | 5.4 at 0.3 GHz LO, 8.5 at 0.1 GHz LO |
 | hr | deck, .ac with phase 0 held, then a transient with tones at LO + 18, 3 LO + 24 and 5 LO + 30 MHz | hr3 and hr5 on I and Q, hr_worst_db, the front end's roll-off at 3 LO and 5 LO and HR with it taken out, the baseband response at the three bins | 7.2 to 7.7 a run, eight runs |
-| loop | command, Tian's two injections at a cut inside each loop | phase margin and crossover of every loop, loaded and unloaded, pm_worst_deg | 2.4 |
+| loop | command, Tian's two injections at a cut inside each loop | phase margin and crossover of every loop, loaded and unloaded, the slice common-mode loop loaded with settle low and high (section 4.7), pm_worst_deg | 2.4 |
 | ring | deck, phase_gen alone with a 1 us clock stop | onehot_cycles, gap_ps, edge_ps, skew_ps, phase_gen current | 2.9 at 2.4 GHz, 2.7 at 3 GHz |
 | match | deck, .ac with phase 0 held | worst S11 in band and to 1.5 GHz | 0.1 |
+| supply | deck, held operating point with vdd_mix 60 mV above and below vdd_bb (section 4.7) | cm_error_mv, each case's group errors from vcm, vbp and slice current, least switch overdrive, phase0_held | 0.2 in a run on commit de7ef38 |
 | iip3 | deck, two tones at LO + 12 and LO + 18 MHz, first -40 dBm each, then -25 dBm | iip3_dbm from the products at 6 and 24 MHz, the same at the LNA output and at the capacitor nodes, and iip3_large_dbm at -25 dBm | 13.7 for both transients |
 | tia_block | deck, one TIA with its equivalent source and rated load | open-loop gain, bandwidth, margins, latch recovery from outputs at vdd | under 0.1 |
-| startup | command, 1 us ramp of every supply and ibias, pocmix_ctrl in Icarus releasing settle 5.155 us after it, clock stopped, a second run from outputs at vdd | settle_us, each bias node's settling, final value and operating point | 1.1 for both transients |
+| startup | command, 1 us ramp of every supply and ibias, pocmix_ctrl in Icarus releasing settle 5.155 us after it, clock stopped, a second run from outputs at vdd | settle_us, the settling, final value and operating point of each bias node, the slice common mode and the servo node | 1.1 for both transients |
 | model | command, block simulations, the model fitted to them and one clocked transient of the chain (section 8) | gain_error_db, and at 0.3 GHz LO iip3_dbm and hr3_advantage_db, with the model's noise figure, the medians and sigmas | 6.4 at 0.1 GHz LO, 11.7 at 0.3 GHz LO with the two-tone transient that model_iip3 now runs, 10.5 without it in a single run on commit e7d7640 while other runs shared the cores |
 | model_iip3 | command, the same fit and the two-tone transient of the iip3 bench (section 8) | iip3_error_db at tt, the model's and the transistors' intercept | 15.7 in a single run on commit e7d7640 while other runs shared the cores |
 | ctrl_bench | command, the Icarus testbench of pocmix_ctrl (section 7.3) | failures | 0.1 |
 | ctrl_flow | command, the stock OpenROAD flow on pocmix_ctrl (section 7.4) | setup_slack_ns, hold_slack_ns, route_violations | 2.8 |
 
-The block benches `lna_block` and `bias_block` run by hand with `make block DECK=lna_block`, and `make crossed` runs every block bench at the crossed corners (section 4.5).
+The loop and startup times are those of the sign-off run of section 1, before the slice common-mode loop, whose own runs are given in section 4.7. The block benches `lna_block` and `bias_block` run by hand with `make block DECK=lna_block`, and `make crossed` runs every block bench at the crossed corners (section 4.5).
 
 ### 4.1 Noise estimate
 
@@ -233,7 +234,7 @@ The first cut read 75.4 dB for HR3 on I at tt with the reference at LO + 12, HR3
 | gain | gain, dB, and nf_db | 28.25, 3.07 | 23.23, 6.69 | 24.50, 4.80 | 26.65, 4.61 |
 | gain | power, mW | 31.3 | 30.4 | 25.9 | 36.1 |
 
-Every block works at every crossed corner. In that run the systematic phase spacing of phase_gen read 0.153 ps at ss, 1.26 V and -20 C against 0.1 ps, but the spacing error of one phase pair changed from one LO period to the next (-0.000, +0.112 and +0.110 ps), which is the time-step resolution of a bench that reads each edge once. The ring bench of commit dedb37a takes the mean of four LO periods, and on it the same crossed case gave 0.088 ps, within the row. The other crossed cases were not run again.
+Every block works at every crossed corner. The bias block has since gained the slice common-mode servo (section 4.7), and its crossed cases were not run again. In that run the systematic phase spacing of phase_gen read 0.153 ps at ss, 1.26 V and -20 C against 0.1 ps, but the spacing error of one phase pair changed from one LO period to the next (-0.000, +0.112 and +0.110 ps), which is the time-step resolution of a bench that reads each edge once. The ring bench of commit dedb37a takes the mean of four LO periods, and on it the same crossed case gave 0.088 ps, within the row. The other crossed cases were not run again.
 
 ### 4.6 CPU
 
@@ -255,6 +256,42 @@ The sign-off run of section 1 spent the minutes of one core given below, read fr
 | total | | about 232 |
 
 The spec part of the run took 35 minutes on eight cores and the faults 18 minutes, 53 minutes in all against the 45-minute bar and about 232 core-minutes against the aim of 200. For 9 of the faults' minutes two single runs of the model bench shared the cores, and the longest fault run, the model bench at tt, took 13.8 minutes. That run still held the two-tone transient, and that transient has since moved to the bench model_iip3 of its own, which runs once at tt, so a fault run of the model bench at tt now costs about 7 minutes in place of 12. The run is over the bar, and the hr runs, which take a quarter of it, are where the most would be saved (section 4.4). .ci/run on a clean clone of commit 9f4a2e1, with model_iip3 as a bench of its own, took about 70 minutes: 1.8 for pytest, 48 for the spec part and 18.6 for the faults, which signoff runs after the spec part. The iip3 and model_iip3 runs, 19.5 and 13.4 minutes, started last and ran alone for the last 17 minutes of the spec part, so their rows now come first among the rows of the project.
+
+### 4.7 Slice common mode
+
+The slices' net DC current flows through rnet and the TIA feedback resistors, so it moves the capacitor nodes away from vcm. The bias block holds it at zero with a servo. vbp is the gate of a PMOS diode at a quarter of a slice unit's density on vdd_mix, so the slice PMOS keeps its gate-source voltage when vdd_mix moves against vdd_bb. A fixed sink of five times ibias sets about 100 uA of its 120 uA, and a trim NMOS sets the rest. The servo senses the two rnet tie nodes, tie15 and tie37, which rest at the common mode of the nodes, through two ports of the bias block (cm_sense_a and cm_sense_b), one half of the sense side of each input pair on each. It drives the trim gate, an integrating node with 15 pF of cap_cmim.
+
+vbp reaches the slice gates through the 1 Mohm and 3 pF gate networks, a pole near 50 kHz, so the loop crosses over near 20 kHz with settle low. Two transconductors share the integrating node. The slow one runs always on 0.25 uA. The fast one adds 20 uA while settle is high, when the bypass gates short the gate networks, and the loop crosses over near 1 MHz. Its tail follows settle_soft through an NMOS, so it fades over about 1 us, and its output leaves the integrating node through a switch that settle holds off. Each transconductor has a cascoded NMOS mirror sized for its own current, so that its input-side drain sits near the trim voltage and the offsets of both stay under about 1 mV. The tails mirror PMOS diodes of their own low density, and every device of the block that carries current, apart from the two switches, is saturated at tt, ss_cold and ff_hot with settle low and high, in operating points of the supply deck's netlist with vdd_mix at vdd. The mirror of the slow stage is the exception at ff_hot, 3 to 6 mV under its saturation voltage, where its cascode holds both halves equal. The tail of the old servo ran in triode. Both new tails lie at least 0.13 V above their saturation voltage when they carry current.
+
+The following table gives the slice common-mode loop in `signoff sim signoff/pocmix.toml loop --corner C` on commit 3fc9598, whose netlists equal those of de7ef38. The output loads do not reach this loop, and the loaded and unloaded figures agreed within 0.02 degrees, so the bench now runs it loaded only. The least margin of every loop, pm_worst_deg, stays with the Q TIA's common-mode loop.
+
+| Corner | Settle low, margin (deg) | Settle low, crossover (kHz) | Settle high, margin (deg) | Settle high, crossover (MHz) | pm_worst_deg (deg) |
+|---|---|---|---|---|---|
+| tt | 66.39 | 21.5 | 84.22 | 0.955 | 60.82 |
+| ss_cold | 61.34 | 22.5 | 83.01 | 1.075 | 57.95 |
+| ff_hot | 71.91 | 20.0 | 86.40 | 0.814 | 59.58 |
+
+With settle high the phase of the loop gain falls through -180 degrees near 5.4 MHz, past the bypassed gate networks, where the gain lies 11.9, 10.6 and 13.5 dB under unity at tt, ss_cold and ff_hot (the same runs' injection files).
+
+The supply bench holds the whole chain at its operating point with lo_rst high and the clock stopped, once with vdd_mix 60 mV above vdd_bb and once 60 mV below. It prints the error of each group output (sa, sb, sc in hr_core) from vcm, and cm_error_mv, the largest magnitude of the six, for the row slice_cm_error_mv (at most 10 mV). It also prints the least switch overdrive of the three closed switches and phase0_held, which is 1 when lo0 lies within 20 mV of vdd_lo and lo1 to lo7 below 20 mV in both cases (row supply_phase0_held). The following table gives `signoff sim signoff/pocmix.toml supply --corner C` on commit de7ef38.
+
+| Corner | Worst group error, vdd_mix high (mV) | Worst group error, vdd_mix low (mV) | Tie nodes, high and low (mV) | vbp, high and low (V) | cm_error_mv | Least switch overdrive (V) | phase0_held |
+|---|---|---|---|---|---|---|---|
+| tt | -0.82 | -0.89 | -0.01, -0.06 | 0.645, 0.522 | 0.894 | 0.375 | 1 |
+| ss_cold | +0.11 | +0.05 | +0.17, +0.12 | 0.526, 0.403 | 0.114 | 0.249 | 1 |
+| ff_hot | -3.22 | -3.43 | -0.86, -1.00 | 0.780, 0.657 | 3.425 | 0.511 | 1 |
+
+Group B, which sits on node 0 in phase 0, lies furthest from vcm. With the replica servo of the earlier releases the same held point at tt put the group outputs at 0.72 to 0.83 V and at 0.19 to 0.21 V for these offsets (the supply deck at tt on the netlists of commit d5e6ec0). The five mismatch seeds of the hr bench were not run on the supply bench.
+
+The startup bench judges the slice common mode (the mean of the two tie nodes) and the servo node with the other bias nodes. The following table gives `signoff sim signoff/pocmix.toml startup --corner C` on commit e8a3103, whose netlists equal those of de7ef38, with the time of the whole command while other runs shared the cores.
+
+| Corner | settle_us (us) | Slice common mode settles (us) | Servo node settles (us) | Slice common mode, largest move after the release (%) | Time (s) |
+|---|---|---|---|---|---|
+| tt | 1.311 | 1.067 | 1.302 | 0.876 | 103 |
+| ss_cold | 1.827 | 1.434 | 1.621 | 0.744 | 124 |
+| ff_hot | 1.336 | 1.016 | 1.292 | 0.860 | 88 |
+
+The slowest node is the I TIA's CMFB control in the ramp runs at tt and ss_cold and the servo node in the other runs. The slice common mode moves by up to 0.88 % after the settle release. A scratch copy of the run at tt with the slice gates probed showed the cause: the PMOS half of the gate bypass switches in slice_bias turns off with an inverter edge when settle_soft crosses about 0.6 V, and leaves about 0.8 mV on the PMOS gates, which the slices turn into about 4 mV of common mode. The gates return through their 3 us networks. The fade of the fast tail moved vcm by at most 0.13 %.
 
 ## 5 Layout
 
@@ -353,7 +390,7 @@ The following table compares settle_us and the time of `signoff sim signoff/pocm
 | ss_cold | 1.835 | 1.837 | 2.3 | 57 | 82 |
 | ff_hot | 1.053 | 1.053 | 1.5 | 39 | 61 |
 
-Every node settles within 0.06 us of its time with the stand-in sources, and no node moves by more than 0.25 % after the settle release, as before. The runs with pocmix_ctrl take more time points during the ramp and at the two releases (1880 against 1234 in the ramp run at tt), while the 10 ns steps between them stay. The clk events are not the cause, because a scratch run with clk at 1 MHz took as many points during the ramp, and one with the settle and lo_rst waveforms from voltage sources in place of the XSPICE parts took as few as before.
+Every node settles within 0.06 us of its time with the stand-in sources, and no node moves by more than 0.25 % after the settle release, as before. The slice common-mode servo added the slice common mode and the servo node to the judged nodes, with the figures of section 4.7. The runs with pocmix_ctrl take more time points during the ramp and at the two releases (1880 against 1234 in the ramp run at tt), while the 10 ns steps between them stay. The clk events are not the cause, because a scratch run with clk at 1 MHz took as many points during the ramp, and one with the settle and lo_rst waveforms from voltage sources in place of the XSPICE parts took as few as before.
 
 ## 8 Model
 
@@ -364,7 +401,7 @@ Every node settles within 0.06 us of its time with the stand-in sources, and no 
 | Deck | Circuit | Parameters |
 |---|---|---|
 | front | the whole chain with the clock stopped and phase 0 held, .ac, .noise at the RF and two tones at LO + 12 and LO + 18 MHz | LNA gain against frequency from the EMF and from the RF pin, its noise factor at the RF, the LNA's intercept at its output and the slices' at the capacitor nodes, the LNA's own products taken off |
-| slice | bias, gate network and core with phase 0 held, every node held at vcm | unit slice gm against frequency, its output conductance and capacitance and those of a switch set from the admittance looking back into groups A and B, the slice noise current, gm against a 10 mV step of vbn and of vbp |
+| slice | bias with a quarter-slice replica closing its servo, gate network and core with phase 0 held, every node held at vcm | unit slice gm against frequency, its output conductance and capacitance and those of a switch set from the admittance looking back into groups A and B, the slice noise current, gm against a 10 mV step of vbn and of vbp |
 | switch | one switch of the core's size at the node level | on conductance, its change with gate drive, threshold |
 | rnet | each summing resistor alone | its conductance |
 | baseband | core with every switch open, rnet and both TIAs with the rated load, a current into node 0 and out of node 4 | TIA transimpedance and input admittance at LO/25, node capacitance, output noise; at 0.3 GHz LO two tones at 12 and 18 MHz for the TIA's intercept |
