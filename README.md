@@ -263,7 +263,7 @@ The slices' net DC current flows through rnet and the TIA feedback resistors, so
 
 vbp reaches the slice gates through the 1 Mohm and 3 pF gate networks, a pole near 50 kHz, so the loop crosses over near 20 kHz with settle low. Two transconductors share the integrating node. The slow one runs always on 0.25 uA. The fast one adds 20 uA while settle is high, when the bypass gates short the gate networks, and the loop crosses over near 1 MHz. Its tail follows settle_soft through an NMOS, so it fades over about 1 us, and its output leaves the integrating node through a switch that settle holds off. Each transconductor has a cascoded NMOS mirror sized for its own current, so that its input-side drain sits near the trim voltage and the offsets of both stay under about 1 mV. The tails mirror PMOS diodes of their own low density, and every device of the block that carries current, apart from the two switches, is saturated at tt, ss_cold and ff_hot with settle low and high, in operating points of the supply deck's netlist with vdd_mix at vdd. The mirror of the slow stage is the exception at ff_hot, 3 to 6 mV under its saturation voltage, where its cascode holds both halves equal. The tail of the old servo ran in triode. Both new tails lie at least 0.13 V above their saturation voltage when they carry current.
 
-The following table gives the slice common-mode loop in `signoff sim signoff/pocmix.toml loop --corner C` on commit 3fc9598, whose netlists equal those of de7ef38. The output loads do not reach this loop, and the loaded and unloaded figures agreed within 0.02 degrees, so the bench now runs it loaded only. The least margin of every loop, pm_worst_deg, stays with the Q TIA's common-mode loop.
+The following table gives the slice common-mode loop in `signoff sim signoff/pocmix.toml loop --corner C` on commit 3fc9598, whose netlists equal those of de7ef38. The output loads do not reach this loop, and the loaded and unloaded figures agreed within 0.02 degrees, so the bench now runs it loaded only. On commit de7ef38 it gave the same figures at tt, in 4.5 minutes while other runs shared the cores, with as many AC runs as the loop bench made before the servo. The least margin of every loop, pm_worst_deg, stays with the Q TIA's common-mode loop.
 
 | Corner | Settle low, margin (deg) | Settle low, crossover (kHz) | Settle high, margin (deg) | Settle high, crossover (MHz) | pm_worst_deg (deg) |
 |---|---|---|---|---|---|
@@ -281,7 +281,7 @@ The supply bench holds the whole chain at its operating point with lo_rst high a
 | ss_cold | +0.11 | +0.05 | +0.17, +0.12 | 0.526, 0.403 | 0.114 | 0.249 | 1 |
 | ff_hot | -3.22 | -3.43 | -0.86, -1.00 | 0.780, 0.657 | 3.425 | 0.511 | 1 |
 
-Group B, which sits on node 0 in phase 0, lies furthest from vcm. With the replica servo of the earlier releases the same held point at tt put the group outputs at 0.72 to 0.83 V and at 0.19 to 0.21 V for these offsets (the supply deck at tt on the netlists of commit d5e6ec0). The five mismatch seeds of the hr bench were not run on the supply bench.
+Group B, which sits on node 0 in phase 0, lies furthest from vcm at tt and ff_hot. With the replica servo of the earlier releases the same held point at tt put the group outputs at 0.72 to 0.83 V and at 0.19 to 0.21 V for these offsets (the supply deck at tt on the netlists of commit d5e6ec0). The five mismatch seeds of the hr bench were not run on the supply bench.
 
 The startup bench judges the slice common mode (the mean of the two tie nodes) and the servo node with the other bias nodes. The following table gives `signoff sim signoff/pocmix.toml startup --corner C` on commit e8a3103, whose netlists equal those of de7ef38, with the time of the whole command while other runs shared the cores.
 
@@ -291,7 +291,9 @@ The startup bench judges the slice common mode (the mean of the two tie nodes) a
 | ss_cold | 1.827 | 1.434 | 1.621 | 0.744 | 124 |
 | ff_hot | 1.336 | 1.016 | 1.292 | 0.860 | 88 |
 
-The slowest node is the I TIA's CMFB control in the ramp runs at tt and ss_cold and the servo node in the other runs. The slice common mode moves by up to 0.88 % after the settle release. A scratch copy of the run at tt with the slice gates probed showed the cause: the PMOS half of the gate bypass switches in slice_bias turns off with an inverter edge when settle_soft crosses about 0.6 V, and leaves about 0.8 mV on the PMOS gates, which the slices turn into about 4 mV of common mode. The gates return through their 3 us networks. The fade of the fast tail moved vcm by at most 0.13 %.
+The slowest node is the I TIA's CMFB control in the ramp runs at tt and ss_cold and the servo node in the other runs. The slice common mode moves by up to 0.88 % after the settle release. A scratch copy of the run at tt on an earlier state of this servo, with the slice gates probed, showed the cause: the PMOS half of the gate bypass switches in slice_bias turns off with an inverter edge when settle_soft crosses about 0.6 V, and leaves about 0.8 mV on the PMOS gates, which the slices turn into about 4 mV of common mode. The gates return through their 3 us networks. The fade of the fast tail moved vcm by at most 0.13 %.
+
+The servo leaves the rest of the chain where it was. `signoff sim signoff/pocmix.toml gain --corner tt --at flo=300e6` on commit d8dc3e0, whose netlists equal those of de7ef38, gave gain_db 25.71 dB, nf_db 4.64 dB and power_mw 30.33 mW, against 25.72 dB, 4.64 dB and 30.50 mW in the sign-off run of section 1, in 7.7 minutes while other runs shared the cores. The match bench at tt on the same commit gave s11_band_db -12.181 dB, and the same deck on the netlists of commit d5e6ec0 also gave -12.181 dB.
 
 ## 5 Layout
 
