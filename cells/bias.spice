@@ -90,10 +90,10 @@ xsa1     scasc   vcm        stail stail sg13_lv_pmos w=20u l=2u ng=4
 xsa2     scasc   vcm        stail stail sg13_lv_pmos w=20u l=2u ng=4
 xsb1     trim    cm_sense_a stail stail sg13_lv_pmos w=20u l=2u ng=4
 xsb2     trim    cm_sense_b stail stail sg13_lv_pmos w=20u l=2u ng=4
-xsca     scasc   scasc   sdiode vss sg13_lv_nmos w=2u l=4u ng=1
-xsla     sdiode  sdiode  vss  vss  sg13_lv_nmos w=2u l=4u ng=1
-xscb     trim    scasc   smid vss  sg13_lv_nmos w=2u l=4u ng=1
-xslb     smid    sdiode  vss  vss  sg13_lv_nmos w=2u l=4u ng=1
+xsca     scasc   scasc   sdiode vss sg13_lv_nmos w=4u l=16u ng=1
+xsla     sdiode  sdiode  vss  vss  sg13_lv_nmos w=4u l=16u ng=1
+xscb     trim    scasc   smid vss  sg13_lv_nmos w=4u l=16u ng=1
+xslb     smid    sdiode  vss  vss  sg13_lv_nmos w=4u l=16u ng=1
 
 * fast transconductor, 20 uA while settle is high
 xptfast  ftail   fref    vdd  vdd  sg13_lv_pmos w=40u l=1u ng=8
