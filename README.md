@@ -261,37 +261,37 @@ The spec part of the run took 35 minutes on eight cores and the faults 18 minute
 
 The slices' net DC current flows through rnet and the TIA feedback resistors, so it moves the capacitor nodes away from vcm. The bias block holds it at zero with a servo. vbp is the gate of a PMOS diode at a quarter of a slice unit's density on vdd_mix, so the slice PMOS keeps its gate-source voltage when vdd_mix moves against vdd_bb. A fixed sink of five times ibias sets about 100 uA of its 120 uA, and a trim NMOS sets the rest. The servo senses the two rnet tie nodes, tie15 and tie37, which rest at the common mode of the nodes, through two ports of the bias block (cm_sense_a and cm_sense_b), one half of the sense side of each input pair on each. It drives the trim gate, an integrating node with 15 pF of cap_cmim.
 
-vbp reaches the slice gates through the 1 Mohm and 3 pF gate networks, a pole near 50 kHz, so the loop crosses over near 20 kHz with settle low. Two transconductors share the integrating node. The slow one runs always on 0.25 uA. The fast one adds 20 uA while settle is high, when the bypass gates short the gate networks, and the loop crosses over near 1 MHz. Its tail follows settle_soft through an NMOS, so it fades over about 1 us, and its output leaves the integrating node through a switch that settle holds off. Each transconductor has a cascoded NMOS mirror sized for its own current, so that its input-side drain sits near the trim voltage and the offsets of both stay under about 1 mV. The tails mirror PMOS diodes of their own low density, and every device of the block that carries current, apart from the two switches, is saturated at tt, ss_cold and ff_hot with settle low and high, in operating points of the supply deck's netlist with vdd_mix at vdd. The mirror of the slow stage is the exception at ff_hot, 3 to 6 mV under its saturation voltage, where its cascode holds both halves equal. The tail of the old servo ran in triode. Both new tails lie at least 0.13 V above their saturation voltage when they carry current.
+vbp reaches the slice gates through the 1 Mohm and 3 pF gate networks, a pole near 50 kHz, so the loop crosses over near 20 kHz with settle low. Two transconductors share the integrating node. The slow one runs always on 0.25 uA. The fast one adds 20 uA while settle is high, when the bypass gates short the gate networks, and the loop crosses over near 1 MHz. Its tail follows settle_soft through an NMOS, so it fades over about 1 us, and its output leaves the integrating node through a switch that settle holds off. Each transconductor has a cascoded NMOS mirror sized for its own current, so that its input-side drain sits near the trim voltage and the offsets of both stay under about 1 mV. The tails mirror PMOS diodes of their own low density, and every device of the block that is biased on, apart from the two switches, is saturated at tt, ss_cold and ff_hot with settle low and high, in operating points of the supply deck's netlist of commit 18b955b with vdd_mix at vdd. The mirror of the slow stage is the exception at ff_hot, 1 to 3 mV under its saturation voltage, where its cascode holds both halves equal. With settle low the fast stage at ff_hot still leaks about 40 nA through its tail, which its output switch keeps off trim. The tail of the old servo ran in triode. Both new tails lie at least 0.13 V above their saturation voltage when they carry current.
 
-The following table gives the slice common-mode loop in `signoff sim signoff/pocmix.toml loop --corner C` on commit 3fc9598, whose netlists equal those of de7ef38. The output loads do not reach this loop, and the loaded and unloaded figures agreed within 0.02 degrees, so the bench now runs it loaded only. On commit de7ef38 it gave the same figures at tt, in 4.5 minutes while other runs shared the cores, with as many AC runs as the loop bench made before the servo. The least margin of every loop, pm_worst_deg, stays with the Q TIA's common-mode loop.
+The following table gives the slice common-mode loop in `signoff sim signoff/pocmix.toml loop --corner C` on commit 18b955b. The output loads do not reach this loop, and on commit 3fc9598 its loaded and unloaded figures agreed within 0.02 degrees at every corner, so the bench runs it loaded only. The loop bench then makes as many AC runs as it made before the servo, and it took 4.1 minutes at tt while other runs shared the cores. The least margin of every loop, pm_worst_deg, stays with the Q TIA's common-mode loop.
 
 | Corner | Settle low, margin (deg) | Settle low, crossover (kHz) | Settle high, margin (deg) | Settle high, crossover (MHz) | pm_worst_deg (deg) |
 |---|---|---|---|---|---|
-| tt | 66.39 | 21.5 | 84.22 | 0.955 | 60.82 |
-| ss_cold | 61.34 | 22.5 | 83.01 | 1.075 | 57.95 |
-| ff_hot | 71.91 | 20.0 | 86.40 | 0.814 | 59.58 |
+| tt | 64.76 | 21.5 | 84.31 | 0.941 | 60.83 |
+| ss_cold | 59.79 | 22.5 | 83.13 | 1.059 | 57.98 |
+| ff_hot | 70.19 | 20.0 | 86.42 | 0.803 | 59.59 |
 
-With settle high the phase of the loop gain falls through -180 degrees near 5.4 MHz, past the bypassed gate networks, where the gain lies 11.9, 10.6 and 13.5 dB under unity at tt, ss_cold and ff_hot (the same runs' injection files).
+With settle high the phase of the loop gain falls through -180 degrees past the bypassed gate networks, near 5.4 to 5.9 MHz, where the gain lies 11.9, 10.6 and 13.5 dB under unity at tt, ss_cold and ff_hot (the injection files of the same runs).
 
-The supply bench holds the whole chain at its operating point with lo_rst high and the clock stopped, once with vdd_mix 60 mV above vdd_bb and once 60 mV below. It prints the error of each group output (sa, sb, sc in hr_core) from vcm, and cm_error_mv, the largest magnitude of the six, for the row slice_cm_error_mv (at most 10 mV). It also prints the least switch overdrive of the three closed switches and phase0_held, which is 1 when lo0 lies within 20 mV of vdd_lo and lo1 to lo7 below 20 mV in both cases (row supply_phase0_held). The following table gives `signoff sim signoff/pocmix.toml supply --corner C` on commit de7ef38.
+The supply bench holds the whole chain at its operating point with lo_rst high and the clock stopped, once with vdd_mix 60 mV above vdd_bb and once 60 mV below. It prints the error of each group output (sa, sb, sc in hr_core) from vcm, and cm_error_mv, the largest magnitude of the six, for the row slice_cm_error_mv (at most 10 mV). It also prints the least switch overdrive of the three closed switches and phase0_held, which is 1 when lo0 lies within 20 mV of vdd_lo and lo1 to lo7 below 20 mV in both cases (row supply_phase0_held). The following table gives `signoff sim signoff/pocmix.toml supply --corner C` on commit 18b955b.
 
 | Corner | Worst group error, vdd_mix high (mV) | Worst group error, vdd_mix low (mV) | Tie nodes, high and low (mV) | vbp, high and low (V) | cm_error_mv | Least switch overdrive (V) | phase0_held |
 |---|---|---|---|---|---|---|---|
-| tt | -0.82 | -0.89 | -0.01, -0.06 | 0.645, 0.522 | 0.894 | 0.375 | 1 |
-| ss_cold | +0.11 | +0.05 | +0.17, +0.12 | 0.526, 0.403 | 0.114 | 0.249 | 1 |
-| ff_hot | -3.22 | -3.43 | -0.86, -1.00 | 0.780, 0.657 | 3.425 | 0.511 | 1 |
+| tt | -0.83 | -0.90 | -0.02, -0.06 | 0.645, 0.522 | 0.898 | 0.375 | 1 |
+| ss_cold | -0.08 | -0.14 | +0.07, +0.03 | 0.526, 0.403 | 0.141 | 0.249 | 1 |
+| ff_hot | -3.07 | -3.26 | -0.75, -0.88 | 0.780, 0.657 | 3.258 | 0.510 | 1 |
 
-Group B, which sits on node 0 in phase 0, lies furthest from vcm at tt and ff_hot. With the replica servo of the earlier releases the same held point at tt put the group outputs at 0.72 to 0.83 V and at 0.19 to 0.21 V for these offsets (the supply deck at tt on the netlists of commit d5e6ec0). The five mismatch seeds of the hr bench were not run on the supply bench.
+Group B, which sits on node 0 in phase 0, lies furthest from vcm at every corner. Five mismatch draws of the supply bench at tt (`--samples 5`, on the netlists of commit 18b955b) gave cm_error_mv from 1.59 to 5.69 mV, with the tie nodes 1.11 mV from vcm in one sigma. With the replica servo of the earlier releases the same held point at tt put the group outputs at 0.72 to 0.83 V and at 0.19 to 0.21 V for these offsets (the supply deck at tt on the netlists of commit d5e6ec0). The five mismatch seeds of the hr bench were not run on the supply bench, and the mismatch draws were run at tt only.
 
-The startup bench judges the slice common mode (the mean of the two tie nodes) and the servo node with the other bias nodes. The following table gives `signoff sim signoff/pocmix.toml startup --corner C` on commit e8a3103, whose netlists equal those of de7ef38, with the time of the whole command while other runs shared the cores.
+The startup bench judges the slice common mode (the mean of the two tie nodes) and the servo node with the other bias nodes. The following table gives `signoff sim signoff/pocmix.toml startup --corner C` on commit 18b955b, each settling time the later of the ramp run and the latch run, with the time of the whole command while other runs shared the cores.
 
 | Corner | settle_us (us) | Slice common mode settles (us) | Servo node settles (us) | Slice common mode, largest move after the release (%) | Time (s) |
 |---|---|---|---|---|---|
-| tt | 1.311 | 1.067 | 1.302 | 0.876 | 103 |
-| ss_cold | 1.827 | 1.434 | 1.621 | 0.744 | 124 |
-| ff_hot | 1.336 | 1.016 | 1.292 | 0.860 | 88 |
+| tt | 1.296 | 1.088 | 1.296 | 0.870 | 105 |
+| ss_cold | 1.823 | 1.568 | 1.612 | 0.736 | 121 |
+| ff_hot | 1.342 | 1.091 | 1.342 | 0.859 | 85 |
 
-The slowest node is the I TIA's CMFB control in the ramp runs at tt and ss_cold and the servo node in the other runs. The slice common mode moves by up to 0.88 % after the settle release. A scratch copy of the run at tt on an earlier state of this servo, with the slice gates probed, showed the cause: the PMOS half of the gate bypass switches in slice_bias turns off with an inverter edge when settle_soft crosses about 0.6 V, and leaves about 0.8 mV on the PMOS gates, which the slices turn into about 4 mV of common mode. The gates return through their 3 us networks. The fade of the fast tail moved vcm by at most 0.13 %.
+The slowest node is a TIA's CMFB control in the ramp runs at tt and ss_cold and the servo node in the other runs. The slice common mode moves by up to 0.88 % after the settle release. A scratch copy of the run at tt on an earlier state of this servo, with the slice gates probed, showed the cause: the PMOS half of the gate bypass switches in slice_bias turns off with an inverter edge when settle_soft crosses about 0.6 V, and leaves about 0.8 mV on the PMOS gates, which the slices turn into about 4 mV of common mode. The gates return through their 3 us networks. The fade of the fast tail moved vcm by at most 0.13 % in these runs.
 
 The servo leaves the rest of the chain where it was. `signoff sim signoff/pocmix.toml gain --corner tt --at flo=300e6` on commit d8dc3e0, whose netlists equal those of de7ef38, gave gain_db 25.71 dB, nf_db 4.64 dB and power_mw 30.33 mW, against 25.72 dB, 4.64 dB and 30.50 mW in the sign-off run of section 1, in 7.7 minutes while other runs shared the cores. The match bench at tt on the same commit gave s11_band_db -12.181 dB, and the same deck on the netlists of commit d5e6ec0 also gave -12.181 dB.
 

@@ -10,4 +10,4 @@ At the ramp end trim starts near 0 V and must reach about 0.45 V. The 10 uA tail
 
 ## 3 Fix
 
-The fast stage was raised to 20 uA on a 15 pF cap_cmim, so the loop crosses over near 1 MHz with settle high, with 83 to 86 degrees of margin and about 10 dB of gain margin against the resonance of the bypassed gate networks near 5 MHz. The startup bench gives 1.31 us at tt, 1.83 us at ss_cold and 1.34 us at ff_hot.
+The fast stage was raised to 20 uA on a 15 pF cap_cmim, so the loop crosses over near 1 MHz with settle high, with 83 to 86 degrees of margin and about 10 dB of gain margin against the resonance of the bypassed gate networks near 5 MHz. On commit 18b955b the startup bench gave 1.30 us at tt, 1.82 us at ss_cold and 1.34 us at ff_hot.
