@@ -273,6 +273,8 @@ The following table gives the slice common-mode loop in `signoff sim signoff/poc
 
 With settle high the phase of the loop gain falls through -180 degrees past the bypassed gate networks, near 5.4 to 5.9 MHz, where the gain lies 11.9, 10.6 and 13.5 dB under unity at tt, ss_cold and ff_hot (the injection files of the same runs).
 
+The bias_block deck stands the capacitor nodes in with one node of 175 ohm and 80 pF against a vcm-level source and breaks the loop at the sense inputs. `make block DECK=bias_block` on commit 18b955b at tt gave a margin of 62.2 degrees at 23.5 kHz with settle low and 74.8 degrees at 0.96 MHz with settle high, servo_offset_mv -0.04 and settle_us 1.16.
+
 The supply bench holds the whole chain at its operating point with lo_rst high and the clock stopped, once with vdd_mix 60 mV above vdd_bb and once 60 mV below. It prints the error of each group output (sa, sb, sc in hr_core) from vcm, and cm_error_mv, the largest magnitude of the six, for the row slice_cm_error_mv (at most 10 mV). It also prints the least switch overdrive of the three closed switches and phase0_held, which is 1 when lo0 lies within 20 mV of vdd_lo and lo1 to lo7 below 20 mV in both cases (row supply_phase0_held). The following table gives `signoff sim signoff/pocmix.toml supply --corner C` on commit 18b955b.
 
 | Corner | Worst group error, vdd_mix high (mV) | Worst group error, vdd_mix low (mV) | Tie nodes, high and low (mV) | vbp, high and low (V) | cm_error_mv | Least switch overdrive (V) | phase0_held |
@@ -293,7 +295,7 @@ The startup bench judges the slice common mode (the mean of the two tie nodes) a
 
 The slowest node is a TIA's CMFB control in the ramp runs at tt and ss_cold and the servo node in the other runs. The slice common mode moves by up to 0.88 % after the settle release. A scratch copy of the run at tt on an earlier state of this servo, with the slice gates probed, showed the cause: the PMOS half of the gate bypass switches in slice_bias turns off with an inverter edge when settle_soft crosses about 0.6 V, and leaves about 0.8 mV on the PMOS gates, which the slices turn into about 4 mV of common mode. The gates return through their 3 us networks. The fade of the fast tail moved vcm by at most 0.13 % in these runs.
 
-The servo leaves the rest of the chain where it was. `signoff sim signoff/pocmix.toml gain --corner tt --at flo=300e6` on commit d8dc3e0, whose netlists equal those of de7ef38, gave gain_db 25.71 dB, nf_db 4.64 dB and power_mw 30.33 mW, against 25.72 dB, 4.64 dB and 30.50 mW in the sign-off run of section 1, in 7.7 minutes while other runs shared the cores. The match bench at tt on the same commit gave s11_band_db -12.181 dB, and the same deck on the netlists of commit d5e6ec0 also gave -12.181 dB.
+The servo leaves the rest of the chain where it was. `signoff sim signoff/pocmix.toml gain --corner tt --at flo=300e6` on commit 18b955b gave gain_db 25.71 dB, nf_db 4.64 dB and power_mw 30.33 mW, against 25.72 dB, 4.64 dB and 30.50 mW in the sign-off run of section 1, in 7.2 minutes while other runs shared the cores. The match bench at tt on commit d8dc3e0, whose netlists differ from 18b955b only in the size of the slow servo mirror, gave s11_band_db -12.181 dB, and the same deck on the netlists of commit d5e6ec0 also gave -12.181 dB. The model bench at tt and 0.1 GHz LO on commit 9d691a0, with the replica in its slice fixture, gave gain_error_db 0.44 dB, a model gain of 25.61 dB and nf_model_db 4.60 dB, against 0.45, 25.61 and 4.59 dB in the sign-off run.
 
 ## 5 Layout
 
