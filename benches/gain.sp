@@ -6,9 +6,12 @@ gain  conversion gain, supply power, switch drive and noise estimate
 .include corner_tt.spice
 .include chain.spice
 
-* Trapezoidal steps at the default tolerance, because the whole chain then runs
-* about three times faster than with gear at reltol 1e-4.
-.options method=trap reltol=1e-3
+* Trapezoidal steps at reltol 1e-3, because the whole chain then runs about
+* three times faster than with gear at reltol 1e-4. trtol at 50 and a 40 ps step
+* cap take the steps between clock edges from the truncation error alone, which
+* halves the run again; make converge holds every HR figure within 1 dB of gear
+* at reltol 1e-4 with half the cap.
+.options method=trap reltol=1e-3 trtol=50
 
 * A 1 Tohm shunt on every node lets the held operating point converge at
 * ss_cold, where gmin and source stepping otherwise fail.
@@ -69,7 +72,7 @@ destroy all
 * conversion
 save v(rf_source) v(rf_in) v(i_p) v(i_n) v(q_p) v(q_n) i(vdd_rf) i(vdd_mix) i(vdd_bb) i(vdd_lo) i(vbias)
 + v(xdut.lo0) v(xdut.xcore.sa) v(xdut.xcore.sb) v(xdut.xcore.sc) v(xdut.bb0) v(xdut.bb1) v(xdut.bb7) v(vth_drain)
-tran 10p $&tstop
+tran 10p $&tstop 0 40p
 set wr_singlescale
 set wr_vecnames
 let emf = v(rf_source)
