@@ -6,9 +6,8 @@ iip3  in-band two-tone intermodulation of the whole chain
 .include corner_tt.spice
 .include chain.spice
 
-* Trapezoidal steps at the default tolerance, because the whole chain then runs
-* about three times faster than with gear at reltol 1e-4.
-.options method=trap reltol=1e-3
+* The chain setting of the hr and gain decks, which make converge holds.
+.options method=trap reltol=1e-3 trtol=50
 
 .param vdd   = 1.2
 .param flo   = 300e6
@@ -40,7 +39,7 @@ vlo_rst lo_rst 0 pulse({vdd} 0 {6.3*tclk} 50p 50p 1 2)
 
 .control
 save v(i_p) v(i_n) v(xdut.rf) v(xdut.bb0) v(xdut.bb1) v(xdut.bb3) v(xdut.bb4) v(xdut.bb5) v(xdut.bb7)
-tran 10p $&tstop
+tran 10p $&tstop 0 40p
 set wr_singlescale
 set wr_vecnames
 
@@ -53,14 +52,14 @@ wrdata iip3.txt vi lna nodes
 * large-signal run
 alter @vrf1[sin] = [ 0 $&vlarge $&flow ]
 alter @vrf2[sin] = [ 0 $&vlarge $&fhigh ]
-tran 10p $&tstop
+tran 10p $&tstop 0 40p
 let vi = v(i_p) - v(i_n)
 wrdata iip3_large.txt vi
 
 * run 6 dB under the first
 alter @vrf1[sin] = [ 0 $&vquiet $&flow ]
 alter @vrf2[sin] = [ 0 $&vquiet $&fhigh ]
-tran 10p $&tstop
+tran 10p $&tstop 0 40p
 let vi = v(i_p) - v(i_n)
 wrdata iip3_quiet.txt vi
 .endc

@@ -404,3 +404,98 @@ showed it.
        and intercept (within 0.53 dB at tt), not on HR.
      - Not covered.
 
+
+7 Review of the third release
+=============================
+
+The third release was read again at review on its landed netlists, with its
+benches run at points that the sign-off run does not visit. The findings and
+the fix in the plan are listed below with what covers each in this release.
+A finding whose fix is not built yet says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 9 26 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - iip3 bench at ss_cold, 0.3 GHz LO: -19.0 dBm on both products against
+       -10 dBm, the model 2.7 dB above it, and the agreement judged at tt
+       alone.
+     - serious
+     - The model bench's chain transient at 0.3 GHz LO is the two-tone
+       transient at every corner. The front end is not yet redesigned.
+     - Rows iip3_transistor_dbm and model_iip3_agreement_db at every corner
+       (both pending); failure note on the intercept agreement.
+   * - T2
+     - Held operating point: slice NMOS 0.18 V above its saturation voltage,
+       switch R_on 67 ohm at ss_cold.
+     - serious
+     - Slices in moderate inversion with 0.25 V of headroom, R_on at most
+       45 ohm at ss_cold, flat gain. Not built yet.
+     - Not covered yet.
+   * - T3
+     - vdd_mix 30 mV off vdd_bb moves the slice outputs to 0.28 or 0.55 V, and
+       the replica's own mismatch is worth about 130 uA.
+     - serious
+     - A servo senses the rnet tie nodes and sets vbp, its diode on vdd_mix.
+       The replica is gone.
+     - supply bench, row slice_cm_error_mv at every corner; loop bench
+       (slice_cm and slice_cm_settle); startup bench (slice_cm and servo
+       nodes).
+   * - T4 to T9, T11
+     - LO edges, the honest single-stage reference, settled HR, operating
+       points of other draws, the model's HR against the transistors, time to
+       ready.
+     - serious and minor
+     - Planned for the release that retimes the LO edges.
+     - Not covered yet.
+   * - T10
+     - Bias PMOS tail in triode, TIA output stage current against its comment,
+       CMFB reference 19 mV from triode at ff_hot.
+     - minor
+     - The bias tail went with the servo redesign, and every biased device of
+       the new servo is saturated at the three corners. The TIA comments are
+       not yet mended.
+     - bias_block and loop benches for the servo; TIA not covered yet.
+   * - T12
+     - .ci/run took 331.7 minutes of user CPU and 68.8 minutes on 8 cores.
+     - serious
+     - One two-tone transient a corner in the model bench, iip3 and
+       model_iip3 out of the sign-off run, the faults on short benches
+       (tia_block and model_draws), and the chain transients at trtol 50 with
+       a 40 ps step cap, held by make converge.
+     - README CPU table, from the time of .ci/run on a clean clone.
+   * - U1
+     - With each edge made by the clock, a stopped clock leaves no phase held.
+     - serious
+     - lo_rst holds phase 0 in the present phase_gen; the retimed one must too.
+     - supply bench, supply_phase0_held at every corner.
+   * - U2
+     - 0.1 GHz LO window of 16.67 LO periods.
+     - serious
+     - Low LO end read at 102 MHz. Not built yet.
+     - Not covered yet.
+   * - U3
+     - 25 whole-chain transients leave too little CPU for the rest.
+     - serious
+     - As T12.
+     - README CPU table.
+   * - U4
+     - The tones' second-order product at the slice gates and the slice
+       common-mode loop through the 50 kHz gate pole.
+     - serious
+     - The model bench prints the gate voltage at the tone spacing and its
+       share of the products (under 1 % at every corner); the loop bench runs
+       the new loop with settle high and low.
+     - model bench at 0.3 GHz LO; loop bench.
+   * - U5
+     - ff_hot noise with node resistance at 100 ohm, LNA power.
+     - serious
+     - Node resistance 150 to 200 ohm and the power split, in the front-end
+       redesign. Not built yet.
+     - Not covered yet.

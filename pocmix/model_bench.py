@@ -391,7 +391,8 @@ def chain_deck(header, cells, flo, two_tone):
     top = without_includes(ROOT / "cells" / "pocmix.spice")
     fixture = without_includes(ROOT / "benches" / "chain.spice")
     lines = ["* whole chain, clocked", header, cells, top, fixture,
-             ".options method=trap reltol=1e-3",
+             # the chain setting of the hr and gain decks, held by make converge
+             ".options method=trap reltol=1e-3 trtol=50",
              f"vrf1 rf_source rf_2 dc 0 sin(0 {TONE_V} {tones[0]})",
              f"vrf2 rf_2 0 dc 0 sin(0 {TONE_V if tones[1] else 0} {tones[1] or tones[0]})",
              f"vclock clock_source 0 pulse(-0.6 0.6 0 {tedge} {tedge} {0.5 * tclk - tedge} {tclk})",
@@ -399,7 +400,7 @@ def chain_deck(header, cells, flo, two_tone):
              f"vlo_rst lo_rst 0 pulse({{vdd}} 0 {6.3 * tclk} 50p 50p 1 2)",
              ".control", "set wr_singlescale", "set wr_vecnames",
              "save " + " ".join(["v(i_p)", "v(i_n)", "v(rf_in)", *probes]),
-             f"tran 10p {tstop}",
+             f"tran 10p {tstop} 0 40p",
              "let vi = v(i_p) - v(i_n)",
              "let rf = v(rf_in)",
              *reads]
