@@ -13,9 +13,9 @@ hr  harmonic rejection of the third and fifth LO harmonics
 * at reltol 1e-4 with half the cap.
 .options method=trap reltol=1e-3 trtol=50
 
-* A 1 Tohm shunt on every node lets the one-phase operating point of the .ac
-* runs converge at ss_cold.
-.options rshunt=1e12
+* No shunt on the nodes. With the slice common-mode servo, a 1 Tohm shunt on
+* every node made gmin stepping fail on one of the five mismatch draws at tt,
+* while every draw and corner converges without it.
 
 .param vdd   = 1.2
 .param flo   = 300e6

@@ -322,14 +322,26 @@ The resistances agree exactly, against the 0.4 ohm allowed, and the capacitances
 
 `make extract` runs `signoff extract` on the core and then `pocmix/fingers.py`, which merges the fingers of each device, written by Magic as single devices, into one instance with ng and the added junction areas, leaves out the shorted dummies and keeps every wire capacitor. The whole-chain benches simulate that netlist, which halves their time (`doc/failures/chain-extracted-cpu.md`). The two forms differ to the kit's model in the gate capacitance of the finger ends, 57 against 43 fF for one switch. At tt and 0.3 GHz LO the gain bench gave 25.60 dB with the fingers apart and 25.72 dB merged, and the hr bench 67.44 and 67.88 dB for the worst HR (signoff sim, one run each, on commit 3e10c4c with the fingers apart and on 033076d merged).
 
-`make converge` runs the hr bench at tt and 0.3 GHz LO on the extracted core twice, at the chain's trapezoidal setting and with gear at reltol 1e-4 and half the time step, and requires every HR figure to agree within 1 dB. On commit 033076d it printed the following, and passed. The tight run took 21 minutes of one core against 7.5.
+`make converge` runs the hr bench at tt and 0.3 GHz LO on the extracted core twice, at the chain setting and with gear at reltol 1e-4, the default trtol of 7 and half the step cap, and requires every HR figure to agree within 1 dB. The chain setting is the trapezoidal method at reltol 1e-3 with trtol 50 and a step cap of 40 ps (`tran 10p TSTOP 0 40p`), in the hr, gain and iip3 decks and in the model bench's chain transient. ngspice caps its step at the print step of `tran` unless a fourth argument sets the cap, so the earlier `tran 10p` allowed no step above 10 ps. On the netlists of commit d5e6ec0 with the decks of commit e36ba5e it printed the following, and passed.
 
-| Figure | Chain setting (dB) | Gear, reltol 1e-4, half step (dB) |
-|---|---|---|
-| HR3 on I | 67.88 | 67.82 |
-| HR5 on I | 75.09 | 75.07 |
-| HR3 on Q | 75.78 | 75.62 |
-| HR5 on Q | 78.39 | 78.35 |
+| Figure | Chain setting (dB) | Gear, reltol 1e-4, trtol 7, half the cap (dB) | Change (dB) |
+|---|---|---|---|
+| HR3 on I | 67.66 | 67.80 | +0.14 |
+| HR5 on I | 74.72 | 75.02 | +0.30 |
+| HR3 on Q | 75.09 | 75.61 | +0.52 |
+| HR5 on Q | 78.12 | 78.60 | +0.49 |
+
+The setting was chosen from the runs in the following table, each `signoff sim signoff/pocmix.toml hr --corner tt --at flo=300e6 --samples 0` on the netlists of commit d5e6ec0 with the step cap and trtol given as parameters of a scratch deck, two or three runs sharing the machine with other work. The cap alone cut the time points by 28 % but the time by only about 3 %, because the clock edges set most steps. A larger trtol lets the truncation error alone set the step at the edges too. The run at trtol 20 moved HR5 on I by 1.03 dB from the tight run of commit 033076d (75.07 dB), and the runs at trtol 7 and 50 by at most 0.53 dB, so the error at this level of rejection is of the order of half a decibel whatever the setting, and make converge, whose limit is 1 dB, is the check that holds it.
+
+| Step cap, trtol | Time points | Minutes (wall) | HR3 I | HR5 I | HR3 Q | HR5 Q |
+|---|---|---|---|---|---|---|
+| 10 ps, 7 (the former setting) | 25511 | 9.4 | 67.88 | 75.09 | 75.78 | 78.40 |
+| 40 ps, 7 | 18354 | 9.1 | 67.73 | 74.86 | 75.11 | 78.59 |
+| 80 ps, 7 | 18357 | 9.4 | 67.75 | 74.88 | 75.14 | 78.61 |
+| 40 ps, 20 | 12284 | 5.9 | 67.33 | 74.04 | 74.67 | 78.78 |
+| 40 ps, 50 | 11332 | 5.2 | 67.66 | 74.72 | 75.09 | 78.12 |
+
+With the same decks, the gain bench at tt and 0.3 GHz LO gave 25.70 dB, nf_db 4.65 dB and 30.49 mW against 25.72 dB, 4.64 dB and 30.50 mW at the former setting, and the hr bench at ss_cold gave 63.78, 72.26, 64.66 and 70.91 dB against 63.19, 71.89, 64.42 and 70.67 dB in the sign-off run of section 1. The model bench at tt, with the slice common-mode servo of section 4.7, gave an intercept of -12.76 dBm on the upper product and -10.64 dBm on the lower against -12.55 and -10.65 dBm at the former setting (commit bc64588, one run).
 
 ## 6 Documents
 
