@@ -18,40 +18,44 @@ hr_core, the part of the chain that sets the harmonic rejection, is drawn (secti
 
 ## 1 Results
 
-The table below gives the figures of `make signoff` on commit 89d5b19, which ran `signoff run signoff/hr_core.toml` (SIGNOFF PASS) and `signoff run signoff/pocmix.toml` on 2026-12-20, the sign-off part of the README's test command that CI runs. Every figure of the analog blocks is from a transistor simulation or from the model, as the last column says. hr_core is its extraction in every bench that contains it (gain, hr, iip3, loop, match, startup and the model's block decks), and the other blocks are their schematics, which signoff reports as "on the schematic". The ring and tia_block benches hold phase_gen and one TIA alone, on their schematics. Where a row runs at several corners or frequencies, the worst figure is given with the range of all of them. The datasheet, `doc/datasheet.rst`, gives the same figures with the conditions and curves.
+The table below gives the figures of `.ci/run` on a clean clone of commit fa868ce on 2026-12-21, whose `make check` ran pytest, `signoff run signoff/hr_core.toml` (SIGNOFF PASS) and `signoff run signoff/pocmix.toml` (SIGNOFF OPEN, every failure on the pending list). Every figure of the analog blocks is from a transistor simulation or from the model, as the last column says. hr_core is its extraction in every bench that contains it (gain, hr, loop, match, supply, startup and the model's decks), and the other blocks are their schematics, which signoff reports as "on the schematic". The ring and tia_block benches hold phase_gen and one TIA alone, on their schematics. Where a row runs at several corners or frequencies, the worst figure is given with the range of all of them. The datasheet, `doc/datasheet.rst`, gives the figures of the previous release's sign-off run with the conditions and curves, and is not yet redrawn from this run.
 
 | Row | Limit | Worst | Unit | At | Status |
 |---|---|---|---|---|---|
-| Conversion gain, RF pin to differential I, tone at LO + LO/25 | at least 18 | 23.692 (23.692 to 27.598) | dB | ff_hot 0.3 GHz LO | met, extracted core |
-| Worst of HR3 and HR5 at 0.3 GHz LO, five mismatch seeds, extracted core | at least 45 | 57.668 (57.668 to 64.729) | dB | tt 0.3 GHz LO, seed 1 | met, extracted core |
-| Worst of HR3 and HR5 at 0.3 GHz LO, five mismatch seeds, stretch | at least 60 | 57.668 (57.668 to 64.729) | dB | tt 0.3 GHz LO, seed 1 | missed, extracted core (stretch) |
-| Worst of HR3 and HR5 at 0.3 GHz LO, nominal devices | at least 45 | 67.877 | dB | tt 0.3 GHz LO | met, extracted core |
-| Worst of HR3 and HR5 at 0.3 GHz LO, nominal devices, every corner | at least 45 | 63.188 (63.188 to 70.016) | dB | ss_cold 0.3 GHz LO | met, extracted core |
-| Noise figure from 50 ohm, DSB estimate from .noise with one phase held (section 4.1) | at most 7 | 6.389 (3.265 to 6.389) | dB | ff_hot 0.3 GHz LO | met, extracted core |
-| Supply power at 0.3 GHz LO | at most 40 | 30.499 | mW | tt 0.3 GHz LO | met, extracted core |
-| In-band IIP3 at 0.3 GHz LO, model | at least -10 | -16.268 (-16.268 to -11.654) | dBm | ss_cold 0.3 GHz LO | missed, model |
-| Median HR3 over 200 draws, two-stage less single-stage of equal unit area, model | at least 15 | 29.585 (29.585 to 33.989) | dB | ss_cold 0.3 GHz LO | met, model |
-| Model against transistor conversion gain, magnitude of the difference | at most 1 | 0.593 (0.225 to 0.593) | dB | ss_cold 0.1 GHz LO | met, model and extracted core |
-| Least phase margin of every feedback loop, with its real loads | at least 45 | 58.85 (58.85 to 61.64) | deg | ss_cold | met, extracted core |
-| Supply ramp end to every bias node within 1% of its final value | at most 2 | 1.837 (1.053 to 1.837) | us | ss_cold | met, extracted core, pocmix_ctrl in Icarus |
+| Conversion gain, RF pin to differential I, tone at LO + LO/25 | at least 18 | 23.647 (23.647 to 27.602) | dB | ff_hot 0.3 GHz LO | met, extracted core |
+| Worst of HR3 and HR5 at 0.3 GHz LO, five mismatch seeds, extracted core | at least 45 | 57.422 (57.422 to 62.884) | dB | tt 0.3 GHz LO, seed 1 | met, extracted core |
+| Worst of HR3 and HR5 at 0.3 GHz LO, five mismatch seeds, stretch | at least 60 | 57.422 (57.422 to 62.884) | dB | tt 0.3 GHz LO, seed 1 | missed, extracted core (stretch) |
+| Worst of HR3 and HR5 at 0.3 GHz LO, nominal devices | at least 45 | 67.603 | dB | tt 0.3 GHz LO | met, extracted core |
+| Worst of HR3 and HR5 at 0.3 GHz LO, nominal devices, every corner | at least 45 | 63.507 (63.507 to 70.705) | dB | ss_cold 0.3 GHz LO | met, extracted core |
+| Noise figure from 50 ohm, DSB estimate from .noise with one phase held (section 4.1) | at most 7 | 6.410 (3.264 to 6.410) | dB | ff_hot 0.3 GHz LO | met, extracted core |
+| Supply power at 0.3 GHz LO | at most 40 | 30.317 | mW | tt 0.3 GHz LO | met, extracted core |
+| In-band IIP3 at 0.3 GHz LO, model | at least -10 | -16.322 (-16.322 to -11.677) | dBm | ss_cold 0.3 GHz LO | missed, model |
+| Median HR3 over 200 draws, two-stage less single-stage of equal unit area, model | at least 15 | 29.590 (29.590 to 33.990) | dB | ss_cold 0.3 GHz LO | met, model |
+| Model against transistor conversion gain, magnitude of the difference | at most 1 | 0.589 (0.182 to 0.589) | dB | ss_cold 0.1 GHz LO | met, model and extracted core |
+| Least phase margin of every feedback loop, with its real loads | at least 45 | 57.98 (57.98 to 60.83) | deg | ss_cold | met, extracted core |
+| Supply ramp end to every bias node within 1% of its final value | at most 2 | 1.823 (1.296 to 1.823) | us | ss_cold | met, extracted core, pocmix_ctrl in Icarus |
 | Self-checking and reset benches of the control logic, failed checks | at most 0 | 0 |  | Icarus | met, RTL |
 | Worst setup slack of the routed control logic, slow and fast, 5% derate | at least 0 | 6.171 | ns | slow | met, routed logic |
 | Worst hold slack of the routed control logic, slow and fast, 5% derate | at least 0 | 0.215 | ns | fast | met, routed logic |
 | Violations left by the router in the control logic | at most 0 | 0 |  | detailed route | met, routed logic |
-| Worst S11 at the RF pin, 0.1 to 0.312 GHz | at most -10 | -11.921 (-12.327 to -11.921) | dB | ss_cold | met, extracted core |
+| In-band IIP3 of the transistor chain at 0.3 GHz LO, two-tone transient, worse of both products | at least -10 | -19.209 (-19.209 to -9.131) | dBm | ss_cold 0.3 GHz LO | missed, extracted core |
+| Model IIP3 against the transistor chain's two-tone figure at -40 dBm | at most 2 | 2.886 (0.346 to 2.886) | dB | ss_cold 0.3 GHz LO | missed, model and extracted core |
+| Median HR3 advantage over 200 draws from the block fit alone, the short bench of the model's fault | at least 15 | 32.584 | dB | tt 0.3 GHz LO | met, model |
+| Worst S11 at the RF pin, 0.1 to 0.312 GHz | at most -10 | -11.921 (-12.326 to -11.921) | dB | ss_cold | met, extracted core |
 | Worst S11 at the RF pin, 0.05 to 1.5 GHz, the plan's LNA budget | at most -10 | -4.300 (-4.457 to -4.300) | dB | ff_hot | missed, extracted core (stretch) |
 | Clock cycles to one-hot after a 1 us clock stop | at most 8 | 2 (0 to 2) |  | ss_cold 3 GHz clock | met, schematic |
 | Least non-overlap gap between adjacent phases | at least 5, at most 25 | 27.82 (6.21 to 27.82) | ps | ss_cold 2.4 GHz clock | missed, schematic |
 | Slowest 20 to 80 % edge at the switch gates | at most 40 | 30.536 (21.087 to 30.536) | ps | ss_cold 2.4 GHz clock | met, schematic |
 | Largest systematic deviation of the phase spacing | at most 0.1 | 0.0083 (0.0017 to 0.0083) | ps | ff_hot 3 GHz clock | met, schematic |
+| Least phase margin of one TIA in its block testbench | at least 45 | 63.40 (63.40 to 68.35) | deg | ff_hot | met, schematic |
+| Slice output common mode against vcm, vdd_mix 60 mV above and below vdd_bb | at most 10 | 3.258 (0.141 to 3.258) | mV | ff_hot | met, extracted core |
+| Phase 0 held at the supply bench's operating points | at least 1 | 1 |  | every corner | met, extracted core |
 | TIA returns to its operating point from outputs at vdd | at least 1 | 1 |  | every corner | met, schematic |
-| In-band IIP3 of the transistor chain at 0.3 GHz LO, two-tone transient at -40 dBm | at least -10 | -12.551 | dBm | tt 0.3 GHz LO | missed, extracted core |
-| Model IIP3 against the transistor chain's two-tone figure at -40 dBm | at most 2 | 0.525 | dB | tt 0.3 GHz LO | met, model and extracted core |
 | Largest deviation of the eight LO lines' extracted capacitance from their mean (hr_core) | at most 0.5 | 0.0492 | % | one extraction | met, extracted core |
 
-The noise figure is an estimate from .noise with phase 0 held, because ngspice has no periodic noise analysis (section 4.1), and its check with seeded noise passed (section 4.2). Four rows are missed: the in-band IIP3 of the model and of the transistor chain, the first with the model held within 0.53 dB of the second and the second with seventeen recorded attempts (section 4.3), the non-overlap gap at ss_cold and 2.4 GHz, with three, and the stretch row of the five seeds. The drawn core measures 0.0731 mm2 (section 5). Every planted fault was caught: tia_miller_cap, rnet_unit_node (section 8), lo_line_load in the hr_core configuration and ctrl_settle_count (section 7).
+The noise figure is an estimate from .noise with phase 0 held, because ngspice has no periodic noise analysis (section 4.1), and its check with seeded noise passed (section 4.2). Four rows are missed: the in-band IIP3 of the model and of the transistor chain, now judged at every corner, where ss_cold gives -16.3 and -19.2 dBm (section 4.3), the model's agreement with the transistor intercept at ss_cold and ff_hot (section 8), and the non-overlap gap at ss_cold and 2.4 GHz, with three recorded attempts. The stretch row of the five seeds is missed too. The drawn core measures 0.0731 mm2 (section 5). Every planted fault was caught: tia_miller_cap (row tia_pm_deg, 44.52 to 44.61 deg at the three corners), rnet_unit_node (row hr3_advantage_blocks_db, 11.38 dB), lo_line_load in the hr_core configuration and ctrl_settle_count (172 failures).
 
-The rows still open, with their reasons, are in `signoff/pending`, which CI prints after every run. The run's CPU is given in section 4.6.
+The rows still open, with their reasons, are in `signoff/pending`, which CI prints after every run. The run took 27.3 minutes on eight cores and 168.8 minutes of user CPU (section 4.6).
 
 ## 2 Pins
 
@@ -93,25 +97,24 @@ which is the command that CI runs (`.ci/run` installs the Python packages first 
 
 ## 4 Testbenches
 
-Each whole-chain bench includes `benches/chain.spice`, which feeds the RF through 50 ohm and 2.2 nF, the clock through 50 ohm with 10 % edges, and loads every output pin with its rated load. lo_rst and settle are driven with 50 ps edges in place of pocmix_ctrl, except in the startup bench, where pocmix_ctrl itself drives them (section 7.5). The following table lists the benches with the time of one run at tt on one core, read from the file times of its run folder in the sign-off run of section 1, where eight single-thread runs shared eight cores.
+Each whole-chain bench includes `benches/chain.spice`, which feeds the RF through 50 ohm and 2.2 nF, the clock through 50 ohm with 10 % edges, and loads every output pin with its rated load. lo_rst and settle are driven with 50 ps edges in place of pocmix_ctrl, except in the startup bench, where pocmix_ctrl itself drives them (section 7.5). The chain transients run the trapezoidal method at reltol 1e-3 with trtol 50 and a 40 ps step cap, which `make converge` holds (section 5). The following table lists the benches of the sign-off run with the time of one run at tt, read from the file times of its run folder in the run of section 1, where single-thread runs shared eight cores.
 
 | Bench | Kind | What it prints | Minutes at tt |
 |---|---|---|---|
-| gain | deck, .noise and .ac with phase 0 held, then a transient at LO + LO/25 | gain_db on I, Q gain, I/Q phase, power_mw, each supply current, least switch overdrive, nf_db and its parts (section 4.1) | 5.4 at 0.3 GHz LO, 8.5 at 0.1 GHz LO |
-| hr | deck, .ac with phase 0 held, then a transient with tones at LO + 18, 3 LO + 24 and 5 LO + 30 MHz | hr3 and hr5 on I and Q, hr_worst_db, the front end's roll-off at 3 LO and 5 LO and HR with it taken out, the baseband response at the three bins | 7.2 to 7.7 a run, eight runs |
-| loop | command, Tian's two injections at a cut inside each loop | phase margin and crossover of every loop, loaded and unloaded, the slice common-mode loop loaded with settle low and high (section 4.7), pm_worst_deg | 2.4 |
-| ring | deck, phase_gen alone with a 1 us clock stop | onehot_cycles, gap_ps, edge_ps, skew_ps, phase_gen current | 2.9 at 2.4 GHz, 2.7 at 3 GHz |
+| gain | deck, .noise and .ac with phase 0 held, then a transient at LO + LO/25 | gain_db on I, Q gain, I/Q phase, power_mw, each supply current, least switch overdrive, nf_db and its parts (section 4.1) | 4.0 at 0.3 GHz LO, 4.7 at 0.1 GHz LO |
+| hr | deck, .ac with phase 0 held, then a transient with tones at LO + 18, 3 LO + 24 and 5 LO + 30 MHz | hr3 and hr5 on I and Q, hr_worst_db, the front end's roll-off at 3 LO and 5 LO and HR with it taken out, the baseband response at the three bins | 5.2 to 5.4 a run, eight runs |
+| loop | command, Tian's two injections at a cut inside each loop | phase margin and crossover of every loop, loaded and unloaded, the slice common-mode loop loaded with settle low and high (section 4.7), pm_worst_deg | 4.4 |
+| ring | deck, phase_gen alone with a 1 us clock stop | onehot_cycles, gap_ps, edge_ps, skew_ps, phase_gen current | 3.6 at 2.4 GHz, 3.2 at 3 GHz |
 | match | deck, .ac with phase 0 held | worst S11 in band and to 1.5 GHz | 0.1 |
-| supply | deck, held operating point with vdd_mix 60 mV above and below vdd_bb (section 4.7) | cm_error_mv, each case's group errors from vcm, vbp and slice current, least switch overdrive, phase0_held | 0.2 in a run on commit de7ef38 |
-| iip3 | deck, two tones at LO + 12 and LO + 18 MHz, first -40 dBm each, then -25 dBm | iip3_dbm from the products at 6 and 24 MHz, the same at the LNA output and at the capacitor nodes, and iip3_large_dbm at -25 dBm | 13.7 for both transients |
-| tia_block | deck, one TIA with its equivalent source and rated load | open-loop gain, bandwidth, margins, latch recovery from outputs at vdd | under 0.1 |
-| startup | command, 1 us ramp of every supply and ibias, pocmix_ctrl in Icarus releasing settle 5.155 us after it, clock stopped, a second run from outputs at vdd | settle_us, the settling, final value and operating point of each bias node, the slice common mode and the servo node | 1.1 for both transients |
-| model | command, block simulations, the model fitted to them and one clocked transient of the chain (section 8) | gain_error_db, and at 0.3 GHz LO iip3_dbm and hr3_advantage_db, with the model's noise figure, the medians and sigmas | 6.4 at 0.1 GHz LO, 11.7 at 0.3 GHz LO with the two-tone transient that model_iip3 now runs, 10.5 without it in a single run on commit e7d7640 while other runs shared the cores |
-| model_iip3 | command, the same fit and the two-tone transient of the iip3 bench (section 8) | iip3_error_db at tt, the model's and the transistors' intercept | 15.7 in a single run on commit e7d7640 while other runs shared the cores |
+| supply | deck, held operating point with vdd_mix 60 mV above and below vdd_bb (section 4.7) | cm_error_mv, each case's group errors from vcm, vbp and slice current, least switch overdrive, phase0_held | 0.2 |
+| tia_block | deck, one TIA with its equivalent source and rated load | open-loop gain, bandwidth, margins and their least (pm_worst_deg), latch recovery from outputs at vdd | under 0.1 |
+| startup | command, 1 us ramp of every supply and ibias, pocmix_ctrl in Icarus releasing settle 5.155 us after it, clock stopped, a second run from outputs at vdd | settle_us, the settling, final value and operating point of each bias node, the slice common mode and the servo node | 1.7 for both transients |
+| model | command, block simulations, the model fitted to them and one clocked transient of the chain, at 0.3 GHz LO the two-tone transient (section 8) | gain_error_db, and at 0.3 GHz LO iip3_dbm, hr3_advantage_db, the transistor intercept on both products, at the LNA output and at the nodes, iip3_error_db, the slice gate voltage at the tone spacing and its share, with the model's noise figure, the medians and sigmas | 5.1 at 0.1 GHz LO, 10.6 at 0.3 GHz LO |
+| model_draws | command, the blocks that the HR draws need and the 200 draws, no chain transient (section 8) | the medians and hr3_advantage_db | 3.7 |
 | ctrl_bench | command, the Icarus testbench of pocmix_ctrl (section 7.3) | failures | 0.1 |
-| ctrl_flow | command, the stock OpenROAD flow on pocmix_ctrl (section 7.4) | setup_slack_ns, hold_slack_ns, route_violations | 2.8 |
+| ctrl_flow | command, the stock OpenROAD flow on pocmix_ctrl (section 7.4) | setup_slack_ns, hold_slack_ns, route_violations | 3.0 |
 
-The loop and startup times are those of the sign-off run of section 1, before the slice common-mode loop, whose own runs are given in section 4.7. The block benches `lna_block` and `bias_block` run by hand with `make block DECK=lna_block`, and `make crossed` runs every block bench at the crossed corners (section 4.5).
+The two-tone deck `benches/iip3.sp` runs outside the sign-off run with `make iip3` (section 4.3). The block benches `lna_block` and `bias_block` run by hand with `make block DECK=lna_block`, and `make crossed` runs every block bench at the crossed corners (section 4.5).
 
 ### 4.1 Noise estimate
 
@@ -192,7 +195,7 @@ The in-band intercept of the transistor chain is read from the model bench's cha
 | gate_share_lower_pct | share of the 6 MHz product at the nodes made through the gates | 0.83 | 0.38 | 0.97 |
 | gate_share_upper_pct | share of the 24 MHz product at the nodes made through the gates | 0.75 | 0.37 | 0.88 |
 
-Row iip3_transistor_dbm (at least -10 dBm) is met at ff_hot only. At ss_cold both products and the capacitor nodes lie near -19 dBm, so the slices with their switches and nodes set the figure there, as they do at tt.
+In the run of section 1, on commit fa868ce with the slice common-mode servo of section 4.7 and the chain setting of section 5, iip3_transistor_dbm read -12.76, -19.21 and -9.13 dBm at tt, ss_cold and ff_hot. Row iip3_transistor_dbm (at least -10 dBm) is met at ff_hot only. At ss_cold both products and the capacitor nodes lie near -19 dBm, so the slices with their switches and nodes set the figure there, as they do at tt.
 
 The gate share estimates how much of each product the tones' second-order product at their spacing makes on its way through the slice gates. The slice deck's 10 mV steps of vbn and vbp give the relative change of a slice's gm per volt at each gate (+2.16 and -2.11 per volt at tt, NMOS and PMOS). A gate voltage at the spacing modulates gm, so each tone gets sidebands on the product frequencies at half the depth of that modulation, and the share is that sideband against the product-to-tone ratio on the I sum of the nodes. The estimate assumes that gm follows the gate voltage quasi-statically at 6 MHz, that every slice sees the gate voltage of slice a1 (gn1, gp1), and that the path from the slice outputs to the I sum passes a product and its tone alike. It leaves out any current at the spacing that reaches the slice drains. The NMOS and PMOS slopes are nearly equal and opposite and both gates follow the LNA output, so the complementary slice cancels most of this path, and the share stays under 1 % at every corner. With the two paths added in magnitude, as if they did not cancel, it would stay under 9 %, which moves an intercept by less than 0.4 dB.
 
@@ -244,24 +247,24 @@ Every block works at every crossed corner. The bias block has since gained the s
 
 ### 4.6 CPU
 
-The sign-off run of section 1 spent the minutes of one core given below, read from the file times of each run folder. Every run is one ngspice thread, and numpy runs on one thread in the model bench.
+`/usr/bin/time bash .ci/run` on a clean clone of commit fa868ce, with an empty HOME on eight cores, reported 168.8 minutes of user CPU and 27.3 minutes of wall time, against the aim of 200 minutes and 30 minutes and the bar of 45 minutes. Of the wall time, pytest took 1.8 minutes, the hr_core configuration under a minute, the spec part of the pocmix configuration 21.9 minutes and its faults 3.1 minutes. The spec runs took the minutes of one core given below, read from the file times of each run folder. Every run is one ngspice thread, and numpy runs on one thread in the model benches.
 
 | Bench | Runs | Core-minutes |
 |---|---|---|
-| gain | 6 (3 corners, 2 LOs) | 41.1 |
-| hr | 8 (3 corners, 5 seeds at tt) | 59.0 |
-| model | 6 (3 corners, 2 LOs) | 45.5 |
-| iip3 | 1 (tt, two transients) | 13.7 |
-| ring | 6 (3 corners, 2 clocks) | 16.5 |
-| loop | 3 | 7.6 |
-| startup | 3 | 4.1 |
-| ctrl_flow, ctrl_bench | 2 | 2.9 |
-| match, tia_block | 6 | 0.3 |
-| faults tia_miller_cap (loop, 3 corners), rnet_unit_node (model, 3 corners), ctrl_settle_count | 7 | 40.4 |
-| hr_core: layout, extraction, DRC, LVS, lo_cap and its fault | 1 | about 1 |
-| total | | about 232 |
+| gain | 6 (3 corners, 2 LOs) | 26.3 |
+| hr | 8 (3 corners, 5 seeds at tt) | 43.2 |
+| model | 6 (3 corners, 2 LOs) | 48.1 |
+| model_draws | 1 (tt) | 3.7 |
+| ring | 6 (3 corners, 2 clocks) | 20.4 |
+| loop | 3 | 12.7 |
+| startup | 3 | 5.4 |
+| ctrl_flow, ctrl_bench | 2 | 3.1 |
+| match, supply, tia_block | 9 | 1.3 |
+| total of the spec runs | 44 | 164.2 |
 
-The spec part of the run took 35 minutes on eight cores and the faults 18 minutes, 53 minutes in all against the 45-minute bar and about 232 core-minutes against the aim of 200. For 9 of the faults' minutes two single runs of the model bench shared the cores, and the longest fault run, the model bench at tt, took 13.8 minutes. That run still held the two-tone transient, and that transient has since moved to the bench model_iip3 of its own, which runs once at tt, so a fault run of the model bench at tt now costs about 7 minutes in place of 12. The run is over the bar, and the hr runs, which take a quarter of it, are where the most would be saved (section 4.4). .ci/run on a clean clone of commit 9f4a2e1, with model_iip3 as a bench of its own, took about 70 minutes: 1.8 for pytest, 48 for the spec part and 18.6 for the faults, which signoff runs after the spec part. The iip3 and model_iip3 runs, 19.5 and 13.4 minutes, started last and ran alone for the last 17 minutes of the spec part, so their rows now come first among the rows of the project.
+The faults took 3.3 minutes of runs: tia_miller_cap on tia_block at three corners (0.1), rnet_unit_node on model_draws at tt (3.1) and ctrl_settle_count (0.1). The file times of ctrl_flow count its wall time on two cores, and its user CPU was 3.2 minutes in a single run (`signoff sim signoff/pocmix.toml ctrl_flow` on the netlists of commit d5e6ec0, which also gave 2.2 minutes of user CPU for pytest, 0.8 for `signoff run signoff/hr_core.toml` and 0.1 for `make extract`).
+
+The previous release took 331.7 minutes of user CPU and 68.8 minutes of wall time on its clean clone. The changes that brought it down were the chain setting of section 5 (the hr runs from 9.4 to 5.2 minutes each at tt), one two-tone transient a corner in the model bench in place of the separate iip3 and model_iip3 benches, and the faults on the short benches tia_block and model_draws in place of the loop and model benches. The model bench at 0.3 GHz LO is the longest run, and its rows come first among the rows of the project, so the short benches fill the cores behind it.
 
 ### 4.7 Slice common mode
 
