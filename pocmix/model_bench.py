@@ -23,9 +23,9 @@ TONE_V = 6.325e-3                      # -40 dBm available from 50 ohm
 HR_OFFSETS = {1: 12e6, 3: 9e6, 5: 6e6}  # the hr bench's tone plan at 0.3 GHz LO
 GATE_STEP = 10e-3                      # bias step for the slice and switch sensitivities
 EDGE_STEP = 50e-3                      # gate offset for the LO edge sensitivities
-TWO_TONE_OFFSETS = (12e6, 18e6)        # two-tone plan of the chain at 0.3 GHz LO
-TWO_TONE_WINDOW = 1 / 6e6
-TWO_TONE_DBM = -40.0
+TWO_TONE_OFFSETS = post.TWO_TONE["tones"]   # two-tone plan of the chain at 0.3 GHz LO
+TWO_TONE_WINDOW = post.TWO_TONE["window_s"]
+TWO_TONE_DBM = post.SMALL_DBM
 
 
 class BenchError(Exception):
