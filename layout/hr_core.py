@@ -2,6 +2,7 @@
 # hr_core.py  klayout.db script drawing the hr_core layout
 # ---------------------------------------------------------------------------
 
+import math
 import os
 import sys
 
@@ -14,6 +15,34 @@ import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev library
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OUTPUT = os.path.join(ROOT, "build", "gds", "hr_core.gds")
+
+# ---------------------------------------------------------------------------
+# Devices, as in cells/hr_core.spice (width and length in um)
+# ---------------------------------------------------------------------------
+# The floorplan below follows these, so a resize is an edit here alone.
+
+SWITCH_W,  SWITCH_L,  SWITCH_FINGERS  = 72.0, 0.13, 16
+SLICE_N_W, SLICE_N_L, SLICE_N_FINGERS = 64.0, 0.20, 16
+SLICE_P_W, SLICE_P_L, SLICE_P_FINGERS = 48.0, 0.20, 8
+CAP_SIDE                              = 40.8
+
+
+def stripe_pitch(length):
+    """Pitch of the PCell's fingers: gate, two poly-to-contact spaces and a contact stripe."""
+    return round(length + 0.38, 3)
+
+
+def active_width(length, fingers):
+    return round(fingers * stripe_pitch(length) + 0.3, 3)
+
+
+def device_params(model, width, length, fingers):
+    return dict(model=model, w=f"{width:g}u", l=f"{length:g}u", ng=str(fingers))
+
+
+def via_count(height, pitch=0.41, size=0.19, margin=0.1):
+    """Via1 cuts in a column that keeps margin to both ends of the height given."""
+    return int((height - 2 * margin - size) / pitch + 1e-6) + 1
 
 # ---------------------------------------------------------------------------
 # Layers
@@ -49,22 +78,28 @@ VIA_OHM   = {"Via1": 9.0, "Via2": 9.0, "Via3": 9.0, "PolyCont": 15.0}
 # Floorplan, um
 # ---------------------------------------------------------------------------
 
-ROW_PITCH    = 7.6     # switch rows C, B, A from the bottom
-TILE_PITCH   = 6.8     # one LO phase a tile
-DUMMY_TILES  = 2       # each side, wider than Magic's 8 um side halo
+SWITCH_STRIPE = stripe_pitch(SWITCH_L)
+SWITCH_ACTIVE = active_width(SWITCH_L, SWITCH_FINGERS)
+SWITCH_HEIGHT = SWITCH_W / SWITCH_FINGERS          # one finger
+LOWER_BAR     = (0.3, SWITCH_HEIGHT / 2 - 0.3)     # Metal2 of the bb side, above the active origin
+ROW_BUS       = (SWITCH_HEIGHT / 2 + 0.3, SWITCH_HEIGHT - 0.3)   # Metal2 of the slice side
+ROW_TRACK_Y   = (ROW_BUS[0] + ROW_BUS[1]) / 2 - 0.5  # group track and its drop, 1 um
+
+ROW_PITCH    = SWITCH_HEIGHT + 2.6                 # switch rows C, B, A from the bottom
 SWITCH_X     = 1.6     # switch active inside its tile
+TILE_PITCH   = math.ceil((SWITCH_X + SWITCH_ACTIVE + 0.8) * 10 - 1e-6) / 10   # one LO phase a tile
+DUMMY_TILES  = 2       # each side, wider than Magic's 8 um side halo
 LO_WIDTH     = 0.8
-STUB_X       = (2.1, 3.45, 4.8)   # bb stubs of rows C, B, A
 STUB_WIDTH   = 0.7
-SLICE_PITCH  = 6.4
+# bb stubs of rows C, B, A, centred on the switch
+STUB_X       = tuple(round((SWITCH_X + SWITCH_ACTIVE / 2 + 1.35 * k - STUB_WIDTH / 2) * 20) / 20 for k in (-1, 0, 1))
 PORT_Y       = -2.5    # bottom edge, where the LO lines start
 
-BUS_Y        = 22.6    # first bb track
+BUS_Y        = 2 * ROW_PITCH + SWITCH_HEIGHT + 2.4   # first bb track
 BUS_WIDTH    = 2.0
 BUS_PITCH    = 2.6
 VSS_TRACK_Y  = BUS_Y + 8 * BUS_PITCH + 1.5
 
-CAP_SIDE     = 40.8
 CAP_PITCH    = 42.0
 CAP_Y        = VSS_TRACK_Y + BUS_WIDTH + 0.7
 CAP_TRACK_X  = (5.0, 15.0, 25.0, 35.0)   # TopMetal2 track of each cap row inside a column
@@ -128,9 +163,7 @@ def place(name, x, y, **params):
 # Switch tile: LO line, three switches, three bb stubs
 # ---------------------------------------------------------------------------
 
-SWITCH_PARAMS = dict(model="sg13_lv_nmos", w="40u", l="0.13u", ng="8")
-SWITCH_STRIPE = 0.51
-SWITCH_FINGERS = 8
+SWITCH_PARAMS = device_params("sg13_lv_nmos", SWITCH_W, SWITCH_L, SWITCH_FINGERS)
 LO_SPREAD_OHM = 0.4
 
 lo_paths = {}
@@ -140,32 +173,33 @@ def switch(x, y, bb_stub, dummy=False):
     """One switch at active origin (x, y). Odd stripes go to the lower bar, even ones to the row bus."""
     place("nmos", x, y, **SWITCH_PARAMS)
     centres = [x + 0.15 + SWITCH_STRIPE * k for k in range(SWITCH_FINGERS + 1)]
+    vias = via_count(LOWER_BAR[1] - LOWER_BAR[0])
     for k, c in enumerate(centres):
-        box("Metal1", c - 0.13, y + 0.2, c + 0.13, y + 4.8)
+        box("Metal1", c - 0.13, y + 0.2, c + 0.13, y + SWITCH_HEIGHT - 0.2)
         if k % 2 or dummy and 0 < k < SWITCH_FINGERS:
-            lower = y + 0.4
+            lower = y + LOWER_BAR[0] + 0.1
         elif dummy:
             continue
         else:
-            lower = y + 2.9
-        for j in range(4):
+            lower = y + ROW_BUS[0] + 0.1
+        for j in range(vias):
             box("Via1", c - 0.095, lower + 0.41 * j, c + 0.095, lower + 0.19 + 0.41 * j)
-    box("Metal2", centres[1] - 0.2, y + 0.3, centres[7] + 0.2, y + 2.2)
+    box("Metal2", centres[1] - 0.2, y + LOWER_BAR[0], centres[-2] + 0.2, y + LOWER_BAR[1])
 
     # gate bar and strap
-    box("GatPoly", x + 0.25, y - 0.6, x + 0.56 + 7 * SWITCH_STRIPE, y - 0.18)
+    box("GatPoly", x + 0.25, y - 0.6, x + 0.56 + (SWITCH_FINGERS - 1) * SWITCH_STRIPE, y - 0.18)
     for k in range(SWITCH_FINGERS):
         c = x + 0.405 + SWITCH_STRIPE * k
         box("Cont", c - 0.08, y - 0.47, c + 0.08, y - 0.31)
     # The strap runs past the last stripe so that a dummy's bridge reaches it.
     # Magic's ext2spice hangs on a floating diffusion node.
-    box("Metal1", x - SWITCH_X, y - 0.55, x + 4.35, y - 0.23)
+    box("Metal1", x - SWITCH_X, y - 0.55, x + SWITCH_ACTIVE - 0.03, y - 0.23)
     if dummy:
         for c in centres[0::2]:
             box("Metal1", c - 0.08, y - 0.3, c + 0.08, y + 0.3)
 
     # bb stub landing
-    cuts("Via2", bb_stub + 0.05, y + 0.35, bb_stub + STUB_WIDTH - 0.05, y + 2.15)
+    cuts("Via2", bb_stub + 0.05, y + LOWER_BAR[0] + 0.05, bb_stub + STUB_WIDTH - 0.05, y + LOWER_BAR[1] - 0.05)
 
 
 def lo_pad(x, y):
@@ -214,7 +248,7 @@ def lo_resistance(width, path):
     far_y, vias1, vias2 = max(path)
     run = (far_y - PORT_Y) / width * SHEET_OHM["Metal3"]
     stack = VIA_OHM["Via2"] / vias2 + VIA_OHM["Via1"] / vias1
-    strap_length = SWITCH_X + 0.34 + 3.5 * SWITCH_STRIPE
+    strap_length = SWITCH_X + 0.34 + (SWITCH_FINGERS - 1) / 2 * SWITCH_STRIPE
     strap = strap_length / 0.32 * SHEET_OHM["Metal1"]
     contacts = VIA_OHM["PolyCont"] / SWITCH_FINGERS
     return run + stack + strap + contacts
@@ -224,11 +258,16 @@ def lo_resistance(width, path):
 # Slice: NMOS below the ptap strip, PMOS above the ntap strip
 # ---------------------------------------------------------------------------
 
-SLICE_N = dict(model="sg13_lv_nmos", w="16u", l="0.2u", ng="4")
-SLICE_P = dict(model="sg13_lv_pmos", w="48u", l="0.2u", ng="8")
-SLICE_STRIPE = 0.58
-N_Y, PTAP_Y, NTAP_Y, P_Y = 0.0, 4.6, 6.6, 8.2
-N_HEIGHT, P_HEIGHT = 4.0, 6.0
+SLICE_N = device_params("sg13_lv_nmos", SLICE_N_W, SLICE_N_L, SLICE_N_FINGERS)
+SLICE_P = device_params("sg13_lv_pmos", SLICE_P_W, SLICE_P_L, SLICE_P_FINGERS)
+N_STRIPE, P_STRIPE = stripe_pitch(SLICE_N_L), stripe_pitch(SLICE_P_L)
+N_ACTIVE, P_ACTIVE = active_width(SLICE_N_L, SLICE_N_FINGERS), active_width(SLICE_P_L, SLICE_P_FINGERS)
+N_HEIGHT, P_HEIGHT = SLICE_N_W / SLICE_N_FINGERS, SLICE_P_W / SLICE_P_FINGERS
+N_Y    = 0.0
+PTAP_Y = N_Y + N_HEIGHT + 0.6
+NTAP_Y = PTAP_Y + 2.0
+P_Y    = NTAP_Y + 1.6
+SLICE_PITCH = math.ceil((max(N_ACTIVE, P_ACTIVE) + 1.46) * 10 - 1e-6) / 10
 
 
 def slice_devices(x, index):
@@ -236,53 +275,53 @@ def slice_devices(x, index):
 
     # NMOS, gate strap below
     place("nmos", x, N_Y, **SLICE_N)
-    centres = [x + 0.15 + SLICE_STRIPE * k for k in range(5)]
-    box("GatPoly", x + 0.29, N_Y - 0.6, x + 0.59 + 3 * SLICE_STRIPE, N_Y - 0.18)
-    for k in range(4):
-        c = x + 0.44 + SLICE_STRIPE * k
+    centres = [x + 0.15 + N_STRIPE * k for k in range(SLICE_N_FINGERS + 1)]
+    box("GatPoly", x + 0.29, N_Y - 0.6, x + 0.59 + (SLICE_N_FINGERS - 1) * N_STRIPE, N_Y - 0.18)
+    for k in range(SLICE_N_FINGERS):
+        c = x + 0.44 + N_STRIPE * k
         box("Cont", c - 0.08, N_Y - 0.47, c + 0.08, N_Y - 0.31)
-    box("Metal1", x - 0.6, N_Y - 0.55, x + 2.4, N_Y - 0.23)
+    box("Metal1", x - 0.6, N_Y - 0.55, x + N_ACTIVE - 0.22, N_Y - 0.23)
     for k, c in enumerate(centres):
         if k % 2 == 0 or dummy:
             box("Metal1", c - 0.08, N_Y + N_HEIGHT - 0.1, c + 0.08, PTAP_Y + 0.3)
         else:
-            box("Metal1", c - 0.13, N_Y + 0.3, c + 0.13, N_Y + 3.7)
-            for j in range(8):
+            box("Metal1", c - 0.13, N_Y + 0.3, c + 0.13, N_Y + N_HEIGHT - 0.3)
+            for j in range(via_count(N_HEIGHT - 0.6)):
                 box("Via1", c - 0.095, N_Y + 0.4 + 0.41 * j, c + 0.095, N_Y + 0.59 + 0.41 * j)
     if dummy:
         box("Metal1", x - 0.6, N_Y - 0.55, x - 0.3, PTAP_Y + 0.6)
     else:
-        box("Metal2", centres[1] - 0.2, N_Y + 0.3, centres[3] + 0.2, N_Y + 3.7)
+        box("Metal2", centres[1] - 0.2, N_Y + 0.3, centres[-2] + 0.2, N_Y + N_HEIGHT - 0.3)
         label("Metal1", f"gn{index}", x + 1.0, N_Y - 0.39)
 
     # PMOS, gate strap above
     place("pmos", x, P_Y, **SLICE_P)
-    centres = [x + 0.15 + SLICE_STRIPE * k for k in range(9)]
+    centres = [x + 0.15 + P_STRIPE * k for k in range(SLICE_P_FINGERS + 1)]
     p_top = P_Y + P_HEIGHT
-    box("GatPoly", x + 0.29, p_top + 0.18, x + 0.59 + 7 * SLICE_STRIPE, p_top + 0.6)
-    for k in range(8):
-        c = x + 0.44 + SLICE_STRIPE * k
+    box("GatPoly", x + 0.29, p_top + 0.18, x + 0.59 + (SLICE_P_FINGERS - 1) * P_STRIPE, p_top + 0.6)
+    for k in range(SLICE_P_FINGERS):
+        c = x + 0.44 + P_STRIPE * k
         box("Cont", c - 0.08, p_top + 0.31, c + 0.08, p_top + 0.47)
-    box("Metal1", x - 0.6, p_top + 0.23, x + 4.8, p_top + 0.55)
+    box("Metal1", x - 0.6, p_top + 0.23, x + P_ACTIVE - 0.14, p_top + 0.55)
     for k, c in enumerate(centres):
         if k % 2 == 0 or dummy:
             box("Metal1", c - 0.08, NTAP_Y + 0.7, c + 0.08, P_Y + 0.1)
         else:
             box("Metal1", c - 0.13, P_Y + 0.3, c + 0.13, p_top - 0.3)
-            for j in range(13):
+            for j in range(via_count(P_HEIGHT - 0.6)):
                 box("Via1", c - 0.095, P_Y + 0.4 + 0.41 * j, c + 0.095, P_Y + 0.59 + 0.41 * j)
     if dummy:
         box("Metal1", x - 0.6, NTAP_Y + 0.4, x - 0.3, p_top + 0.55)
         return
-    box("Metal2", centres[1] - 0.2, P_Y + 0.3, centres[7] + 0.2, p_top - 0.3)
+    box("Metal2", centres[1] - 0.2, P_Y + 0.3, centres[-2] + 0.2, p_top - 0.3)
     label("Metal1", f"gp{index}", x + 2.0, p_top + 0.39)
 
     # output strap to its group's track
     sx = x + 0.9
-    box("Metal3", sx, N_Y + 0.3, sx + 0.8, 2 * ROW_PITCH + 4.25)
-    cuts("Via2", sx + 0.05, N_Y + 0.35, sx + 0.75, N_Y + 3.65)
+    box("Metal3", sx, N_Y + 0.3, sx + 0.8, 2 * ROW_PITCH + ROW_TRACK_Y + 1.0)
+    cuts("Via2", sx + 0.05, N_Y + 0.35, sx + 0.75, N_Y + N_HEIGHT - 0.35)
     cuts("Via2", sx + 0.05, P_Y + 0.35, sx + 0.75, p_top - 0.35)
-    track_y = ROW_OF_GROUP[GROUP_OF[index]] * ROW_PITCH + 3.25
+    track_y = ROW_OF_GROUP[GROUP_OF[index]] * ROW_PITCH + ROW_TRACK_Y
     cuts("Via3", sx + 0.05, track_y + 0.05, sx + 0.75, track_y + 0.95)
 
 
@@ -297,7 +336,7 @@ def cap_array(x0):
         for column in range(8):
             x = x0 + column * CAP_PITCH
             y = CAP_Y + row * CAP_PITCH
-            place("cmim", x, y, w="40.8u", l="40.8u")
+            place("cmim", x, y, w=f"{CAP_SIDE:g}u", l=f"{CAP_SIDE:g}u")
             node = cap_node(row, column)
             tx = x + CAP_TRACK_X[row] - CAP_TRACK_W / 2
             track_y = BUS_Y + node * BUS_PITCH
@@ -342,13 +381,13 @@ def build():
 
     # group tracks and their drops to the row buses
     for group, row in ROW_OF_GROUP.items():
-        y = row * ROW_PITCH + 3.25
+        y = row * ROW_PITCH + ROW_TRACK_Y
         box("Metal4", x_slice, y, x_drop + 1.0, y + 1.0)
         label("Metal4", f"s{group}", x_slice + 0.5, y + 0.5)
         box("Metal3", x_drop, y, x_drop + 1.0, y + 1.0)
         cuts("Via3", x_drop + 0.1, y + 0.1, x_drop + 0.9, y + 0.9)
         cuts("Via2", x_drop + 0.1, y + 0.1, x_drop + 0.9, y + 0.9)
-        box("Metal2", x_drop, row * ROW_PITCH + 2.8, x_end, row * ROW_PITCH + 4.7)
+        box("Metal2", x_drop, row * ROW_PITCH + ROW_BUS[0], x_end, row * ROW_PITCH + ROW_BUS[1])
 
     # switch array
     phases = [None] * DUMMY_TILES + list(range(8)) + [None] * DUMMY_TILES
@@ -357,10 +396,10 @@ def build():
 
     # substrate taps between the switch rows, tied by the spine
     for row in range(4):
-        y = row * ROW_PITCH - 1.9 if row == 0 else (row - 1) * ROW_PITCH + 5.6
+        y = row * ROW_PITCH - 1.9 if row == 0 else (row - 1) * ROW_PITCH + SWITCH_HEIGHT + 0.6
         place("ptap1", x_spine, y, w=f"{x_end - x_spine:.2f}u", l="0.78u")
         box("Metal1", x_spine, y + 0.11, x_end, y + 0.67)
-    spine_top = 2 * ROW_PITCH + 6.27
+    spine_top = 2 * ROW_PITCH + SWITCH_HEIGHT + 1.27
     box("Metal1", x_spine, -1.79, x_spine + 1.0, spine_top)
     label("Metal1", "vss", x_spine + 0.5, 0.0)
     box("Metal2", x_spine, spine_top - 0.8, x_spine + 1.0, spine_top)

@@ -308,22 +308,22 @@ The servo leaves the rest of the chain where it was. `signoff sim signoff/pocmix
 
 ## 5 Layout
 
-hr_core is drawn by `layout/hr_core.py`, a klayout.db script that places the kit's PCells one at a time and draws the wiring as rectangles. `make layout` runs it with `$PYTHON_EXE` and writes `build/gds/hr_core.gds`, which is never committed. The core measures 336 x 217.5 um, 0.0731 mm2, of which the 32 capacitor units take 0.053 mm2.
+hr_core is drawn by `layout/hr_core.py`, a klayout.db script that places the kit's PCells one at a time and draws the wiring as rectangles. `make layout` runs it with `$PYTHON_EXE` and writes `build/gds/hr_core.gds`, which is never committed. The sizes of the switches, slice devices and capacitor units are constants at the top of the script, and the tile, slice and row pitches follow from them. The core measures 336 x 216 um, 0.0726 mm2, of which the 32 capacitor units take 0.053 mm2.
 
 ![hr_core](doc/hr_core.png)
 
-The capacitor array fills the upper part. Each node capacitor is four 2.5 pF units in a common-centroid array of four rows and eight columns, and TopMetal2 tracks join each unit's top plate to its node's Metal4 track in the bus of eight below the array. The bottom plates share one Metal5 sheet on vss. Under the bus, the slices stand in one row in the order A B C B C B A with a dummy slice at each end, so each group has its centroid at the centre, NMOS below and PMOS above the tap strips. The switch array to the right holds one tile per LO phase, with two dummy tiles at each side because Magic couples wires up to 8 um apart. Each LO line enters at the bottom edge and runs straight up one Metal3 track past its three switches (sets C, B and A from the bottom), with the same width, length and via count in every tile, and no line wraps around.
+The capacitor array fills the upper part. Each node capacitor is four 2.5 pF units in a common-centroid array of four rows and eight columns, and TopMetal2 tracks join each unit's top plate to its node's Metal4 track in the bus of eight below the array. The bottom plates share one Metal5 sheet on vss. Under the bus, the slices stand in one row in the order A B C B C B A with a dummy slice at each end, so each group has its centroid at the centre, NMOS below and PMOS above the tap strips. Each slice NMOS (64 um in 16 fingers) is wider than its PMOS, so it sets the slice pitch of 11.1 um. The switch array to the right holds one tile per LO phase, 10.9 um wide for three switches of 72 um in 16 fingers, with two dummy tiles at each side because Magic couples wires up to 8 um apart. Each LO line enters at the bottom edge and runs straight up one Metal3 track past its three switches (sets C, B and A from the bottom), with the same width, length and via count in every tile, and no line wraps around.
 
 The script prints each LO line's resistance from its drawn geometry and the typical sheet and via resistances of the kit. The following table gives these with the capacitance of each line in the extraction.
 
 | Line | lo0 | lo1 | lo2 | lo3 | lo4 | lo5 | lo6 | lo7 |
 |---|---|---|---|---|---|---|---|---|
-| Resistance (ohm) | 9.553 | 9.553 | 9.553 | 9.553 | 9.553 | 9.553 | 9.553 | 9.553 |
-| Extracted wire capacitance (fF) | 10.663 | 10.663 | 10.655 | 10.655 | 10.655 | 10.655 | 10.656 | 10.659 |
+| Resistance (ohm) | 9.207 | 9.207 | 9.207 | 9.207 | 9.207 | 9.207 | 9.207 | 9.207 |
+| Extracted wire capacitance (fF) | 17.010 | 16.995 | 16.995 | 16.995 | 16.998 | 16.994 | 16.996 | 16.995 |
 
-The resistances agree exactly, against the 0.4 ohm allowed, and the capacitances within 0.049 % of their mean, against the 0.5 % of row lo_cap_spread_pct. `signoff run signoff/hr_core.toml` holds the drawn core alone to the kit's DRC, to LVS against `cells/hr_core.spice` and to that row, and plants the layout fault `tests/faults/lo_line_load.patch`, which draws lo3 0.1 um wider and reads 0.83 %. Its run in the sign-off of section 1 ended SIGNOFF PASS.
+The resistances agree exactly, against the 0.4 ohm allowed, and the capacitances within 0.075 % of their mean, against the 0.5 % of row lo_cap_spread_pct. The 16-finger switches lengthen each gate strap and poly bar, so a line carries 17.0 fF of wiring against 10.7 fF with the 8-finger switches of the third release. The ring bench's 60 fF line estimate covers this part and the route from phase_gen, which is not drawn. `signoff run signoff/hr_core.toml` holds the drawn core alone to the kit's DRC, to LVS against `cells/hr_core.spice` and to that row, and plants the layout fault `tests/faults/lo_line_load.patch`, which draws lo3 0.2 um wider and reads 0.75 %. The 0.1 um slip of the third release reads only 0.37 % on the heavier lines, which is inside the row. With the sizes of this section the configuration ended SIGNOFF PASS, with no DRC error, LVS matched, a spread of 0.075 % and the fault caught.
 
-`make extract` runs `signoff extract` on the core and then `pocmix/fingers.py`, which merges the fingers of each device, written by Magic as single devices, into one instance with ng and the added junction areas, leaves out the shorted dummies and keeps every wire capacitor. The whole-chain benches simulate that netlist, which halves their time (`doc/failures/chain-extracted-cpu.md`). The two forms differ to the kit's model in the gate capacitance of the finger ends, 57 against 43 fF for one switch. At tt and 0.3 GHz LO the gain bench gave 25.60 dB with the fingers apart and 25.72 dB merged, and the hr bench 67.44 and 67.88 dB for the worst HR (signoff sim, one run each, on commit 3e10c4c with the fingers apart and on 033076d merged).
+`make extract` runs `signoff extract` on the core and then `pocmix/fingers.py`, which merges the fingers of each device, written by Magic as single devices, into one instance with ng and the added junction areas, leaves out the shorted dummies and keeps every wire capacitor. The whole-chain benches simulate that netlist, which halves their time (`doc/failures/chain-extracted-cpu.md`). The two forms differ to the kit's model in the gate capacitance of the finger ends, 57 against 43 fF for one switch of 40 um in 8 fingers (third release). At tt and 0.3 GHz LO the gain bench gave 25.60 dB with the fingers apart and 25.72 dB merged, and the hr bench 67.44 and 67.88 dB for the worst HR (signoff sim, one run each, on commit 3e10c4c with the fingers apart and on 033076d merged).
 
 `make converge` runs the hr bench at tt and 0.3 GHz LO on the extracted core twice, at the chain setting and with gear at reltol 1e-4, the default trtol of 7 and half the step cap, and requires every HR figure to agree within 1 dB. The chain setting is the trapezoidal method at reltol 1e-3 with trtol 50 and a step cap of 40 ps (`tran 10p TSTOP 0 40p`), in the hr, gain and iip3 decks and in the model bench's chain transient. ngspice caps its step at the print step of `tran` unless a fourth argument sets the cap, so the earlier `tran 10p` allowed no step above 10 ps. On the netlists of commit d5e6ec0 with the decks of commit e36ba5e it printed the following, and passed.
 
