@@ -55,41 +55,43 @@ xpg clk_in lo_rst lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 vdd 0 phase_gen
 * ===========================================================================
 * Switch load, three gates and a 60 fF line per phase
 * ===========================================================================
+* Of the 60 fF, the extracted core holds about 17 fF a line. The rest is
+* the route from phase_gen, which is not drawn yet.
 vbb    bbs 0 0.4
 rbb    bbs bb 10
 xcbb   bb  0 cap_cmim w=81.6u l=81.6u
 
-xsa0 bb lo0 bb 0 sg13_lv_nmos w=40u l=0.13u ng=8
-xsb0 bb lo0 bb 0 sg13_lv_nmos w=40u l=0.13u ng=8
-xsc0 bb lo0 bb 0 sg13_lv_nmos w=40u l=0.13u ng=8
+xsa0 bb lo0 bb 0 sg13_lv_nmos w=72u l=0.13u ng=16
+xsb0 bb lo0 bb 0 sg13_lv_nmos w=72u l=0.13u ng=16
+xsc0 bb lo0 bb 0 sg13_lv_nmos w=72u l=0.13u ng=16
 xw0  lo0 0 cparasitic c=60f
-xsa1 bb lo1 bb 0 sg13_lv_nmos w=40u l=0.13u ng=8
-xsb1 bb lo1 bb 0 sg13_lv_nmos w=40u l=0.13u ng=8
-xsc1 bb lo1 bb 0 sg13_lv_nmos w=40u l=0.13u ng=8
+xsa1 bb lo1 bb 0 sg13_lv_nmos w=72u l=0.13u ng=16
+xsb1 bb lo1 bb 0 sg13_lv_nmos w=72u l=0.13u ng=16
+xsc1 bb lo1 bb 0 sg13_lv_nmos w=72u l=0.13u ng=16
 xw1  lo1 0 cparasitic c=60f
-xsa2 bb lo2 bb 0 sg13_lv_nmos w=40u l=0.13u ng=8
-xsb2 bb lo2 bb 0 sg13_lv_nmos w=40u l=0.13u ng=8
-xsc2 bb lo2 bb 0 sg13_lv_nmos w=40u l=0.13u ng=8
+xsa2 bb lo2 bb 0 sg13_lv_nmos w=72u l=0.13u ng=16
+xsb2 bb lo2 bb 0 sg13_lv_nmos w=72u l=0.13u ng=16
+xsc2 bb lo2 bb 0 sg13_lv_nmos w=72u l=0.13u ng=16
 xw2  lo2 0 cparasitic c=60f
-xsa3 bb lo3 bb 0 sg13_lv_nmos w=40u l=0.13u ng=8
-xsb3 bb lo3 bb 0 sg13_lv_nmos w=40u l=0.13u ng=8
-xsc3 bb lo3 bb 0 sg13_lv_nmos w=40u l=0.13u ng=8
+xsa3 bb lo3 bb 0 sg13_lv_nmos w=72u l=0.13u ng=16
+xsb3 bb lo3 bb 0 sg13_lv_nmos w=72u l=0.13u ng=16
+xsc3 bb lo3 bb 0 sg13_lv_nmos w=72u l=0.13u ng=16
 xw3  lo3 0 cparasitic c=60f
-xsa4 bb lo4 bb 0 sg13_lv_nmos w=40u l=0.13u ng=8
-xsb4 bb lo4 bb 0 sg13_lv_nmos w=40u l=0.13u ng=8
-xsc4 bb lo4 bb 0 sg13_lv_nmos w=40u l=0.13u ng=8
+xsa4 bb lo4 bb 0 sg13_lv_nmos w=72u l=0.13u ng=16
+xsb4 bb lo4 bb 0 sg13_lv_nmos w=72u l=0.13u ng=16
+xsc4 bb lo4 bb 0 sg13_lv_nmos w=72u l=0.13u ng=16
 xw4  lo4 0 cparasitic c=60f
-xsa5 bb lo5 bb 0 sg13_lv_nmos w=40u l=0.13u ng=8
-xsb5 bb lo5 bb 0 sg13_lv_nmos w=40u l=0.13u ng=8
-xsc5 bb lo5 bb 0 sg13_lv_nmos w=40u l=0.13u ng=8
+xsa5 bb lo5 bb 0 sg13_lv_nmos w=72u l=0.13u ng=16
+xsb5 bb lo5 bb 0 sg13_lv_nmos w=72u l=0.13u ng=16
+xsc5 bb lo5 bb 0 sg13_lv_nmos w=72u l=0.13u ng=16
 xw5  lo5 0 cparasitic c=60f
-xsa6 bb lo6 bb 0 sg13_lv_nmos w=40u l=0.13u ng=8
-xsb6 bb lo6 bb 0 sg13_lv_nmos w=40u l=0.13u ng=8
-xsc6 bb lo6 bb 0 sg13_lv_nmos w=40u l=0.13u ng=8
+xsa6 bb lo6 bb 0 sg13_lv_nmos w=72u l=0.13u ng=16
+xsb6 bb lo6 bb 0 sg13_lv_nmos w=72u l=0.13u ng=16
+xsc6 bb lo6 bb 0 sg13_lv_nmos w=72u l=0.13u ng=16
 xw6  lo6 0 cparasitic c=60f
-xsa7 bb lo7 bb 0 sg13_lv_nmos w=40u l=0.13u ng=8
-xsb7 bb lo7 bb 0 sg13_lv_nmos w=40u l=0.13u ng=8
-xsc7 bb lo7 bb 0 sg13_lv_nmos w=40u l=0.13u ng=8
+xsa7 bb lo7 bb 0 sg13_lv_nmos w=72u l=0.13u ng=16
+xsb7 bb lo7 bb 0 sg13_lv_nmos w=72u l=0.13u ng=16
+xsc7 bb lo7 bb 0 sg13_lv_nmos w=72u l=0.13u ng=16
 xw7  lo7 0 cparasitic c=60f
 
 * ===========================================================================

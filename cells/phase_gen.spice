@@ -27,9 +27,9 @@ xn3  n2 clk vss vss sg13_lv_nmos w=8u    l=0.13u ng=2  $ same as xn2, series pai
 * output stage
 * Clocked NMOS is placed at qn so that n3 is already low at the rising clk
 * and the qn fall does not wait for charge sharing.
-xp4  qn y   vdd vdd sg13_lv_pmos w=16u   l=0.13u ng=4  $ qn rise into the driver input
-xn4  qn clk n3  vss sg13_lv_nmos w=8u    l=0.13u ng=2  $ qn fall, one stage after clk
-xn5  n3 y   vss vss sg13_lv_nmos w=8u    l=0.13u ng=2  $ same as xn4, series pair
+xp4  qn y   vdd vdd sg13_lv_pmos w=16u   l=0.13u ng=4  $ qn rise into the driver input, no wider (y load)
+xn4  qn clk n3  vss sg13_lv_nmos w=10u   l=0.13u ng=2  $ qn fall, one stage after clk, gap at ff_hot 3 GHz
+xn5  n3 y   vss vss sg13_lv_nmos w=8u    l=0.13u ng=2  $ series with xn4, no wider (y load)
 
 * static reset of qn
 * lo_rst holds clk low, so y is precharged and both output devices are off.
@@ -47,11 +47,14 @@ xn6  qn clear vss vss sg13_lv_nmos w=0.5u  l=0.13u ng=1  $ as xp6
 * after clk and qn rises two stages after it. The first stage ratio trims
 * that gap at the line. The gap grows about 4.5 times from ff_hot to
 * ss_cold at 2.4 GHz, which is nearly the ratio of its two limits.
+* Only the last stage follows the switch load. A larger first stage loads
+* qn, and a flip-flop that drives it faster loads y, which then misses its
+* precharge at ss_cold and 3 GHz.
 .subckt pg_drv in out vdd vss
 xp1  mid in  vdd vdd sg13_lv_pmos w=20u   l=0.13u ng=4  $ mid rise sets the lo fall, gap trim
-xn1  mid in  vss vss sg13_lv_nmos w=12u   l=0.13u ng=4  $ fanout 4 into the last stage
-xp2  out mid vdd vdd sg13_lv_pmos w=64u   l=0.13u ng=16 $ 300 fF line, rise below 40 ps at ss
-xn2  out mid vss vss sg13_lv_nmos w=32u   l=0.13u ng=8  $ area for edge matching
+xn1  mid in  vss vss sg13_lv_nmos w=12u   l=0.13u ng=4  $ fanout 5 into the last stage, qn load kept
+xp2  out mid vdd vdd sg13_lv_pmos w=112u  l=0.13u ng=28 $ three 72u switches and 60 fF, rise below 40 ps at ss
+xn2  out mid vss vss sg13_lv_nmos w=56u   l=0.13u ng=14 $ area for edge matching
 .ends pg_drv
 
 * ===========================================================================

@@ -44,6 +44,7 @@ def via_count(height, pitch=0.41, size=0.19, margin=0.1):
     """Via1 cuts in a column that keeps margin to both ends of the height given."""
     return int((height - 2 * margin - size) / pitch + 1e-6) + 1
 
+
 # ---------------------------------------------------------------------------
 # Layers
 # ---------------------------------------------------------------------------

@@ -21,3 +21,7 @@ Every d input now comes from the same gate (see the note on systematic skew), wh
 | ff_hot | 6.72 ps | 6.21 ps |
 
 ss_cold at 2.4 GHz is still 2.8 ps over the row and open. Trims that were run did not close it. A 17u xp4 gave 25.59 ps at ss_cold and 2.4 GHz and 5.16 ps at ff_hot and 3 GHz. A 22.5u driver PMOS gave 32.17 and 8.30 ps. A rppd in series with the driver's first-stage NMOS, meant as a delay that does not scale with the corner, slowed the slope of mid instead, and in a shortened copy of the ring deck it added 1.85 times as much gap at ss_cold as at ff_hot. Closing the row needs a gap source whose delay tracks the corner less than the PMOS stages do.
+
+## 4 Later
+
+The fourth release's switches load each LO line 1.8 times as much. With the driver's last stage scaled to that load and xn4 at 10 um (note on the driver for the 72 um switches), the ring bench gives 26.88 ps at ss_cold and 2.4 GHz and 5.89 ps at ff_hot and 3 GHz, so the row stays open, 1.88 ps over. A qn stage of 26 um with 10 um NMOS gave 22.63 and 6.38 ps, inside both limits, but the ring then lost its token order at ss_cold and 3 GHz, because y missed its precharge.
