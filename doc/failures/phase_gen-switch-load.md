@@ -19,12 +19,14 @@ The attempts are listed in the following table. Unless the last column says othe
 | 35, 21 | 112, 56 | 28 | 10 | 10 | 5 | 30.60 | | overlap of 49 ps |
 | 20, 12 | 112, 56 | 20 | 12 | 8 | 4 | 20.92 | | overlap of 41 ps |
 | 20, 12 | 112, 56 | 16 | 12 | 8 | 4 | | 8.39 | gap 12.88 |
+| 20, 16 | 112, 56 | 16 | 10 | 8 | 4 | 7.39 | overlap of 6.12 ps | |
+| 20, 12 | 128, 56 | 16 | 10 | 8 | 4 | 21.10 | 1.98 | |
 
 ## 2 Cause
 
 The driver's first stage and the flip-flop's output stage cannot grow with the last stage. A larger first stage loads qn, whose fall through xn4 and xn5 then comes late, so the gap at ff_hot closes. A wider qn stage loads y. At ss_cold and 3 GHz the clock's low phase is too short for xp3 to precharge the heavier y, the next qn fall starts from a partly discharged y, and a phase stays high for a second clock. A wider xp3 fixes the precharge but fights the y fall in every evaluation, which added 15 ps of gap at ss_cold and 2.4 GHz for 2 um.
 
-With 26 um for xp4 and 10 um for xn4 and xn5, the gap lay within 5 to 25 ps at both ends (22.63 and 6.38 ps), which would have closed the open gap row, but the ring then failed at ss_cold and 3 GHz.
+From the final sizes below, the gap at ss_cold and 2.4 GHz must fall by 1.88 ps while the gap at ff_hot and 3 GHz may lose only 0.89 ps, so a trim must move the first at least 2.1 times as much as the second, and more to leave any margin. Only xp4 does so (about 4 to 1 between 24 and 28 um). The driver's first-stage NMOS and last-stage PMOS moved the two 1.6 and 1.5 to 1, xn4 about 1.7 to 1, and the driver's first-stage PMOS 2.1 to 1 in the third release (note on the phase_gen gap). With 26 um for xp4 and 10 um for xn4 and xn5, the gap lay within 5 to 25 ps at both ends (22.63 and 6.38 ps), which would have closed the open gap row, but the ring then failed at ss_cold and 3 GHz.
 
 ## 3 Fix
 
