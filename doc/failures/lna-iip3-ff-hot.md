@@ -21,6 +21,8 @@ Not isolated. At ff_hot the constant-gm bias raises the stage current to 18 mA (
 
 The last sizing meets the row at ff_hot, but at ss_cold it gives S11 of -8.2 dB, A_v of 12.2 dB and 0.22 V of overdrive, so every step that helps ff_hot spends the overdrive and S11 that ss_cold needs.
 
+The NMOS drain voltage matters as well. An rppd pull-down from rf_in to vss draws DC through R_F and lifts rf_out above the NMOS gate. With 5.0 kohm rf_out rose by 31 mV at ff_hot and the intercept reached +1.22 dBm, and with 2.4 kohm it rose by 65 mV for +1.83 dBm. The resistor's noise then raised the noise figure at ss_cold from 1.26 dB to 1.31 dB and 1.37 dB, over the 1.30 dB limit, so it was not kept.
+
 ## Fix
 
 Open. A reference that holds gm x R flatter would lower the current at ff_hot and raise it at ss_cold, which helps both corners. The beta multiplier at 0.6 um still moves gm x R by -10 % at ss_cold and +8 % at ff_hot from tt.
