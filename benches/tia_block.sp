@@ -106,6 +106,8 @@ set noaskquit
 op
 let out_cm = (v(out_p) + v(out_n)) / 2
 set out_cm = "$&out_cm"
+let output_stage_ma = @n.xtia.xmn_out_p.nsg13_lv_nmos[ids] * 1e3
+set output_stage_ma = "$&output_stage_ma"
 
 * ---------------------------------------------------------------------------
 * injections, loaded then unloaded
@@ -370,7 +372,7 @@ alter @itone_4b[sin] = [ 0 0 18e6 ]
 * ---------------------------------------------------------------------------
 * latch recovery and supply current
 * ---------------------------------------------------------------------------
-save v(out_p) v(out_n) v(vcm) i(vmeter) @n.xtia.xmn_out_p.nsg13_lv_nmos[ids] @n.xtia.xmn_out_n.nsg13_lv_nmos[ids]
+save v(out_p) v(out_n) v(vcm) i(vmeter)
 tran 1n 2u
 let cm_t = (v(out_p) + v(out_n)) / 2
 meas tran cm_final  find cm_t at=2u
@@ -382,9 +384,6 @@ if latch_error < 10m
   let latch_recovered = 1
 end
 let current_ma = i_total * 1e3
-meas tran i_out_p avg @n.xtia.xmn_out_p.nsg13_lv_nmos[ids] from=1.9u to=2u
-meas tran i_out_n avg @n.xtia.xmn_out_n.nsg13_lv_nmos[ids] from=1.9u to=2u
-let output_stage_ma = (i_out_p + i_out_n) / 2 * 1e3
 
 * ---------------------------------------------------------------------------
 * figures
@@ -403,7 +402,7 @@ echo "tia_current_ma = $&current_ma"
 echo "out_cm = $out_cm"
 echo "latch_recovered = $&latch_recovered"
 echo "latch_cm_final = $&cm_final"
-echo "output_stage_ma = $&output_stage_ma"
+echo "output_stage_ma = $output_stage_ma"
 echo "tia_out_noise_1m_nv = $tia_out_noise_1m_nv"
 echo "tia_en_1m_nv = $tia_en_1m_nv"
 echo "tia_en_3m_nv = $tia_en_3m_nv"

@@ -43,25 +43,33 @@ xmp_steer_n xb     vcm    tail   tail   sg13_lv_pmos w=30u   l=1u   ng=3   $ as 
 * Self-cascoded loads with their gates on the sensed common mode of xa and xb
 * hold that common mode at one gate-source voltage and keep a high
 * differential resistance.
-xmn_cas_p   xa     mid    xs_p   vss    sg13_lv_nmos w=384u  l=1u   ng=48  $ wide upper device sets the small drop across the lower one
-xmn_cas_n   xb     mid    xs_n   vss    sg13_lv_nmos w=384u  l=1u   ng=48  $ as xmn_cas_p
-xmn_load_p  xs_p   mid    vss    vss    sg13_lv_nmos w=96u   l=2u   ng=24  $ long lower device, composite gds near 17 uS
+* The lower devices run below their saturation voltage by design, as the
+* lower halves of self-cascoded composites. The upper devices are kept short
+* to hold the gate capacitance on mid small, because the first-stage
+* common-mode loop through mid bears on the third-order products at ss_cold.
+xmn_cas_p   xa     mid    xs_p   vss    sg13_lv_nmos w=269u  l=0.7u ng=28  $ wide upper device, 60 mV above saturation at ff_hot
+xmn_cas_n   xb     mid    xs_n   vss    sg13_lv_nmos w=269u  l=0.7u ng=28  $ as xmn_cas_p
+xmn_load_p  xs_p   mid    vss    vss    sg13_lv_nmos w=96u   l=2u   ng=24  $ long lower device, Vds 0.10 to 0.15 V in triode
 xmn_load_n  xs_n   mid    vss    vss    sg13_lv_nmos w=96u   l=2u   ng=24  $ as xmn_load_p
-xrc_p       xa     mid    vss    rppd   w=0.5u  l=384u                      $ 200 kohm, above the 16 kohm stage resistance
-xrc_n       xb     mid    vss    rppd   w=0.5u  l=384u                      $ as xrc_p
-xcc1_p      xa     mid    cap_cmim      w=26u   l=26u                       $ 1 pF, carries the sensing above the mid-node pole
-xcc1_n      xb     mid    cap_cmim      w=26u   l=26u                       $ as xcc1_p
+xrc_p       xa     mid    vss    rppd   w=0.5u  l=768u                      $ 400 kohm, keeps the open-loop gain above 50 dB at ff_hot
+xrc_n       xb     mid    vss    rppd   w=0.5u  l=768u                      $ as xrc_p
+xcc1_p      xa     mid    cap_cmim      w=18.3u l=18.3u                     $ 0.5 pF, carries the sensing above the mid-node pole
+xcc1_n      xb     mid    cap_cmim      w=18.3u l=18.3u                     $ as xcc1_p
 
 * ---------------------------------------------------------------------------
 * output stage
 * ---------------------------------------------------------------------------
-xmn_out_p   out_p  xa     vss    vss    sg13_lv_nmos w=120u  l=0.5u ng=12  $ about 0.93 mA at the load gate voltage, gm near 10 mS
-xmn_out_n   out_n  xb     vss    vss    sg13_lv_nmos w=120u  l=0.5u ng=12  $ as xmn_out_p
+* The output current follows the first-stage load current through an unequal
+* mirror, so it spreads with the corner: 0.92 mA at ss_cold, 1.2 mA at tt and
+* 1.48 mA at ff_hot. ss_cold sets the size, because the products there
+* follow the output current.
+xmn_out_p   out_p  xa     vss    vss    sg13_lv_nmos w=150u  l=0.5u ng=15  $ 1.2 mA at tt, gm near 13 mS
+xmn_out_n   out_n  xb     vss    vss    sg13_lv_nmos w=150u  l=0.5u ng=15  $ as xmn_out_p
 * The whole pull-up current is set by the common-mode loop, so the pull-up
 * turns off when the outputs start high and the NMOS devices pull them down.
-xrd_p       vdd    sp_p   vss    rppd   w=4u    l=2.8u                      $ 200 ohm, cuts the common-mode loop gm by 2.7
+xrd_p       vdd    sp_p   vss    rppd   w=4u    l=2.8u                      $ 200 ohm, cuts the common-mode loop gm by about 3
 xrd_n       vdd    sp_n   vss    rppd   w=4u    l=2.8u                      $ as xrd_p
-xmp_out_p   out_p  cmo    sp_p   sp_p   sg13_lv_pmos w=300u  l=0.5u ng=120 $ 0.93 mA, wide to keep cmo above 0.3 V at ss_cold
+xmp_out_p   out_p  cmo    sp_p   sp_p   sg13_lv_pmos w=300u  l=0.5u ng=120 $ wide to keep cmo above 0.3 V at ss_cold (0.34 V)
 xmp_out_n   out_n  cmo    sp_n   sp_n   sg13_lv_pmos w=300u  l=0.5u ng=120 $ as xmp_out_p
 
 * ---------------------------------------------------------------------------
@@ -69,8 +77,8 @@ xmp_out_n   out_n  cmo    sp_n   sp_n   sg13_lv_pmos w=300u  l=0.5u ng=120 $ as 
 * ---------------------------------------------------------------------------
 xrz_p       xa     zc_p   vss    rppd   w=4u    l=2u                        $ 150 ohm, zero moved into the left half plane
 xrz_n       xb     zc_n   vss    rppd   w=4u    l=2u                        $ as xrz_p
-xcm_p       zc_p   out_p  cap_cmim      w=23u   l=23u                       $ 0.8 pF, differential crossover near 70 MHz
-xcm_n       zc_n   out_n  cap_cmim      w=23u   l=23u                       $ as xcm_p
+xcm_p       zc_p   out_p  cap_cmim      w=12.9u l=12.9u                     $ 0.25 pF, loop gain at 24 MHz for the products
+xcm_n       zc_n   out_n  cap_cmim      w=12.9u l=12.9u                     $ as xcm_p
 
 * ---------------------------------------------------------------------------
 * common-mode feedback
@@ -79,16 +87,16 @@ xrs_p       out_p  cm_sense vss  rppd   w=0.5u  l=96u                       $ 50
 xrs_n       out_n  cm_sense vss  rppd   w=0.5u  l=96u                       $ as xrs_p
 xcs_p       out_p  cm_sense cap_cmim    w=11.5u l=11.5u                     $ 0.2 pF, swamps the sense gate capacitance
 xcs_n       out_n  cm_sense cap_cmim    w=11.5u l=11.5u                     $ as xcs_p
-xmp_cm_tail cmt    pbf    vdd    vdd    sg13_lv_pmos w=2.5u  l=0.5u ng=1   $ one unit, 8 uA, sets the loop crossover
+xmp_cm_tail cmt    pbf    vdd    vdd    sg13_lv_pmos w=5u    l=0.5u ng=2   $ two units, 16 uA, loop gain at the tone spacing
 xmp_cm_sen  cmd    cm_sense cmt  cmt    sg13_lv_pmos w=20u   l=0.5u ng=2   $ weak inversion, headroom at 0.40 V input
-xmp_cm_ref  cmo    vcm    cmt    cmt    sg13_lv_pmos w=20u   l=0.5u ng=2   $ as xmp_cm_sen
+xmp_cm_ref  cmo    vcm    cmt    cmt    sg13_lv_pmos w=20u   l=0.5u ng=2   $ as xmp_cm_sen, 0.14 V above saturation at ff_hot
 * Self-cascoded mirror, so the drain voltage step between cmd and cmo leaves
 * little systematic offset on the output common mode.
 xmn_cmc_sen cmd    cmd    cmds   vss    sg13_lv_nmos w=16u   l=1u   ng=2   $ wide upper device of the composite
-xmn_cm_sen  cmds   cmd    vss    vss    sg13_lv_nmos w=4u    l=2u   ng=1   $ long lower device, mirror diode
+xmn_cm_sen  cmds   cmd    vss    vss    sg13_lv_nmos w=4u    l=2u   ng=1   $ long lower device, in triode by design
 xmn_cmc_ref cmo    cmd    cmos   vss    sg13_lv_nmos w=16u   l=1u   ng=2   $ as xmn_cmc_sen
 xmn_cm_ref  cmos   cmd    vss    vss    sg13_lv_nmos w=4u    l=2u   ng=1   $ as xmn_cm_sen
-xccm        cmo    czd    cap_cmim      w=60u   l=60u                       $ 5.4 pF dominant pole, crossover near 6 MHz
+xccm        cmo    czd    cap_cmim      w=60u   l=60u                       $ 5.4 pF dominant pole, crossover near 10 MHz
 xrzd        czd    vdd    vss    rppd   w=1u    l=16u                       $ 4.2 kohm, 7 MHz zero against the first-stage common-mode lag
 
 * ---------------------------------------------------------------------------

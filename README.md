@@ -107,7 +107,7 @@ Each whole-chain bench includes `benches/chain.spice`, which feeds the RF throug
 | ring | deck, phase_gen alone with a 1 us clock stop | onehot_cycles, gap_ps, edge_ps, skew_ps, phase_gen current | 3.6 at 2.4 GHz, 3.2 at 3 GHz |
 | match | deck, .ac with phase 0 held | worst S11 in band and to 1.5 GHz | 0.1 |
 | supply | deck, held operating point with vdd_mix 60 mV above and below vdd_bb (section 4.7) | cm_error_mv, each case's group errors from vcm, vbp and slice current, least switch overdrive, phase0_held | 0.2 |
-| tia_block | deck, one TIA with its equivalent source and rated load | open-loop gain, bandwidth, margins and their least (pm_worst_deg), latch recovery from outputs at vdd | under 0.1 |
+| tia_block | deck, one TIA with its equivalent source and rated load, then both TIAs behind the summing network with the switches open and two tones into nodes 0 and 4 | open-loop gain, bandwidth, margins and their least (pm_worst_deg), latch recovery from outputs at vdd, output-stage current, the TIA's own noise referred to its input, the two-tone intercept referred to the RF pin (tia_iip3_rf_dbm) with both products | under 0.1 (0.2 with the two-tone run, by hand) |
 | startup | command, 1 us ramp of every supply and ibias, pocmix_ctrl in Icarus releasing settle 5.155 us after it, clock stopped, a second run from outputs at vdd | settle_us, the settling, final value and operating point of each bias node, the slice common mode and the servo node | 1.7 for both transients |
 | model | command, block simulations, the model fitted to them and one clocked transient of the chain, at 0.3 GHz LO the two-tone transient (section 8) | gain_error_db, and at 0.3 GHz LO iip3_dbm, hr3_advantage_db, the transistor intercept on both products, at the LNA output and at the nodes, iip3_error_db, the slice gate voltage at the tone spacing and its share, with the model's noise figure, the medians and sigmas | 5.1 at 0.1 GHz LO, 10.6 at 0.3 GHz LO |
 | model_draws | command, the blocks that the HR draws need and the 200 draws, no chain transient (section 8) | the medians and hr3_advantage_db | 3.7 |
