@@ -321,10 +321,10 @@ alter @itone_4b[sin] = [ 0 $&amp_18m 18e6 ]
 * A 1/6 MHz window after 30 ns holds whole periods of the tones and of the
 * third-order products at 6 and 24 MHz.
 save v(i_p) v(i_n)
-tran 100p 196.667n
+tran 100p 196.66667n
 let vi = v(i_p) - v(i_n)
 let t_start = 30n
-let t_stop = 196.667n
+let t_stop = 196.66667n
 let window = t_stop - t_start
 let c6  = vi * cos(2 * pi * 6e6 * time)
 let s6  = vi * sin(2 * pi * 6e6 * time)
@@ -334,14 +334,14 @@ let c18 = vi * cos(2 * pi * 18e6 * time)
 let s18 = vi * sin(2 * pi * 18e6 * time)
 let c24 = vi * cos(2 * pi * 24e6 * time)
 let s24 = vi * sin(2 * pi * 24e6 * time)
-meas tran ic6  integ c6  from=30n to=196.667n
-meas tran is6  integ s6  from=30n to=196.667n
-meas tran ic12 integ c12 from=30n to=196.667n
-meas tran is12 integ s12 from=30n to=196.667n
-meas tran ic18 integ c18 from=30n to=196.667n
-meas tran is18 integ s18 from=30n to=196.667n
-meas tran ic24 integ c24 from=30n to=196.667n
-meas tran is24 integ s24 from=30n to=196.667n
+meas tran ic6  integ c6  from=30n to=196.66667n
+meas tran is6  integ s6  from=30n to=196.66667n
+meas tran ic12 integ c12 from=30n to=196.66667n
+meas tran is12 integ s12 from=30n to=196.66667n
+meas tran ic18 integ c18 from=30n to=196.66667n
+meas tran is18 integ s18 from=30n to=196.66667n
+meas tran ic24 integ c24 from=30n to=196.66667n
+meas tran is24 integ s24 from=30n to=196.66667n
 let tone_12m = 2 * sqrt(ic12^2 + is12^2) / window
 let tone_18m = 2 * sqrt(ic18^2 + is18^2) / window
 let product_6m = 2 * sqrt(ic6^2 + is6^2) / window

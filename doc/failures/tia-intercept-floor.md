@@ -2,7 +2,7 @@
 
 ## 1 Failure
 
-With 1.25 times wider output devices, smaller Miller capacitors lifted the two-tone figure of tia_block at ss_cold from +2.87 dBm (0.6 pF) to +6.10 dBm (0.2 pF), with 51 degrees of margin, but ff_hot stayed at +4.73 to +5.04 dBm on the upper product (1.57 uV at 24 MHz) from 0.4 pF down to 0.15 pF. C_F of 2.4 or 4 pF, output PMOS devices from 150 to 450 um, an ideal R_F, an ideal summing network or ideal node capacitors moved it by less than 0.5 dB. A 25 ps step or reltol 1e-5 in the two-tone run changed it by less than 0.01 dB.
+With 1.25 times wider output devices, smaller Miller capacitors lifted the two-tone figure of tia_block at ss_cold from +2.87 dBm (0.6 pF) to +6.10 dBm (0.2 pF), with 51 degrees of margin, but ff_hot stayed at +4.73 to +5.04 dBm on the upper product (1.57 uV at 24 MHz) from 0.4 pF down to 0.15 pF. C_F of 2.4 or 4 pF, output PMOS devices from 150 to 450 um, an ideal R_F, an ideal summing network or ideal node capacitors moved it by less than 0.5 dB. A 25 ps step or reltol 1e-5 in the two-tone run changed it by less than 0.01 dB. These figures come from the first version of the run, whose window closed 0.33 ps late and leaked the tones into the product bins by about 0.1 uV.
 
 ## 2 Cause
 
@@ -10,4 +10,4 @@ The output stage squares the differential swing into common mode, about 0.56 mV 
 
 ## 3 Fix
 
-The upper load devices are 0.7 um long (269 um wide), which lowers the gate capacitance on mid and lifts ss_cold. The CMFB tail carries 16 uA in place of 8 uA, which nearly doubles the gm of its pair and raises the margin of xmp_cm_ref at ff_hot from 19 mV to 0.14 V. With these, the sense capacitors of 0.5 pF, 400 kohm sense resistors for the open-loop gain at ff_hot, and 0.25 pF Miller capacitors for 51 degrees at ss_cold, the figure is +6.09 dBm at ss_cold, +9.82 dBm at tt and +6.17 dBm at ff_hot.
+The upper load devices are 0.7 um long (269 um wide), which lowers the gate capacitance on mid and lifts ss_cold. The CMFB tail carries 16 uA in place of 8 uA, which nearly doubles the gm of its pair and raises the margin of xmp_cm_ref at ff_hot from 19 mV to 0.14 V. With these, the sense capacitors of 0.5 pF, 400 kohm sense resistors for the open-loop gain at ff_hot, and 0.25 pF Miller capacitors for 51 degrees at ss_cold, the figure is +6.42 dBm at ss_cold, +10.32 dBm at tt and +6.79 dBm at ff_hot with the window corrected.

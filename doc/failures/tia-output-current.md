@@ -2,7 +2,7 @@
 
 ## 1 Failure
 
-The two-tone run of tia_block (both TIAs behind the summing network, 50 mV a tone at the output) read the first cut at +0.49 dBm referred to the RF pin at ss_cold, +3.28 dBm at tt and +3.23 dBm at ff_hot, each on the upper product at 24 MHz. Output NMOS devices 1.5 times wider gave +4.22 dBm at ss_cold, with 1.74 mA in each output device and 4.04 mA a TIA at ff_hot. Devices 1.25 times wider with a 0.6 pF Miller capacitor gave +2.87 dBm at ss_cold, +5.37 dBm at tt and +4.16 dBm at ff_hot.
+The two-tone run of tia_block (both TIAs behind the summing network, 50 mV a tone at the output) read the first cut at +0.49 dBm referred to the RF pin at ss_cold, +3.28 dBm at tt and +3.23 dBm at ff_hot, each on the upper product at 24 MHz. Output NMOS devices 1.5 times wider gave +4.22 dBm at ss_cold, with 1.74 mA in each output device and 4.04 mA a TIA at ff_hot. Devices 1.25 times wider with a 0.6 pF Miller capacitor gave +2.87 dBm at ss_cold, +5.37 dBm at tt and +4.16 dBm at ff_hot. These figures come from the first version of the run, whose window closed 0.33 ps late and leaked the tones into the product bins by about 0.1 uV. With the window corrected, the first cut reads +0.41, +3.24 and +3.38 dBm.
 
 ## 2 Cause
 
