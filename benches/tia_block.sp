@@ -61,10 +61,11 @@ icm_y_n     0      out_n  dc 0 ac 0
 * ---------------------------------------------------------------------------
 * two-tone fixture
 * ---------------------------------------------------------------------------
-* Both TIAs behind the summing network, with the switches open, so that each
-* node carries only its 10 pF. The tones enter node 0 and leave node 4. The
-* pair has its own vcm divider, because gates added on vcm move the common-mode
-* margin read above.
+* Both TIAs behind the summing network, as in the chain with every switch
+* open. Each node carries its 10 pF and nothing else of the core, so the
+* junctions of the open switches are left out. The tones enter node 0 and
+* leave node 4. The pair has its own vcm divider, because gates added on vcm
+* move the common-mode margin read above.
 xcb0        bb0    0      cap_cmim w=81.6u l=81.6u
 xcb1        bb1    0      cap_cmim w=81.6u l=81.6u
 xcb2        bb2    0      cap_cmim w=81.6u l=81.6u
