@@ -64,7 +64,7 @@ xbnn0    vbn      settle   gn0   vss  sg13_lv_nmos w=4u l=0.13u
 xbnp0    vbn      settle_b gn0   vdd  sg13_lv_pmos w=4u l=0.13u
 xbpn0    vbp      settle   gp0   vss  sg13_lv_nmos w=4u l=0.13u
 xbpp0    vbp      settle_b gp0   vdd  sg13_lv_pmos w=4u l=0.13u
-xsn0     bb       gn0      vss   vss  sg13_lv_nmos w=16u l=0.2u ng=4
+xsn0     bb       gn0      vss   vss  sg13_lv_nmos w=64u l=0.2u ng=16
 xsp0     bb       gp0      vdd   vdd  sg13_lv_pmos w=48u l=0.2u ng=8
 
 xrgn1    vbn      gn1      vss        rppd w=0.5u l=1946u
@@ -75,7 +75,7 @@ xbnn1    vbn      settle   gn1   vss  sg13_lv_nmos w=4u l=0.13u
 xbnp1    vbn      settle_b gn1   vdd  sg13_lv_pmos w=4u l=0.13u
 xbpn1    vbp      settle   gp1   vss  sg13_lv_nmos w=4u l=0.13u
 xbpp1    vbp      settle_b gp1   vdd  sg13_lv_pmos w=4u l=0.13u
-xsn1     bb       gn1      vss   vss  sg13_lv_nmos w=16u l=0.2u ng=4
+xsn1     bb       gn1      vss   vss  sg13_lv_nmos w=64u l=0.2u ng=16
 xsp1     bb       gp1      vdd   vdd  sg13_lv_pmos w=48u l=0.2u ng=8
 
 xrgn2    vbn      gn2      vss        rppd w=0.5u l=1946u
@@ -86,7 +86,7 @@ xbnn2    vbn      settle   gn2   vss  sg13_lv_nmos w=4u l=0.13u
 xbnp2    vbn      settle_b gn2   vdd  sg13_lv_pmos w=4u l=0.13u
 xbpn2    vbp      settle   gp2   vss  sg13_lv_nmos w=4u l=0.13u
 xbpp2    vbp      settle_b gp2   vdd  sg13_lv_pmos w=4u l=0.13u
-xsn2     bb       gn2      vss   vss  sg13_lv_nmos w=16u l=0.2u ng=4
+xsn2     bb       gn2      vss   vss  sg13_lv_nmos w=64u l=0.2u ng=16
 xsp2     bb       gp2      vdd   vdd  sg13_lv_pmos w=48u l=0.2u ng=8
 
 xrgn3    vbn      gn3      vss        rppd w=0.5u l=1946u
@@ -97,7 +97,7 @@ xbnn3    vbn      settle   gn3   vss  sg13_lv_nmos w=4u l=0.13u
 xbnp3    vbn      settle_b gn3   vdd  sg13_lv_pmos w=4u l=0.13u
 xbpn3    vbp      settle   gp3   vss  sg13_lv_nmos w=4u l=0.13u
 xbpp3    vbp      settle_b gp3   vdd  sg13_lv_pmos w=4u l=0.13u
-xsn3     bb       gn3      vss   vss  sg13_lv_nmos w=16u l=0.2u ng=4
+xsn3     bb       gn3      vss   vss  sg13_lv_nmos w=64u l=0.2u ng=16
 xsp3     bb       gp3      vdd   vdd  sg13_lv_pmos w=48u l=0.2u ng=8
 
 xrgn4    vbn      gn4      vss        rppd w=0.5u l=1946u
@@ -108,7 +108,7 @@ xbnn4    vbn      settle   gn4   vss  sg13_lv_nmos w=4u l=0.13u
 xbnp4    vbn      settle_b gn4   vdd  sg13_lv_pmos w=4u l=0.13u
 xbpn4    vbp      settle   gp4   vss  sg13_lv_nmos w=4u l=0.13u
 xbpp4    vbp      settle_b gp4   vdd  sg13_lv_pmos w=4u l=0.13u
-xsn4     bb       gn4      vss   vss  sg13_lv_nmos w=16u l=0.2u ng=4
+xsn4     bb       gn4      vss   vss  sg13_lv_nmos w=64u l=0.2u ng=16
 xsp4     bb       gp4      vdd   vdd  sg13_lv_pmos w=48u l=0.2u ng=8
 
 xrgn5    vbn      gn5      vss        rppd w=0.5u l=1946u
@@ -119,7 +119,7 @@ xbnn5    vbn      settle   gn5   vss  sg13_lv_nmos w=4u l=0.13u
 xbnp5    vbn      settle_b gn5   vdd  sg13_lv_pmos w=4u l=0.13u
 xbpn5    vbp      settle   gp5   vss  sg13_lv_nmos w=4u l=0.13u
 xbpp5    vbp      settle_b gp5   vdd  sg13_lv_pmos w=4u l=0.13u
-xsn5     bb       gn5      vss   vss  sg13_lv_nmos w=16u l=0.2u ng=4
+xsn5     bb       gn5      vss   vss  sg13_lv_nmos w=64u l=0.2u ng=16
 xsp5     bb       gp5      vdd   vdd  sg13_lv_pmos w=48u l=0.2u ng=8
 
 xrgn6    vbn      gn6      vss        rppd w=0.5u l=1946u
@@ -130,7 +130,7 @@ xbnn6    vbn      settle   gn6   vss  sg13_lv_nmos w=4u l=0.13u
 xbnp6    vbn      settle_b gn6   vdd  sg13_lv_pmos w=4u l=0.13u
 xbpn6    vbp      settle   gp6   vss  sg13_lv_nmos w=4u l=0.13u
 xbpp6    vbp      settle_b gp6   vdd  sg13_lv_pmos w=4u l=0.13u
-xsn6     bb       gn6      vss   vss  sg13_lv_nmos w=16u l=0.2u ng=4
+xsn6     bb       gn6      vss   vss  sg13_lv_nmos w=64u l=0.2u ng=16
 xsp6     bb       gp6      vdd   vdd  sg13_lv_pmos w=48u l=0.2u ng=8
 
 .control

@@ -44,9 +44,14 @@ vlo_rst lo_rst 0 pulse({vdd} 0 {6.3*tclk} 50p 50p 1 2)
 
 * threshold of one switch at the node common mode, 100 nA x W/L
 vth_sup vth_sup    0 {vdd}
-ivth    vth_sup    vth_drain 30.8u
+ivth    vth_sup    vth_drain 55.4u
 vth_src vth_source 0 0.4
-xvth    vth_drain vth_drain vth_source 0 sg13_lv_nmos w=40u l=0.13u ng=8
+xvth    vth_drain vth_drain vth_source 0 sg13_lv_nmos w=72u l=0.13u ng=16
+
+* saturation voltage of one slice NMOS at the slices' gate bias and vcm
+bhead_g head_gate  0 v=v(xdut.vbn)
+bhead_d head_drain 0 v=v(xdut.vcm)
+xhead   head_drain head_gate 0 0 sg13_lv_nmos w=64u l=0.2u ng=16
 
 .control
 
@@ -54,6 +59,10 @@ xvth    vth_drain vth_drain vth_source 0 sg13_lv_nmos w=40u l=0.13u ng=8
 noise v(i_p,i_n) vrf lin 1 $&frf $&frf 1
 print all > noise_ahead.txt
 destroy all
+let slice_vdsat = @n.xhead.nsg13_lv_nmos[vdss]
+let slice_vds = @n.xhead.nsg13_lv_nmos[vds]
+echo "slice_vdsat_v = $&slice_vdsat"
+echo "slice_vds_v = $&slice_vds"
 
 * noise behind the switches, on Q at LO/25
 noise v(q_p,q_n) vrf lin 1 $&fbb $&fbb 1

@@ -27,9 +27,9 @@ vlo_rst lo_rst       0 dc {vdd}
 
 * threshold of one switch at the node common mode, 100 nA x W/L, as in gain
 vth_sup vth_sup    0 {vdd}
-ivth    vth_sup    vth_drain 30.8u
+ivth    vth_sup    vth_drain 55.4u
 vth_src vth_source 0 0.4
-xvth    vth_drain vth_drain vth_source 0 sg13_lv_nmos w=40u l=0.13u ng=8
+xvth    vth_drain vth_drain vth_source 0 sg13_lv_nmos w=72u l=0.13u ng=16
 
 .control
 set noaskquit

@@ -22,7 +22,6 @@ xpmaster pgate   pgate   vdd  vdd  sg13_lv_pmos w=20u l=4u ng=4       $ unit, di
 xplna    ib_lna  pgate   vdd  vdd  sg13_lv_pmos w=20u l=4u ng=4       $ unit
 xpi      ib_i    pgate   vdd  vdd  sg13_lv_pmos w=20u l=4u ng=4       $ unit
 xpq      ib_q    pgate   vdd  vdd  sg13_lv_pmos w=20u l=4u ng=4       $ unit
-xpvbn    vbn     pgate   vdd  vdd  sg13_lv_pmos w=100u l=4u ng=20     $ 5 units, 100 uA
 xcpgate  vdd     pgate   vdd  vdd  sg13_lv_pmos w=100u l=2u ng=10     $ about 2 pF against supply steps
 
 * ---------------------------------------------------------------------------
@@ -37,11 +36,27 @@ xrbot    vcm     vss     vss       rppd w=1u l=51u
 xcvcm    vcm     vss     cap_cmim w=58u l=58u                         $ 5 pF, 45 ns with 8.9 kohm
 
 * ---------------------------------------------------------------------------
-* Slice NMOS gate bias
+* Slice NMOS gate bias, constant gm
 * ---------------------------------------------------------------------------
 
-xnvbn    vbn     vbn     vss  vss  sg13_lv_nmos w=3u l=0.2u ng=1      $ slice density less 6%, which offsets its higher drain voltage
+* A beta multiplier sets the gm of xncg1 to about 1/R of xrcg, and the slice
+* NMOS mirror xncg1 at its own current density, so the slice gm follows the
+* rppd sheet resistance like R_F of the TIAs and the conversion gain stays
+* flat over the corners. The slices run in moderate inversion, which keeps
+* their drains 0.25 V above saturation at ss_cold.
+xncg1    vbn     vbn     vss  vss  sg13_lv_nmos w=24u l=0.2u ng=6     $ 3/8 of a slice NMOS, about 150 uA at tt
+xncg2    cgp     vbn     cgs  vss  sg13_lv_nmos w=384u l=0.2u ng=96   $ K = 16, flatter over the corners than 4
+xrcg     cgs     vss     vss       rppd w=2u l=6u                     $ 815 ohm
+xpcg1    vbn     cgp     vdd  vdd  sg13_lv_pmos w=20u l=1u ng=4       $ long for equal currents at 0.4 V drain difference
+xpcg2    cgp     cgp     vdd  vdd  sg13_lv_pmos w=20u l=1u ng=4
+xpcg3    cbase   cgp     vdd  vdd  sg13_lv_pmos w=20u l=1u ng=4       $ copy for the vbp diode sink
 xcvbn    vss     vbn     vss  vss  sg13_lv_nmos w=250u l=2u ng=25     $ MOS capacitor, about 5 pF
+
+* start-up
+* A fixed 1.2 uA from ibias through the PMOS diode leaves the zero-current
+* state no solution, so the operating point converges without a start-up
+* loop. It raises the reference current by about 1 %.
+xnkick   cgp     ibias   vss  vss  sg13_lv_nmos w=0.5u l=16u ng=1     $ 1/16 of the ibias diode
 
 * ---------------------------------------------------------------------------
 * Slice PMOS gate bias, on the slices' own supply
@@ -49,11 +64,16 @@ xcvbn    vss     vbn     vss  vss  sg13_lv_nmos w=250u l=2u ng=25     $ MOS capa
 
 * vbp is the gate of a PMOS diode at slice density on vdd_mix, so the slice
 * PMOS keeps its gate-source voltage when vdd_mix moves against vdd_bb, and
-* vbp stays low impedance when settle ties the 7 slice gates to it. A fixed
-* sink sets most of the diode current and the servo trims the rest.
+* vbp stays low impedance when settle ties the 7 slice gates to it. A mirror
+* of the constant-gm current sets most of the diode current and the servo
+* trims the rest. The mirror has a diode of its own, because a sink gated by
+* vbn closed a positive loop through the slice gate-drain capacitance while
+* settle ties the slice gates to vbn, and the slice common mode and both TIA
+* output common modes went into a 0.6 us limit cycle at ss_cold.
 xpvbp    vbp     vbp     vdd_mix vdd_mix sg13_lv_pmos w=12u l=0.2u ng=2   $ slice unit density, 1/4 of w=48u ng=8
-xnbase   vbp     ibias   vss  vss  sg13_lv_nmos w=10u l=4u ng=5       $ 100 uA, 5 x ibias
-xntrim   vbp     trim    vss  vss  sg13_lv_nmos w=3u l=1u ng=1        $ servo trim, about 22 uA
+xnbd     cbase   cbase   vss  vss  sg13_lv_nmos w=14u l=1u ng=7
+xnbase   vbp     cbase   vss  vss  sg13_lv_nmos w=6u l=1u ng=3        $ 3/7 of the constant-gm current, 3/4 of the diode current at ss_cold, 2/3 at ff_hot
+xntrim   vbp     trim    vss  vss  sg13_lv_nmos w=6u l=1u ng=2        $ servo trim, about 15 to 45 uA
 xcvbp    vdd_mix vbp     vdd_mix vdd_mix sg13_lv_pmos w=100u l=2u ng=10   $ about 2 pF
 
 * ---------------------------------------------------------------------------
@@ -62,9 +82,11 @@ xcvbp    vdd_mix vbp     vdd_mix vdd_mix sg13_lv_pmos w=100u l=2u ng=10   $ abou
 
 * The servo holds the mean of the two rnet tie nodes at vcm. Two
 * transconductors share the integrating node trim. The slow one runs always
-* and crosses over near 20 kHz, well under the 50 kHz pole of the slice gate
-* networks. The fast one adds about 40 times its gm while settle shorts those
-* networks, for a crossover near 1 MHz. Each has its own cascoded mirror,
+* and crosses over well under the 50 kHz pole of the slice gate networks.
+* The fast one adds about 40 times its gm while settle shorts those networks.
+* At 12.5 uA and more the fast loop fell into a 0.5 us limit cycle with the
+* TIAs' common-mode loops at ss_cold, so it runs at 10 uA. Each has its own
+* cascoded mirror,
 * sized so that its input-side drain sits near trim at its own current, which
 * keeps both offsets under 1 mV and alike. A rise of the slice common mode
 * lowers trim, which raises vbp and lowers the slice PMOS current.
@@ -95,8 +117,8 @@ xsla     sdiode  sdiode  vss  vss  sg13_lv_nmos w=4u l=16u ng=1
 xscb     trim    scasc   smid vss  sg13_lv_nmos w=4u l=16u ng=1
 xslb     smid    sdiode  vss  vss  sg13_lv_nmos w=4u l=16u ng=1
 
-* fast transconductor, 20 uA while settle is high
-xptfast  ftail   fref    vdd  vdd  sg13_lv_pmos w=40u l=1u ng=8
+* fast transconductor, 10 uA while settle is high
+xptfast  ftail   fref    vdd  vdd  sg13_lv_pmos w=20u l=1u ng=4
 xfa1     fcasc   vcm        ftail ftail sg13_lv_pmos w=20u l=2u ng=4
 xfa2     fcasc   vcm        ftail ftail sg13_lv_pmos w=20u l=2u ng=4
 xfb1     fout    cm_sense_a ftail ftail sg13_lv_pmos w=20u l=2u ng=4

@@ -45,8 +45,8 @@ xbyp     bias_p  settle  gate_p    vss sg13_lv_nmos w=10u l=1u ng=2    $ 1 kohm 
 * current density of xref_a but at a third of its length, so the tracking is
 * close rather than exact.
 xref_a   nb      nb      vss  vss  sg13_lv_nmos w=3.75u l=0.6u ng=1    $ 36 uA at tt
-xref_b   pb      nb      src  vss  sg13_lv_nmos w=15u l=0.6u ng=4      $ 4 x xref_a
-xrs      src     vss     vss       rppd w=1u l=10.6u                   $ R_S, 2.8 kohm
+xref_b   pb      nb      src  vss  sg13_lv_nmos w=60u l=0.6u ng=16     $ 16 x xref_a, a flatter gm x R over the corners than 4 x
+xrs      src     vss     vss       rppd w=1u l=18u                     $ R_S, 4.75 kohm
 xrefp_a  pb      pb      vdd  vdd  sg13_lv_pmos w=8u l=1u ng=2
 xrefp_b  nb      pb      vdd  vdd  sg13_lv_pmos w=8u l=1u ng=2
 

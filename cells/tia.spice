@@ -77,8 +77,8 @@ xmp_out_n   out_n  cmo    sp_n   sp_n   sg13_lv_pmos w=300u  l=0.5u ng=120 $ as 
 * ---------------------------------------------------------------------------
 xrz_p       xa     zc_p   vss    rppd   w=4u    l=2u                        $ 150 ohm, zero moved into the left half plane
 xrz_n       xb     zc_n   vss    rppd   w=4u    l=2u                        $ as xrz_p
-xcm_p       zc_p   out_p  cap_cmim      w=12.9u l=12.9u                     $ 0.25 pF, loop gain at 24 MHz for the products
-xcm_n       zc_n   out_n  cap_cmim      w=12.9u l=12.9u                     $ as xcm_p
+xcm_p       zc_p   out_p  cap_cmim      w=16.3u l=16.3u                     $ 0.4 pF, loop gain at 24 MHz against the margin with the summing network
+xcm_n       zc_n   out_n  cap_cmim      w=16.3u l=16.3u                     $ as xcm_p
 
 * ---------------------------------------------------------------------------
 * common-mode feedback

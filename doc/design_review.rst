@@ -342,10 +342,11 @@ figures and worked cases by hand.
      - Layout: a capacitance-only extraction cannot see LO-line resistance.
      - minor
      - Every LO line drawn alike, the script prints each line's resistance.
-     - make layout prints 9.553 ohm for each of the eight lines (spread 0.000
-       ohm, limit 0.4 ohm). Their extracted capacitances agree within 0.049 %,
-       row lo_cap_spread_pct of the hr_core configuration, which the layout
-       fault lo_line_load (lo3 drawn 0.1 um wider, 0.83 %) fails.
+     - make layout prints 9.207 ohm for each of the eight lines of the 72 um
+       switches (spread 0.000 ohm, limit 0.4 ohm). Their extracted
+       capacitances agree within 0.075 %, row lo_cap_spread_pct of the hr_core
+       configuration, which the layout fault lo_line_load (lo3 drawn 0.2 um
+       wider, 0.75 %) fails.
    * - V7
      - The first cut's noise note quoted 6.2 dB for a noiseless receiver, while the
        measured G_static/G_conv is 9.3 dB at tt.

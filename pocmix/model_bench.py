@@ -104,7 +104,7 @@ def biased_core(header, cells, vbn, vbp):
                       "vset  settle 0 0",
                       f"* held nodes leave the servo no loop, so it holds a quarter-slice replica at vcm\n"
                       f"xbias ibias settle vcm {vbn} {vbp} replica replica ib_lna ib_i ib_q vdd vdd 0 bias\n"
-                      f"xrepn replica {vbn} 0 0 sg13_lv_nmos w=4u l=0.2u\nxrepp replica {vbp} vdd vdd sg13_lv_pmos w=12u l=0.2u ng=2",
+                      f"xrepn replica {vbn} 0 0 sg13_lv_nmos w=16u l=0.2u ng=4\nxrepp replica {vbp} vdd vdd sg13_lv_pmos w=12u l=0.2u ng=2",
                       f"xsbias rf vbn vbp settle {gates} vdd 0 slice_bias",
                       f"xcore {gates} {los} {nodes} vdd 0 hr_core"])
 

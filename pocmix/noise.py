@@ -39,6 +39,7 @@ RULES = (
     (r"xdut\.xpg\.",                                                "both"),
     (r"rclock$",                                                    "both"),
     (r"xvth\.",                                                     "outside"),
+    (r"xhead\.",                                                    "outside"),
 )
 
 # Bench devices with no path to the outputs may add at most this share.

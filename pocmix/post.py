@@ -62,6 +62,7 @@ def gain(folder, flo, vdd):
         "i_lo_ma": 1e3 * currents["lo"],
     }
     figures["switch_overdrive_v"] = switch_overdrive(table, inside)
+    figures.update(slice_headroom(table, inside, (folder / "run.log").read_text()))
 
     emf = measure.tone_phasor(time, measure.column(table, "emf"), frf, start, stop)
     ranked = noise_figures(folder, abs(in_phase) / abs(emf), abs(in_phase) / abs(rf), figures)
@@ -92,6 +93,20 @@ def noise_figures(folder, conversion_gain, pin_gain, figures):
         + static_over_conv
     figures["static_over_conv_db"] = static_over_conv
     return {"ahead": result["ahead_parts"], "behind": result["behind_parts"]}
+
+
+def slice_headroom(table, inside, log):
+    """Slice NMOS drain headroom over its saturation voltage, held and in the window.
+
+    The deck prints the saturation voltage of a slice NMOS copy at the slices' gate
+    bias with its drain at vcm. The least drain voltage of the three groups in the
+    window takes the clocked swing into account.
+    """
+    vdsat = printed(log, "slice_vdsat_v")
+    least = min(float(np.min(measure.column(table, group)[inside])) for group in ("sa", "sb", "sc"))
+    return {"slice_headroom_v": printed(log, "slice_vds_v") - vdsat,
+            "slice_drain_min_v": least,
+            "slice_headroom_min_v": least - vdsat}
 
 
 def switch_overdrive(table, inside):

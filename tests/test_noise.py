@@ -15,7 +15,7 @@ GAIN = 20.0
 CONVERTED = 2 * GAIN ** 2 * SOURCE
 
 LNA = "n.xdut.xlna.xmn.nsg13_lv_nmos"
-BIAS = "n.xdut.xbias.xpvbn.nsg13_lv_pmos"
+BIAS = "n.xdut.xbias.xncg1.nsg13_lv_nmos"
 TIA = "n.xdut.xtia_q.xmp_in_p.nsg13_lv_pmos"
 
 ROOT = Path(__file__).resolve().parents[1]

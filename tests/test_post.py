@@ -56,6 +56,7 @@ def gain_run(tmp_path, quadrature_sign=1.0, group_peaks=(0.45, 0.40, 0.40)):
         columns[group] = np.where(gate > 0, peak, 0.4)
         columns[node] = np.where(gate > 0, peak + 0.01, 0.4)
     write(tmp_path / "gain.txt", columns)
+    (tmp_path / "run.log").write_text("slice_vdsat_v = 0.13\nslice_vds_v = 0.40\n")
     noise_runs(tmp_path)
 
 
@@ -141,6 +142,22 @@ def test_switch_overdrive_takes_the_worst_group(tmp_path, capsys, peaks, least):
     gain_run(tmp_path, group_peaks=peaks)
     post.gain(tmp_path, FLO, 1.2)
     assert figures(capsys.readouterr().out)["switch_overdrive_v"] == pytest.approx(least, abs=1e-6)
+
+
+def test_slice_headroom_held_and_in_the_window(tmp_path, capsys):
+    gain_run(tmp_path, group_peaks=(0.45, 0.40, 0.40))
+    post.gain(tmp_path, FLO, 1.2)
+    found = figures(capsys.readouterr().out)
+    assert found["slice_headroom_v"] == pytest.approx(0.27, abs=1e-9)
+    assert found["slice_drain_min_v"] == pytest.approx(0.40, abs=1e-9)
+    assert found["slice_headroom_min_v"] == pytest.approx(0.27, abs=1e-9)
+
+
+def test_gain_without_the_slice_saturation_voltage_fails(tmp_path):
+    gain_run(tmp_path)
+    (tmp_path / "run.log").write_text("slice_vds_v = 0.40\n")
+    with pytest.raises(measure.MeasureError, match="printed no slice_vdsat_v"):
+        post.gain(tmp_path, FLO, 1.2)
 
 
 def test_gain_without_waveforms_fails(tmp_path):
