@@ -44,7 +44,7 @@ The pins of the analog macro are listed in the following table.
 ========================  =========  ==================================================================
 Pin                       Direction  Level
 ========================  =========  ==================================================================
-rf_in                     input      LNA self-bias, about 0.52 V at tt; AC-coupled on the board
+rf_in                     input      LNA self-bias, about 0.46 V at tt; AC-coupled on the board
 clk_in                    input      8 f_LO, 0.8 to 2.4 GHz, about 0.6 V peak from 50 ohm, AC-coupled
 lo_rst                    input      active high, CMOS level; holds lo0 on and the clock net low
 settle                    input      active high, CMOS level; bypasses the bias filters at start-up
@@ -93,16 +93,16 @@ clk_in may stop only while lo_rst is high. A stop with lo_rst low leaves the
 ring to recover on the next edges, and at ff_hot several LO lines can then be
 high at once and join baseband nodes through their switches. After a stop of
 1 us the ring is one-hot again within 2 clock cycles at every corner (row
-ring_onehot_cycles, at most 8). settle must stay high for at least 2 us after
-the supplies reach their level. pocmix_ctrl holds it for 512 cycles of its
+ring_onehot_cycles, at most 8). settle must stay high for at least 2.6 us after
+the supplies reach their level (2.556 us at ss_cold, section 7). pocmix_ctrl holds it for 512 cycles of its
 clock, 5.12 us at 100 MHz.
 
 4 Electrical characteristics
 ============================
 
-The figures in the following table come from ``make signoff`` on commit
-89d5b19, which ran ``signoff run`` on the two configurations of the project on
-2026-12-20. Each gives the worst value over the corners tt (1.20 V, 27 C),
+The figures in the following table come from ``.ci/run`` on a clean clone of
+commit 2ec3271, which ran ``signoff run`` on the two configurations of the
+project on 2026-12-21. Each gives the worst value over the corners tt (1.20 V, 27 C),
 ss_cold (1.14 V, -20 C, resistors and capacitors wcs) and ff_hot (1.26 V, 85 C,
 bcs) and the corner where it occurs. The source column says whether a figure
 comes from the model, from a transistor simulation with the drawn core
@@ -113,62 +113,65 @@ marked stretch gates nothing.
 =====================================================  ==============  ==========  ===================  ================
 Characteristic                                         Limit           Worst       At                   Source
 =====================================================  ==============  ==========  ===================  ================
-Conversion gain, RF pin to differential I (dB)         at least 18     23.69       ff_hot, 0.3 GHz LO   extracted core
-Model against transistor gain (dB)                     at most 1       0.59        ss_cold, 0.1 GHz LO  model
-Worst HR3 and HR5, five mismatch seeds (dB)            at least 45     57.67       tt, seed 1           extracted core
-Same, stretch (dB)                                     at least 60     57.67       tt, seed 1           extracted core
-Worst HR3 and HR5, nominal devices (dB)                at least 45     63.19       ss_cold              extracted core
-Median HR3 advantage over a single-stage mixer (dB)    at least 15     29.58       ss_cold              model
-Noise figure, DSB estimate from 50 ohm (dB)            at most 7       6.39        ff_hot, 0.3 GHz LO   extracted core
-In-band IIP3, model (dBm)                              at least -10    -16.27      ss_cold              model
-In-band IIP3, transistor chain, two tones (dBm)        (at least -10)  -12.55      tt                   extracted core
-Model IIP3 against the transistor chain (dB)           (at most 2)     0.53        tt                   model
-Supply power (mW)                                      at most 40      30.50       tt, 0.3 GHz LO       extracted core
-Least phase margin of every loop (deg)                 at least 45     58.85       ss_cold              extracted core
-Start-up, ramp end to 1 % on every bias node (us)      at most 2       1.837       ss_cold              extracted core
-Worst S11 at the RF pin, 0.1 to 0.312 GHz (dB)         (at most -10)   -11.92      ss_cold              extracted core
-Worst S11, 0.05 to 1.5 GHz (dB), stretch               (at most -10)   -4.30       ff_hot               extracted core
+Conversion gain, RF pin to differential I (dB)         at least 18     23.88       ss_cold, 0.3 GHz LO  extracted core
+Model against transistor gain (dB)                     at most 1       0.45        ff_hot, 0.1 GHz LO   model
+Worst HR3 and HR5, five mismatch seeds (dB)            at least 45     55.05       tt, seed 3           extracted core
+Same, stretch (dB)                                     at least 60     55.05       tt, seed 3           extracted core
+Worst HR3 and HR5, nominal devices (dB)                at least 45     71.02       ss_cold              extracted core
+Median HR3 advantage over a single-stage mixer (dB)    at least 15     31.09       ss_cold              model
+Noise figure, DSB estimate from 50 ohm (dB)            at most 7       5.13        ff_hot, 0.3 GHz LO   extracted core
+In-band IIP3, model (dBm)                              at least -10    -15.23      ss_cold              model
+In-band IIP3, transistor chain, two tones (dBm)        (at least -10)  -9.76       ss_cold              extracted core
+Model IIP3 against the transistor chain (dB)           (at most 2)     5.48        ss_cold              model
+Supply power (mW)                                      at most 40      30.93       tt, 0.3 GHz LO       extracted core
+Least phase margin of every loop (deg)                 at least 45     52.06       ff_hot               extracted core
+Start-up, ramp end to 1 % on every bias node (us)      at most 2       2.556       ss_cold              extracted core
+Worst S11 at the RF pin, 0.1 to 0.312 GHz (dB)         (at most -10)   -10.49      ss_cold              extracted core
+Worst S11, 0.05 to 1.5 GHz (dB), stretch               (at most -10)   -3.91       ff_hot               extracted core
 LO one-hot after a 1 us clock stop (cycles)            (at most 8)     2           ss_cold, 3 GHz       schematic
-LO non-overlap gap (ps)                                (5 to 25)       27.82       ss_cold, 2.4 GHz     schematic
-LO edge, 20 to 80 % (ps)                               (at most 40)    30.54       ss_cold, 2.4 GHz     schematic
-LO systematic phase spacing error (ps)                 (at most 0.1)   0.0083      ff_hot, 3 GHz        schematic
-LO line capacitance spread, drawn core (%)             (at most 0.5)   0.049       one extraction       extracted core
+LO non-overlap gap (ps)                                (5 to 25)       26.88       ss_cold, 2.4 GHz     schematic
+LO edge, 20 to 80 % (ps)                               (at most 40)    36.57       ss_cold, 2.4 GHz     schematic
+LO systematic phase spacing error (ps)                 (at most 0.1)   0.026       ff_hot, 3 GHz        schematic
+Slice common mode against vcm (mV)                     (at most 10)    1.96        ff_hot               extracted core
+LO line capacitance spread, drawn core (%)             (at most 0.5)   0.075       one extraction       extracted core
 pocmix_ctrl testbench failures                         at most 0       0           Icarus               logic
 pocmix_ctrl setup slack, slow and fast, 5 % derate     at least 0      6.171 ns    slow                 routed logic
 pocmix_ctrl hold slack, slow and fast, 5 % derate      at least 0      0.215 ns    fast                 routed logic
 pocmix_ctrl route violations                           at most 0       0           detailed route       routed logic
 =====================================================  ==============  ==========  ===================  ================
 
-Three rows are missed and stand on the pending list of the sign-off
-configuration with their reasons: the in-band IIP3 of the model and of the
-transistor chain, and the non-overlap gap at ss_cold and 2.4 GHz (section 9).
+Four rows are missed and stand on the pending list of the sign-off
+configuration with their reasons: the in-band IIP3 of the model and its
+agreement with the transistor chain, the start-up time at ss_cold, and the
+non-overlap gap at ss_cold and 2.4 GHz (section 9). The transistor chain meets
+-10 dBm of in-band IIP3 at every corner (-7.07 dBm at tt, -6.32 dBm at ff_hot).
 The gain and noise figure against LO frequency and corner are given in the
 following table, from the same run.
 
 =========  ========  =========  ==========  ==================  =============
 Corner     LO (GHz)  Gain (dB)  Model (dB)  Noise figure (dB)   Model NF (dB)
 =========  ========  =========  ==========  ==================  =============
-tt         0.1       26.06      25.61       4.38                4.59
-tt         0.3       25.72      25.47       4.64                4.78
-ss_cold    0.1       27.60      27.02       3.26                3.47
-ss_cold    0.3       27.07      26.71       3.54                3.69
-ff_hot     0.1       23.90      23.49       6.15                6.42
-ff_hot     0.3       23.69      23.45       6.39                6.57
+tt         0.1       25.86      25.50       4.38                4.55
+tt         0.3       25.30      25.18       4.84                4.91
+ss_cold    0.1       24.80      24.41       4.27                4.45
+ss_cold    0.3       23.88      23.81       4.92                4.97
+ff_hot     0.1       26.46      26.06       4.78                4.97
+ff_hot     0.3       26.15      25.99       5.13                5.21
 =========  ========  =========  ==========  ==================  =============
 
 .. image:: gain.png
    :alt: conversion gain against LO frequency at three corners, transistors and model
 
 The nominal HR and the five mismatch seeds at 0.3 GHz LO are drawn below. The
-front end passes the 3 LO and 5 LO tones 2 to 6 dB weaker than the reference,
+front end passes the 3 LO and 5 LO tones 3.5 to 8.3 dB weaker than the reference,
 which the hr bench prints, so the mixer alone rejects that much less.
 
 .. image:: hr_seeds.png
    :alt: HR3 and HR5 on I and Q of five seeds at tt and the nominal runs at three corners
 
-The two-tone output spectrum of the iip3 bench at tt is drawn below, with the
-tones at LO + 12 and LO + 18 MHz and their third-order products at 6 and
-24 MHz.
+The two-tone output spectrum of the model bench's chain transient at tt is
+drawn below, with the tones at LO + 12 and LO + 18 MHz and their third-order
+products at 6 and 24 MHz.
 
 .. image:: two_tone.png
    :alt: two-tone output spectrum at tt
@@ -191,12 +194,13 @@ loads of the TIA give most of the behind term.
 
 The estimate was held against transients of the clocked chain with seeded
 white noise (``make noise-check``, 1.5 us records, on commit a9def41 with the
-schematic core). The source case lay 0.16 dB under its prediction, the three
+schematic core of the second release; it was not run on this release's front
+end). The source case lay 0.16 dB under its prediction, the three
 slice-group cases between 1.35 dB under and 0.43 dB over, with a spread of
 0.75 dB, and noise injected on vcm lay 44.7 dB under its held figure on I. The
 check does not run in CI. The model's noise figure, built from the LNA's noise
-factor, the slices' noise current and the TIAs' output noise, lies 0.1 to
-0.3 dB above the estimate at every corner and LO (table of section 4).
+factor, the slices' noise current and the TIAs' output noise, lies 0.05 to
+0.2 dB above the estimate at every corner and LO (table of section 4).
 
 6 Model and the single-stage mixer
 ==================================
@@ -208,8 +212,11 @@ intercept, the switches' conductance, the capacitance of each switch set, the
 non-overlap gap and edge slopes of the LO, the node capacitance, every summing
 resistor and the TIAs' transimpedance, input admittance, noise and intercept
 from block simulations at the corner of each run. Its conversion gain lies
-within 0.59 dB of the transistor chain at every corner and both LOs, and its
-intercept within 0.53 dB of the two-tone figure at tt.
+within 0.45 dB of the transistor chain at every corner and both LOs. Its
+intercept reads 4.7 to 5.5 dB under the two-tone figure of the transistors at
+tt and ss_cold and 2.0 dB under it at ff_hot, because its slice part comes
+from a held deck that the slices in moderate inversion no longer follow
+(section 9).
 
 The single-stage mixer of the comparison has the same switches, phases, node
 capacitors and node loads, and seven units of slice area in three slices
@@ -221,21 +228,21 @@ simulated sensitivities. The following table gives them with the medians of
 ==========================================  ======  ========  ========
 Figure                                      tt      ss_cold   ff_hot
 ==========================================  ======  ========  ========
-Unit slice gm sigma (%)                     0.52    0.56      0.45
-Switch threshold sigma (mV)                 1.71    1.71      1.71
-LO rise edge sigma (ps)                     0.34    0.56      0.22
-LO fall edge sigma (ps)                     0.45    0.67      0.32
-Median HR3, this design (dB)                65.76   62.67     66.62
-Median HR3, single-stage (dB)               33.17   33.08     32.63
-Advantage (dB)                              32.58   29.58     33.99
-Nominal HR, this design (dB)                71.88   74.70     69.82
-Nominal HR3, single-stage (dB)              33.35   33.35     32.78
+Unit slice gm sigma (%)                     0.71    0.88      0.55
+Switch threshold sigma (mV)                 1.28    1.28      1.28
+LO rise edge sigma (ps)                     0.41    0.71      0.28
+LO fall edge sigma (ps)                     0.41    0.63      0.29
+Median HR3, this design (dB)                65.46   63.36     64.97
+Median HR3, single-stage (dB)               30.93   32.27     29.55
+Advantage (dB)                              34.53   31.09     35.42
+Nominal HR, this design (dB)                70.07   73.37     67.13
+Nominal HR3, single-stage (dB)              31.09   32.52     29.65
 ==========================================  ======  ========  ========
 
 .. image:: hr3_draws.png
    :alt: cumulative HR3 of 200 draws of both designs at tt
 
-The single-stage mixer stays near 33 dB with no mismatch at all. Each group's
+The single-stage mixer stays near 30 to 33 dB with no mismatch at all. Each group's
 output admittance (the slices' output resistance, about 2.5 kohm a unit, and
 the capacitance of the slices and of their switch set, 0.34 pF for group A and
 0.37 pF for group B)
@@ -247,9 +254,10 @@ with parameters near those at tt, the single-stage HR3 is 33.1 dB with both
 parts of that admittance, 37.7 and 39.2 dB with one of them, and above 100 dB
 with neither.
 
-The model's nominal HR is 2 to 14 dB above the hr bench's nominal figures for
-the mixer alone (65.3 dB on I at tt, 60.4 dB at ss_cold, 67.7 dB at ff_hot),
-and the cause of that difference has not been found (section 9).
+The model's nominal HR of this design lies from 1.5 dB under to 6.8 dB above
+the hr bench's worst nominal figure for the mixer alone (70.3, 66.6 and
+68.7 dB at tt, ss_cold and ff_hot); in the previous release it lay 2 to 14 dB
+above, and the cause of that difference has not been found (section 9).
 
 7 Start-up and control sequence
 ===============================
@@ -269,8 +277,10 @@ ready rises     E0 + 536           5.36 us
 When enable falls, settle and lo_rst rise and ready falls within 3 cycles. The
 startup bench runs pocmix_ctrl itself in Icarus through ngspice's d_cosim,
 with clk at 100 MHz and clk_in stopped. After the 1 us supply ramp every bias
-node is within 1 % of its final value after 1.242 us at tt, 1.837 us at
-ss_cold and 1.053 us at ff_hot. The self-checking testbench compares the RTL
+node is within 1 % of its final value after 1.501 us at tt, 2.556 us at
+ss_cold and 1.322 us at ff_hot, so the 2 us row is missed at ss_cold (section
+9). settle lasts 512 clk cycles, so ready rises 5.36 us after the ramp at
+100 MHz and 53.6 us at the 10 MHz minimum clock. The self-checking testbench compares the RTL
 with a reference model of the sequence over 172446 checks with random enable
 pulses and resets, and the stock OpenROAD flow routes it at 100 MHz with the
 slack of section 4.
@@ -278,12 +288,12 @@ slack of section 4.
 8 Drawn core
 ============
 
-hr_core measures 336 x 217.5 um (0.0731 mm2), of which the 32 capacitor units
+hr_core measures 336 x 216 um (0.0726 mm2), of which the 32 capacitor units
 take 0.053 mm2. Each node capacitor is four 2.5 pF units in a common-centroid
 array. The slices stand in the order A B C B C B A with a dummy at each end.
 Every LO line runs straight on one Metal3 track past its three switches, with
-the same width, length and via count. The eight lines measure 9.553 ohm each
-from their geometry and their extracted capacitances agree within 0.049 %. The
+the same width, length and via count. The eight lines measure 9.207 ohm each
+from their geometry and their extracted capacitances agree within 0.075 %. The
 core is clean in the kit's DRC and matches its schematic in LVS.
 
 .. image:: hr_core.png
@@ -294,21 +304,24 @@ core is clean in the kit's DRC and matches its schematic in LVS.
 
 The items below are not met or not shown.
 
-* The in-band IIP3 misses -10 dBm: -12.55 dBm on the transistor chain at tt and
-  -11.65 to -16.27 dBm from the model over the corners. The slices with their
-  switches and nodes set it, and seventeen recorded runs on the chain found no
-  change that reaches -10 dBm.
-* The LO non-overlap gap reaches 27.82 ps at ss_cold and 2.4 GHz against
+* The model's in-band IIP3 misses -10 dBm at ss_cold (-15.23 dBm) and tt
+  (-11.73 dBm), and lies 2.0 to 5.5 dB under the transistor chain, which meets
+  -10 dBm at every corner (-9.76 dBm at ss_cold, 0.24 dB to spare).
+* Start-up takes 2.556 us at ss_cold against 2 us. The slice common-mode
+  servo's fast path runs slower than the 2 us needs, because faster it fell
+  into a limit cycle with the TIAs' common-mode loops.
+* The conversion gain reads 25.3 to 26.5 dB at tt and ff_hot, above the plan's
+  25 dB, although flatter than in the previous release.
+* The LO non-overlap gap reaches 26.88 ps at ss_cold and 2.4 GHz against
   25 ps, after three recorded trims.
 * The five-seed HR misses the 60 dB stretch row. The random LO edge skew that
-  the model derives from the kit is 0.22 to 0.67 ps over the corners, above the
+  the model derives from the kit is 0.28 to 0.71 ps over the corners, above the
   plan's 0.15 ps. Its sensitivity run offsets six devices per edge and not the
   flip-flop's inner stages, so it is a lower bound.
 * The model's nominal HR lies above the transistor chain's mixer figure, so its
   two-stage median may read high. It is held to the transistors on gain and
   intercept only.
-* The noise figure is an estimate from .noise with one phase held. The
-  transistor IIP3 is simulated at tt only. The blocks other than hr_core are
+* The noise figure is an estimate from .noise with one phase held. The blocks other than hr_core are
   simulated from their schematics with estimated wire loads. Crossed corners
   were run once per block outside CI, on an earlier netlist.
-* Wide-band S11 (0.05 to 1.5 GHz) reaches -4.3 dB, a stretch row.
+* Wide-band S11 (0.05 to 1.5 GHz) reaches -3.9 dB, a stretch row.

@@ -429,16 +429,20 @@ A finding whose fix is not built yet says so.
        alone.
      - serious
      - The model bench's chain transient at 0.3 GHz LO is the two-tone
-       transient at every corner. The front end is not yet redesigned.
-     - Rows iip3_transistor_dbm and model_iip3_agreement_db at every corner
-       (both pending); failure note on the intercept agreement.
+       transient at every corner, and the front end is redesigned in three
+       recorded attempts (failure notes on iip3 attempts 1 to 3).
+     - Row iip3_transistor_dbm at every corner (met); rows iip3_dbm and
+       model_iip3_agreement_db (pending, the model's slice part); README
+       section 4.3.
    * - T2
      - Held operating point: slice NMOS 0.18 V above its saturation voltage,
        switch R_on 67 ohm at ss_cold.
      - serious
-     - Slices in moderate inversion with 0.25 V of headroom, R_on at most
-       45 ohm at ss_cold, flat gain. Not built yet.
-     - Not covered yet.
+     - Slice NMOS four times wider on a constant-gm bias, 72 um switches
+       with phase_gen's last stage 1.75 times wider, the LNA and the slices
+       on beta multipliers at K = 16.
+     - gain bench prints slice_headroom_v and switch_overdrive_v at every
+       corner; README section 4.3 gives R_on and the gain over the corners.
    * - T3
      - vdd_mix 30 mV off vdd_bb moves the slice outputs to 0.28 or 0.55 V, and
        the replica's own mismatch is worth about 130 uA.
@@ -460,9 +464,13 @@ A finding whose fix is not built yet says so.
        CMFB reference 19 mV from triode at ff_hot.
      - minor
      - The bias tail went with the servo redesign, and every biased device of
-       the new servo is saturated at the three corners. The TIA comments are
-       not yet mended.
-     - bias_block and loop benches for the servo; TIA not covered yet.
+       the servo and of the constant-gm reference is saturated at the three
+       corners. The TIA's output stage comment gives its spread over the
+       corners, its CMFB tail is 16 uA, which puts the reference device
+       0.14 V above saturation at ff_hot, and the lower halves of its
+       self-cascoded composites say that they run in triode.
+     - Operating points read at the three corners with the held chain;
+       tia_block prints output_stage_ma.
    * - T12
      - .ci/run took 331.7 minutes of user CPU and 68.8 minutes on 8 cores.
      - serious
@@ -491,12 +499,14 @@ A finding whose fix is not built yet says so.
        common-mode loop through the 50 kHz gate pole.
      - serious
      - The model bench prints the gate voltage at the tone spacing and its
-       share of the products (under 1 % at every corner); the loop bench runs
-       the new loop with settle high and low.
+       share of the products; the loop bench runs the new loop with settle
+       high and low. With the slices in moderate inversion the share
+       estimate no longer stays small (README section 4.3).
      - model bench at 0.3 GHz LO; loop bench.
    * - U5
      - ff_hot noise with node resistance at 100 ohm, LNA power.
      - serious
-     - Node resistance 150 to 200 ohm and the power split, in the front-end
-       redesign. Not built yet.
-     - Not covered yet.
+     - Node resistance stays at 200 ohm; the gain reads 26.1 dB at ff_hot
+       and 0.3 GHz LO, the noise figure 5.13 dB there, and the LNA draws
+       13.7 mW at tt.
+     - gain bench nf_db and power_mw; README section 1.

@@ -18,44 +18,44 @@ hr_core, the part of the chain that sets the harmonic rejection, is drawn (secti
 
 ## 1 Results
 
-The table below gives the figures of `.ci/run` on a clean clone of commit fa868ce on 2026-12-21, whose `make check` ran pytest, `signoff run signoff/hr_core.toml` (SIGNOFF PASS) and `signoff run signoff/pocmix.toml` (SIGNOFF OPEN, every failure on the pending list). Every figure of the analog blocks is from a transistor simulation or from the model, as the last column says. hr_core is its extraction in every bench that contains it (gain, hr, loop, match, supply, startup and the model's decks), and the other blocks are their schematics, which signoff reports as "on the schematic". The ring and tia_block benches hold phase_gen and one TIA alone, on their schematics. Where a row runs at several corners or frequencies, the worst figure is given with the range of all of them. The datasheet, `doc/datasheet.rst`, gives the figures of the previous release's sign-off run with the conditions and curves, and is not yet redrawn from this run.
+The table below gives the figures of `.ci/run` on a clean clone of commit 2ec3271 on 2026-12-21, whose `make check` ran pytest, `signoff run signoff/hr_core.toml` (SIGNOFF PASS) and `signoff run signoff/pocmix.toml` (SIGNOFF OPEN, every failure on the pending list). Every figure of the analog blocks is from a transistor simulation or from the model, as the last column says. hr_core is its extraction in every bench that contains it (gain, hr, loop, match, supply, startup and the model's decks), and the other blocks are their schematics, which signoff reports as "on the schematic". The ring and tia_block benches hold phase_gen and one TIA alone, on their schematics. Where a row runs at several corners or frequencies, the worst figure is given with the range of all of them. The datasheet, `doc/datasheet.rst`, gives the figures of the same run with the conditions and curves.
 
 | Row | Limit | Worst | Unit | At | Status |
 |---|---|---|---|---|---|
-| Conversion gain, RF pin to differential I, tone at LO + LO/25 | at least 18 | 23.647 (23.647 to 27.602) | dB | ff_hot 0.3 GHz LO | met, extracted core |
-| Worst of HR3 and HR5 at 0.3 GHz LO, five mismatch seeds, extracted core | at least 45 | 57.422 (57.422 to 62.884) | dB | tt 0.3 GHz LO, seed 1 | met, extracted core |
-| Worst of HR3 and HR5 at 0.3 GHz LO, five mismatch seeds, stretch | at least 60 | 57.422 (57.422 to 62.884) | dB | tt 0.3 GHz LO, seed 1 | missed, extracted core (stretch) |
-| Worst of HR3 and HR5 at 0.3 GHz LO, nominal devices | at least 45 | 67.603 | dB | tt 0.3 GHz LO | met, extracted core |
-| Worst of HR3 and HR5 at 0.3 GHz LO, nominal devices, every corner | at least 45 | 63.507 (63.507 to 70.705) | dB | ss_cold 0.3 GHz LO | met, extracted core |
-| Noise figure from 50 ohm, DSB estimate from .noise with one phase held (section 4.1) | at most 7 | 6.410 (3.264 to 6.410) | dB | ff_hot 0.3 GHz LO | met, extracted core |
-| Supply power at 0.3 GHz LO | at most 40 | 30.317 | mW | tt 0.3 GHz LO | met, extracted core |
-| In-band IIP3 at 0.3 GHz LO, model | at least -10 | -16.322 (-16.322 to -11.677) | dBm | ss_cold 0.3 GHz LO | missed, model |
-| Median HR3 over 200 draws, two-stage less single-stage of equal unit area, model | at least 15 | 29.590 (29.590 to 33.990) | dB | ss_cold 0.3 GHz LO | met, model |
-| Model against transistor conversion gain, magnitude of the difference | at most 1 | 0.589 (0.182 to 0.589) | dB | ss_cold 0.1 GHz LO | met, model and extracted core |
-| Least phase margin of every feedback loop, with its real loads | at least 45 | 57.98 (57.98 to 60.83) | deg | ss_cold | met, extracted core |
-| Supply ramp end to every bias node within 1% of its final value | at most 2 | 1.823 (1.296 to 1.823) | us | ss_cold | met, extracted core, pocmix_ctrl in Icarus |
+| Conversion gain, RF pin to differential I, tone at LO + LO/25 | at least 18 | 23.878 (23.878 to 26.463) | dB | ss_cold 0.3 GHz LO | met, extracted core |
+| Worst of HR3 and HR5 at 0.3 GHz LO, five mismatch seeds, extracted core | at least 45 | 55.050 (55.050 to 66.507) | dB | tt 0.3 GHz LO, seed 3 | met, extracted core |
+| Worst of HR3 and HR5 at 0.3 GHz LO, five mismatch seeds, stretch | at least 60 | 55.050 (55.050 to 66.507) | dB | tt 0.3 GHz LO, seed 3 | missed, extracted core (stretch) |
+| Worst of HR3 and HR5 at 0.3 GHz LO, nominal devices | at least 45 | 74.187 | dB | tt 0.3 GHz LO | met, extracted core |
+| Worst of HR3 and HR5 at 0.3 GHz LO, nominal devices, every corner | at least 45 | 71.019 (71.019 to 74.187) | dB | ss_cold 0.3 GHz LO | met, extracted core |
+| Noise figure from 50 ohm, DSB estimate from .noise with one phase held (section 4.1) | at most 7 | 5.127 (4.270 to 5.127) | dB | ff_hot 0.3 GHz LO | met, extracted core |
+| Supply power at 0.3 GHz LO | at most 40 | 30.928 | mW | tt 0.3 GHz LO | met, extracted core |
+| In-band IIP3 at 0.3 GHz LO, model | at least -10 | -15.234 (-15.234 to -8.336) | dBm | ss_cold 0.3 GHz LO | missed, model |
+| Median HR3 over 200 draws, two-stage less single-stage of equal unit area, model | at least 15 | 31.091 (31.091 to 35.415) | dB | ss_cold 0.3 GHz LO | met, model |
+| Model against transistor conversion gain, magnitude of the difference | at most 1 | 0.4541 (0.06403 to 0.4541) | dB | ff_hot 0.1 GHz LO | met, model and extracted core |
+| Least phase margin of every feedback loop, with its real loads | at least 45 | 52.060 (52.060 to 52.390) | deg | ff_hot | met, extracted core |
+| Supply ramp end to every bias node within 1% of its final value | at most 2 | 2.556 (1.322 to 2.556) | us | ss_cold | missed, extracted core, pocmix_ctrl in Icarus |
 | Self-checking and reset benches of the control logic, failed checks | at most 0 | 0 |  | Icarus | met, RTL |
 | Worst setup slack of the routed control logic, slow and fast, 5% derate | at least 0 | 6.171 | ns | slow | met, routed logic |
-| Worst hold slack of the routed control logic, slow and fast, 5% derate | at least 0 | 0.215 | ns | fast | met, routed logic |
+| Worst hold slack of the routed control logic, slow and fast, 5% derate | at least 0 | 0.2146 | ns | fast | met, routed logic |
 | Violations left by the router in the control logic | at most 0 | 0 |  | detailed route | met, routed logic |
-| In-band IIP3 of the transistor chain at 0.3 GHz LO, two-tone transient, worse of both products | at least -10 | -19.209 (-19.209 to -9.131) | dBm | ss_cold 0.3 GHz LO | missed, extracted core |
-| Model IIP3 against the transistor chain's two-tone figure at -40 dBm | at most 2 | 2.886 (0.346 to 2.886) | dB | ss_cold 0.3 GHz LO | missed, model and extracted core |
-| Median HR3 advantage over 200 draws from the block fit alone, the short bench of the model's fault | at least 15 | 32.584 | dB | tt 0.3 GHz LO | met, model |
-| Worst S11 at the RF pin, 0.1 to 0.312 GHz | at most -10 | -11.921 (-12.326 to -11.921) | dB | ss_cold | met, extracted core |
-| Worst S11 at the RF pin, 0.05 to 1.5 GHz, the plan's LNA budget | at most -10 | -4.300 (-4.457 to -4.300) | dB | ff_hot | missed, extracted core (stretch) |
+| In-band IIP3 of the transistor chain at 0.3 GHz LO, two-tone transient, worse of both products | at least -10 | -9.758 (-9.758 to -6.318) | dBm | ss_cold 0.3 GHz LO | met, extracted core |
+| Model IIP3 against the transistor chain's two-tone figure at -40 dBm | at most 2 | 5.476 (2.018 to 5.476) | dB | ss_cold 0.3 GHz LO | missed, model and extracted core |
+| Median HR3 advantage over 200 draws from the block fit alone, the short bench of the model's fault | at least 15 | 34.530 | dB | tt 0.3 GHz LO | met, model |
+| Worst S11 at the RF pin, 0.1 to 0.312 GHz | at most -10 | -10.491 (-11.653 to -10.491) | dB | ss_cold | met, extracted core |
+| Worst S11 at the RF pin, 0.05 to 1.5 GHz, the plan's LNA budget | at most -10 | -3.906 (-4.205 to -3.906) | dB | ff_hot | missed, extracted core (stretch) |
 | Clock cycles to one-hot after a 1 us clock stop | at most 8 | 2 (0 to 2) |  | ss_cold 3 GHz clock | met, schematic |
-| Least non-overlap gap between adjacent phases | at least 5, at most 25 | 27.82 (6.21 to 27.82) | ps | ss_cold 2.4 GHz clock | missed, schematic |
-| Slowest 20 to 80 % edge at the switch gates | at most 40 | 30.536 (21.087 to 30.536) | ps | ss_cold 2.4 GHz clock | met, schematic |
-| Largest systematic deviation of the phase spacing | at most 0.1 | 0.0083 (0.0017 to 0.0083) | ps | ff_hot 3 GHz clock | met, schematic |
-| Least phase margin of one TIA in its block testbench | at least 45 | 63.40 (63.40 to 68.35) | deg | ff_hot | met, schematic |
-| Slice output common mode against vcm, vdd_mix 60 mV above and below vdd_bb | at most 10 | 3.258 (0.141 to 3.258) | mV | ff_hot | met, extracted core |
+| Least non-overlap gap between adjacent phases | at least 5, at most 25 | 26.880 (5.890 to 26.880) | ps | ss_cold 2.4 GHz clock | missed, schematic |
+| Slowest 20 to 80 % edge at the switch gates | at most 40 | 36.569 (24.905 to 36.569) | ps | ss_cold 2.4 GHz clock | met, schematic |
+| Largest systematic deviation of the phase spacing | at most 0.1 | 0.02583 (0.001667 to 0.02583) | ps | ff_hot 3 GHz clock | met, schematic |
+| Least phase margin of one TIA in its block testbench | at least 45 | 60.638 (60.638 to 62.375) | deg | ff_hot | met, schematic |
+| Slice output common mode against vcm, vdd_mix 60 mV above and below vdd_bb | at most 10 | 1.965 (0.04378 to 1.965) | mV | ff_hot | met, extracted core |
 | Phase 0 held at the supply bench's operating points | at least 1 | 1 |  | every corner | met, extracted core |
 | TIA returns to its operating point from outputs at vdd | at least 1 | 1 |  | every corner | met, schematic |
-| Largest deviation of the eight LO lines' extracted capacitance from their mean (hr_core) | at most 0.5 | 0.0492 | % | one extraction | met, extracted core |
+| Largest deviation of the eight LO lines' extracted capacitance from their mean (hr_core) | at most 0.5 | 0.075 | % | one extraction | met, extracted core |
 
-The noise figure is an estimate from .noise with phase 0 held, because ngspice has no periodic noise analysis (section 4.1), and its check with seeded noise passed (section 4.2). Four rows are missed: the in-band IIP3 of the model and of the transistor chain, now judged at every corner, where ss_cold gives -16.3 and -19.2 dBm (section 4.3), the model's agreement with the transistor intercept at ss_cold and ff_hot (section 8), and the non-overlap gap at ss_cold and 2.4 GHz, with three recorded attempts. The stretch row of the five seeds is missed too. The drawn core measures 0.0731 mm2 (section 5). Every planted fault was caught: tia_miller_cap (row tia_pm_deg, 44.52 to 44.61 deg at the three corners), rnet_unit_node (row hr3_advantage_blocks_db, 11.38 dB), lo_line_load in the hr_core configuration and ctrl_settle_count (172 failures).
+The noise figure is an estimate from .noise with phase 0 held, because ngspice has no periodic noise analysis (section 4.1), and its check with seeded noise passed on an earlier netlist (section 4.2). Four rows are missed, each on the pending list: the in-band IIP3 of the model, which reads -15.2 dBm at ss_cold while the transistor chain meets -10 dBm at every corner (-9.76 dBm at ss_cold, section 4.3), the model's agreement with the transistor intercept (section 8), the start-up time at ss_cold (2.556 us, section 4.7) and the non-overlap gap at ss_cold and 2.4 GHz, with three recorded attempts. The stretch rows of the five seeds and of the wide-band S11 are missed too. The conversion gain spans 23.9 to 26.5 dB over the corners and both LOs, flatter than before but above the plan's 25 dB at tt and ff_hot (section 4.3). The drawn core measures 0.0726 mm2 (section 5). Every planted fault was caught: tia_miller_cap (row tia_pm_deg, 28.1 to 37.1 deg at the three corners), rnet_unit_node (row hr3_advantage_blocks_db, 11.47 dB), lo_line_load in the hr_core configuration (0.75 %) and ctrl_settle_count (172 failures).
 
-The rows still open, with their reasons, are in `signoff/pending`, which CI prints after every run. The run took 27.3 minutes on eight cores and 168.8 minutes of user CPU (section 4.6).
+The rows still open, with their reasons, are in `signoff/pending`, which CI prints after every run. The run took 31.6 minutes on eight cores and 187.7 minutes of user CPU (section 4.6).
 
 ## 2 Pins
 
@@ -63,7 +63,7 @@ The pins of the analog macro are listed in the following table.
 
 | Pin | Direction | Level |
 |---|---|---|
-| rf_in | input | LNA self-bias, about 0.52 V at tt, AC-coupled on the board (2.2 nF in every testbench) |
+| rf_in | input | LNA self-bias, about 0.46 V at tt (0.41 to 0.51 V over the corners), AC-coupled on the board (2.2 nF in every testbench) |
 | clk_in | input | 0.8 to 2.4 GHz at 8 f_LO, about 0.6 V peak from 50 ohm, AC-coupled inside phase_gen |
 | lo_rst | input | active high, CMOS level; while high, lo0 is held on and the clock net is held low |
 | settle | input | active high, CMOS level. While high it shorts the bias resistors of the slice gates, the LNA and the TIA tails, and its fall reaches them through a slow-release buffer (about 2 us) |
@@ -85,7 +85,7 @@ On a new machine, with the IHP SG13G2 PDK under `PDK_ROOT`, ngspice 45 and the `
 make chain
 ```
 
-which prints the conversion gain, noise estimate, power and block currents at both LO ends and the harmonic rejection at 0.3 GHz LO, as three runs that took 6.7, 10.4 and 9.3 minutes of one core each in the sign-off run of section 1. The tests and the sign-off run with
+which prints the conversion gain, noise estimate, power and block currents at both LO ends and the harmonic rejection at 0.3 GHz LO, as three runs that took 5.3, 4.6 and 6.2 minutes of one core each in the sign-off run of section 1. The tests and the sign-off run with
 
 ```
 make check
@@ -101,18 +101,18 @@ Each whole-chain bench includes `benches/chain.spice`, which feeds the RF throug
 
 | Bench | Kind | What it prints | Minutes at tt |
 |---|---|---|---|
-| gain | deck, .noise and .ac with phase 0 held, then a transient at LO + LO/25 | gain_db on I, Q gain, I/Q phase, power_mw, each supply current, least switch overdrive, nf_db and its parts (section 4.1) | 4.0 at 0.3 GHz LO, 4.7 at 0.1 GHz LO |
-| hr | deck, .ac with phase 0 held, then a transient with tones at LO + 18, 3 LO + 24 and 5 LO + 30 MHz | hr3 and hr5 on I and Q, hr_worst_db, the front end's roll-off at 3 LO and 5 LO and HR with it taken out, the baseband response at the three bins | 5.2 to 5.4 a run, eight runs |
-| loop | command, Tian's two injections at a cut inside each loop | phase margin and crossover of every loop, loaded and unloaded, the slice common-mode loop loaded with settle low and high (section 4.7), pm_worst_deg | 4.4 |
-| ring | deck, phase_gen alone with a 1 us clock stop | onehot_cycles, gap_ps, edge_ps, skew_ps, phase_gen current | 3.6 at 2.4 GHz, 3.2 at 3 GHz |
+| gain | deck, .noise and .ac with phase 0 held, then a transient at LO + LO/25 | gain_db on I, Q gain, I/Q phase, power_mw, each supply current, least switch overdrive, the slice NMOS headroom over its saturation voltage held and in the window (section 4.3), nf_db and its parts (section 4.1) | 4.6 at 0.3 GHz LO, 5.3 at 0.1 GHz LO |
+| hr | deck, .ac with phase 0 held, then a transient with tones at LO + 18, 3 LO + 24 and 5 LO + 30 MHz | hr3 and hr5 on I and Q, hr_worst_db, the front end's roll-off at 3 LO and 5 LO and HR with it taken out, the baseband response at the three bins | 6.1 to 6.6 a run, eight runs |
+| loop | command, Tian's two injections at a cut inside each loop | phase margin and crossover of every loop, loaded and unloaded, the slice common-mode loop loaded with settle low and high (section 4.7), pm_worst_deg | 3.3 |
+| ring | deck, phase_gen alone with a 1 us clock stop | onehot_cycles, gap_ps, edge_ps, skew_ps, phase_gen current | 3.8 at 2.4 GHz, 3.4 at 3 GHz |
 | match | deck, .ac with phase 0 held | worst S11 in band and to 1.5 GHz | 0.1 |
 | supply | deck, held operating point with vdd_mix 60 mV above and below vdd_bb (section 4.7) | cm_error_mv, each case's group errors from vcm, vbp and slice current, least switch overdrive, phase0_held | 0.2 |
-| tia_block | deck, one TIA with its equivalent source and rated load, then both TIAs behind the summing network with the switches open and two tones into nodes 0 and 4 | open-loop gain, bandwidth, margins and their least (pm_worst_deg), latch recovery from outputs at vdd, output-stage current, the TIA's own noise referred to its input, the two-tone intercept referred to the RF pin (tia_iip3_rf_dbm) with both products | under 0.1 (0.2 with the two-tone run, by hand) |
-| startup | command, 1 us ramp of every supply and ibias, pocmix_ctrl in Icarus releasing settle 5.155 us after it, clock stopped, a second run from outputs at vdd | settle_us, the settling, final value and operating point of each bias node, the slice common mode and the servo node | 1.7 for both transients |
-| model | command, block simulations, the model fitted to them and one clocked transient of the chain, at 0.3 GHz LO the two-tone transient (section 8) | gain_error_db, and at 0.3 GHz LO iip3_dbm, hr3_advantage_db, the transistor intercept on both products, at the LNA output and at the nodes, iip3_error_db, the slice gate voltage at the tone spacing and its share, with the model's noise figure, the medians and sigmas | 5.1 at 0.1 GHz LO, 10.6 at 0.3 GHz LO |
-| model_draws | command, the blocks that the HR draws need and the 200 draws, no chain transient (section 8) | the medians and hr3_advantage_db | 3.7 |
+| tia_block | deck, one TIA with its equivalent source and rated load, then both TIAs behind the summing network with the switches open and two tones into nodes 0 and 4 | open-loop gain, bandwidth, margins and their least (pm_worst_deg), latch recovery from outputs at vdd, output-stage current, the TIA's own noise referred to its input, the two-tone intercept referred to the RF pin (tia_iip3_rf_dbm) with both products | 0.3 |
+| startup | command, 1 us ramp of every supply and ibias, pocmix_ctrl in Icarus releasing settle 5.155 us after it, clock stopped, a second run from outputs at vdd | settle_us, the settling, final value and operating point of each bias node, the slice common mode and the servo node | 1.6 for both transients |
+| model | command, block simulations, the model fitted to them and one clocked transient of the chain, at 0.3 GHz LO the two-tone transient (section 8) | gain_error_db, and at 0.3 GHz LO iip3_dbm, hr3_advantage_db, the transistor intercept on both products, at the LNA output and at the nodes, iip3_error_db, the slice gate voltage at the tone spacing and its share, with the model's noise figure, the medians and sigmas | 4.9 at 0.1 GHz LO, 11.4 at 0.3 GHz LO |
+| model_draws | command, the blocks that the HR draws need and the 200 draws, no chain transient (section 8) | the medians and hr3_advantage_db | 3.6 |
 | ctrl_bench | command, the Icarus testbench of pocmix_ctrl (section 7.3) | failures | 0.1 |
-| ctrl_flow | command, the stock OpenROAD flow on pocmix_ctrl (section 7.4) | setup_slack_ns, hold_slack_ns, route_violations | 3.0 |
+| ctrl_flow | command, the stock OpenROAD flow on pocmix_ctrl (section 7.4) | setup_slack_ns, hold_slack_ns, route_violations | 2.9 |
 
 The two-tone deck `benches/iip3.sp` runs outside the sign-off run with `make iip3` (section 4.3). The block benches `lna_block` and `bias_block` run by hand with `make block DECK=lna_block`, and `make crossed` runs every block bench at the crossed corners (section 4.5).
 
@@ -181,25 +181,33 @@ Every case lies within 1 dB above its prediction, as the check requires, and wit
 
 ### 4.3 Linearity
 
-The in-band intercept of the transistor chain is read from the model bench's chain transient at 0.3 GHz LO (section 8). Two tones of -40 dBm available each at LO + 12 and LO + 18 MHz give third-order products at 6 and 24 MHz, which are read on a 6 MHz grid in the last 167 ns of the record. The intercept is read on the outputs, on the LNA output at the RF and on the I sum of the capacitor nodes (5:7:5 weights on nodes 7, 0, 1 less nodes 3, 4, 5). The worse product on the outputs is judged by row iip3_transistor_dbm at every corner, so one transient a corner serves this row and the model's agreement. The table gives the figures of `signoff sim signoff/pocmix.toml model --corner C --at flo=300e6 --samples 0` on commit e365a18, with the extracted core.
+The in-band intercept of the transistor chain is read from the model bench's chain transient at 0.3 GHz LO (section 8). Two tones of -40 dBm available each at LO + 12 and LO + 18 MHz give third-order products at 6 and 24 MHz, which are read on a 6 MHz grid in the last 167 ns of the record. The intercept is read on the outputs, on the LNA output at the RF and on the I sum of the capacitor nodes (5:7:5 weights on nodes 7, 0, 1 less nodes 3, 4, 5). The worse product on the outputs is judged by row iip3_transistor_dbm at every corner, so one transient a corner serves this row and the model's agreement.
 
-| Figure | Read on | tt | ss_cold | ff_hot |
+In the third release the slice drains followed the RF current through the switch and the node, and at ss_cold they swung from 0.18 to 0.66 V at -40 dBm against a saturation voltage of 0.20 V. The front end of this release keeps that swing away from the NMOS saturation voltage and the gain flat:
+
+- The slice NMOS is four times wider (64 um in 16 fingers) and runs in moderate inversion at 0.24 mA at ss_cold, 0.36 mA at tt and 0.54 mA at ff_hot. Its saturation voltage is 0.12 V at ss_cold, and the gain bench prints its headroom over it, slice_headroom_v (0.265 V at ss_cold, 0.257 V at tt, 0.247 V at ff_hot), and the least drain voltage of the three groups in the window less that voltage, slice_headroom_min_v (0.18 to 0.20 V).
+- The slice NMOS bias comes from a beta multiplier with an rppd resistor (K = 16), and the LNA's current from one of its own, so each stage's gm follows 1/R of the kit's rppd like R_F and R_L.
+- The switches are 72 um wide (16 fingers), with 38.5 ohm of R_on at ss_cold in the model bench's switch deck (24.0 ohm at tt), against 67.9 ohm with the 40 um switches. phase_gen's last stage is 1.75 times wider for the load (section 5 and the failure note on the switch load).
+- The LNA is NMOS-heavy (NMOS 1200 um, PMOS 600 um) on its own constant-gm bias, and the TIAs have a wider output stage and a 0.4 pF Miller capacitor.
+
+The following table gives the intercept by part, in dBm, before and after, with the conversion gain of the same transient. "Before" is the third release: the model bench by hand on commit e365a18 at tt, and the clean-clone run of commit fa868ce at ss_cold. "After" is the clean-clone run of section 1, on commit 2ec3271. The TIA's part is the model's cascade figure for the TIAs, referred to the RF pin.
+
+| Part | tt before | tt after | ss_cold before | ss_cold after |
 |---|---|---|---|---|
-| iip3_transistor_lower_dbm | outputs, 6 MHz | -10.65 | -18.98 | -5.59 |
-| iip3_transistor_upper_dbm | outputs, 24 MHz | -12.55 | -18.99 | -9.14 |
-| iip3_transistor_dbm | outputs, worse product | -12.55 | -18.99 | -9.14 |
-| iip3_transistor_nodes_dbm | capacitor nodes, I sum, worse product | -11.92 | -19.09 | -7.68 |
-| iip3_transistor_lna_dbm | LNA output, LO + 6 and LO + 24 MHz, worse product | -0.37 | -6.66 | +0.14 |
-| gate_n_spacing_mv | NMOS gate of one slice at 6 MHz, peak | 0.059 | 0.095 | 0.023 |
-| gate_p_spacing_mv | PMOS gate of one slice at 6 MHz, peak | 0.049 | 0.081 | 0.015 |
-| gate_share_lower_pct | share of the 6 MHz product at the nodes made through the gates | 0.83 | 0.38 | 0.97 |
-| gate_share_upper_pct | share of the 24 MHz product at the nodes made through the gates | 0.75 | 0.37 | 0.88 |
+| Outputs, lower product (6 MHz) | -10.65 | -1.96 | -19.21 | -6.58 |
+| Outputs, upper product (24 MHz) | -12.55 | -7.07 | -19.17 | -9.76 |
+| Capacitor nodes, worse product | -11.92 | -6.29 | -19.27 | -8.58 |
+| LNA output, worse product | -0.37 | -0.02 | -6.82 | -0.96 |
+| TIAs, model | not read | +7.30 | -1.85 | +8.18 |
+| Conversion gain of the transient (dB) | not read | 25.30 | 26.90 | 23.87 |
 
-In the run of section 1, on commit fa868ce with the slice common-mode servo of section 4.7 and the chain setting of section 5, iip3_transistor_dbm read -12.76, -19.21 and -9.13 dBm at tt, ss_cold and ff_hot. Row iip3_transistor_dbm (at least -10 dBm) is met at ff_hot only. At ss_cold both products and the capacitor nodes lie near -19 dBm, so the slices with their switches and nodes set the figure there, as they do at tt.
+At ff_hot, iip3_transistor_dbm reads -6.32 dBm on the upper product (-5.04 on the lower), so row iip3_transistor_dbm (at least -10 dBm) is met at every corner, at ss_cold with 0.24 dB to spare. The plan's -8 dBm at tt is met. The capacitor nodes still set the upper product at ss_cold, and the TIAs lose about 1.2 dB between the nodes and the outputs there. The three structural attempts behind these figures, with the runs on the way, are the failure notes on iip3 attempts 1 to 3: the moderate-inversion slices on the constant-gm bias and the wider switches (attempt 1, kept), a slice PMOS in moderate inversion (attempt 2, not kept, because the upper product fell by 2.2 dB), and the LNA and TIA for the upper product (attempt 3, kept). Two runs by hand on attempt 1 showed that neither the LNA's own products nor the node swing set the upper product at ss_cold: with an ideal LNA of the same gain it stayed at -10.2 dBm, and with the node resistance at 150 ohm as well at -10.8 dBm.
 
-The gate share estimates how much of each product the tones' second-order product at their spacing makes on its way through the slice gates. The slice deck's 10 mV steps of vbn and vbp give the relative change of a slice's gm per volt at each gate (+2.16 and -2.11 per volt at tt, NMOS and PMOS). A gate voltage at the spacing modulates gm, so each tone gets sidebands on the product frequencies at half the depth of that modulation, and the share is that sideband against the product-to-tone ratio on the I sum of the nodes. The estimate assumes that gm follows the gate voltage quasi-statically at 6 MHz, that every slice sees the gate voltage of slice a1 (gn1, gp1), and that the path from the slice outputs to the I sum passes a product and its tone alike. It leaves out any current at the spacing that reaches the slice drains. The NMOS and PMOS slopes are nearly equal and opposite and both gates follow the LNA output, so the complementary slice cancels most of this path, and the share stays under 1 % at every corner. With the two paths added in magnitude, as if they did not cancel, it would stay under 9 %, which moves an intercept by less than 0.4 dB.
+The conversion gain spans 23.9 to 26.5 dB over the corners and both LOs against 23.7 to 27.6 dB in the third release (gain bench, section 1), and it now rises from ss_cold to ff_hot where it fell: the LNA's gain rises 0.8 dB (LNA block bench) and the rest of the chain 1.5 dB, so ff_hot reads 26.1 dB at 0.3 GHz LO and 26.5 dB at 0.1 GHz LO, and tt 25.3 and 25.9 dB, above the plan's 25 dB. The LNA load of 31 ohm took only 0.7 dB off at ss_cold and put S11 there at -9.7 dB at 312 MHz (LNA block bench), and a lower slice current loses intercept at ss_cold (attempt 1), so the gain stands above the plan at tt and ff_hot. The noise figure has 1.9 dB to spare at its worst corner.
 
-`make iip3` runs benches/iip3.sp at tt and 0.3 GHz LO on the extracted core, outside the sign-off run, with tones of -40, -25 and -46 dBm. Besides the intercepts of the table it prints iip3_large_dbm at -25 dBm, the rise of each product on the outputs from -46 to -40 dBm in dB per dB (iip3_slope_lower, iip3_slope_upper), and iip3_slope_pass, which is 1 when both lie within 3 +/- 0.5. On commit 5e96aac it took 28.8 minutes of one core and gave the same intercepts as the model bench at tt (-10.65 and -12.55 dBm on the outputs, -11.92 dBm on the nodes, -0.37 dBm on the LNA output), -14.97 dBm at -25 dBm, and slopes of 3.87 (lower) and 2.75 (upper), so iip3_slope_pass is 0. A hand run on commit 0269da4 had given 3.9 and 2.75 on the outputs and 2.8 and 3.0 on the capacitor nodes, so the lower product on the outputs is the sum of two parts that do not scale alike, and the intercepts at -40 dBm are the figures to use. The runs that were made to raise the intercept are listed with their figures in `doc/failures/chain-iip3.md`.
+The gate share estimates how much of each product the tones' second-order product at their spacing makes on its way through the slice gates. The slice deck's 10 mV steps of vbn and vbp give the relative change of a slice's gm per volt at each gate. A gate voltage at the spacing modulates gm, so each tone gets sidebands on the product frequencies at half the depth of that modulation, and the share is that sideband against the product-to-tone ratio on the I sum of the nodes. The estimate assumes that gm follows the gate voltage quasi-statically at 6 MHz, that every slice sees the gate voltage of slice a1 (gn1, gp1), and that the path from the slice outputs to the I sum passes a product and its tone alike. In the third release it stayed under 1 %. With the slices in moderate inversion the NMOS gm moves more per volt, the NMOS and PMOS slopes no longer cancel, and the new LNA puts more of its own second-order product on its output, so the estimate reads 142 % (tt) and 178 % (ss_cold) for the lower product and 56 % and 58 % for the upper. A share above 100 % means that this path and the others cancel in part on the lower product, which is also why the lower product lies 3 to 5 dB above the upper. The gate voltages at the spacing are 0.10 and 0.09 mV at tt and 0.15 and 0.14 mV at ss_cold (NMOS and PMOS gate).
+
+`make iip3` runs benches/iip3.sp at tt and 0.3 GHz LO on the extracted core, outside the sign-off run, with tones of -40, -25 and -46 dBm, and prints iip3_large_dbm at -25 dBm, the rise of each product on the outputs from -46 to -40 dBm in dB per dB (iip3_slope_lower, iip3_slope_upper), and iip3_slope_pass, which is 1 when both lie within 3 +/- 0.5. It was not run on this release's front end. On commit 5e96aac it gave slopes of 3.87 (lower) and 2.75 (upper), so iip3_slope_pass was 0 there (failure note on the slope of the third-order products). The runs of the third release are listed in the failure note on the chain IIP3.
 
 ### 4.4 Harmonic rejection
 
@@ -207,23 +215,25 @@ The hr bench takes the reference tone at LO + 18 MHz, the third harmonic at 3 LO
 
 Before its transient, the bench runs an .ac with phase 0 held. It prints the gain from the source to a slice gate at 3 LO and 5 LO relative to LO (front_hr3_db, front_hr5_db), and HR with that roll-off taken out (hr3_i_mixer_db and so on), which is the mixer's own rejection. It also prints the baseband response at the HR bins relative to the reference bin, from a current into node 2, which no switch loads in phase 0.
 
-The table gives the nominal runs of the sign-off run of section 1, with the extracted core. The roll-off of the front end is -2.3 to -2.8 dB at 3 LO and -5.1 to -5.9 dB at 5 LO, and the baseband response at the 24 and 30 MHz bins lies 0.1 to 0.3 and 0.3 to 0.7 dB under that at 18 MHz.
+The table gives the nominal runs of the sign-off run of section 1, with the extracted core. The roll-off of the front end is -3.5 to -4.2 dB at 3 LO and -7.1 to -8.3 dB at 5 LO, steeper than the third release's -2.3 to -2.8 and -5.1 to -5.9 dB, from the LNA's 2.5 pF output capacitor and the wider slices, and the baseband response at the 24 and 30 MHz bins lies 0.1 to 0.3 and 0.3 to 0.7 dB under that at 18 MHz.
 
 | Corner | HR3 I | HR5 I | HR3 Q | HR5 Q | HR3 I, mixer | HR5 I, mixer | HR3 Q, mixer | HR5 Q, mixer |
 |---|---|---|---|---|---|---|---|---|
-| tt | 67.88 | 75.09 | 75.78 | 78.39 | 65.29 | 69.56 | 73.19 | 72.87 |
-| ss_cold | 63.19 | 71.89 | 64.42 | 70.67 | 60.35 | 65.95 | 61.58 | 64.73 |
-| ff_hot | 70.02 | 76.86 | 76.65 | 78.14 | 67.67 | 71.74 | 74.31 | 73.02 |
+| tt | 76.34 | 79.94 | 74.19 | 81.46 | 72.49 | 72.26 | 70.33 | 73.78 |
+| ss_cold | 71.02 | 74.86 | 80.46 | 78.57 | 66.79 | 66.55 | 76.23 | 70.26 |
+| ff_hot | 78.61 | 82.42 | 72.20 | 81.49 | 75.06 | 75.28 | 68.66 | 74.34 |
 
-All figures are in dB. The five mismatch seeds at tt, the figures of row hr_worst_db, are given in the following table.
+All figures are in dB. The worst nominal figures rose by 2 to 8 dB against the third release (67.60, 63.51 and 70.02 dB at tt, ss_cold and ff_hot), and no run has isolated which change of the front end raised them. The five mismatch seeds at tt, the figures of row hr_worst_db, are given in the following table.
 
 | Seed | HR3 I | HR5 I | HR3 Q | HR5 Q | Worst |
 |---|---|---|---|---|---|
-| 1 | 57.67 | 63.93 | 69.40 | 67.73 | 57.67 |
-| 2 | 67.48 | 65.26 | 67.16 | 64.47 | 64.47 |
-| 3 | 59.04 | 59.49 | 63.29 | 65.11 | 59.04 |
-| 4 | 57.93 | 64.53 | 62.49 | 66.44 | 57.93 |
-| 5 | 81.06 | 65.19 | 64.73 | 65.15 | 64.73 |
+| 1 | 85.38 | 71.73 | 59.03 | 59.61 | 59.03 |
+| 2 | 66.51 | 77.40 | 77.27 | 78.94 | 66.51 |
+| 3 | 55.05 | 59.58 | 66.21 | 71.67 | 55.05 |
+| 4 | 61.52 | 72.19 | 61.40 | 63.46 | 61.40 |
+| 5 | 63.53 | 71.43 | 65.10 | 79.03 | 63.53 |
+
+The seeds spread wider than in the third release (57.42 to 62.88 dB worst): two lie above 60 dB more and seed 3 below. Row hr_worst_db (at least 45 dB) is met and its stretch row (60 dB) is missed on seeds 1 and 3.
 
 The first cut read 75.4 dB for HR3 on I at tt with the reference at LO + 12, HR3 at 3 LO + 9 and HR5 at 5 LO + 6 MHz in a 333 ns window. On the plan of this section, hand runs at tt of the hr bench gave 66.7 dB with the new phase_gen and 66.8 dB with the first cut's, so the lower figure follows the tone plan and its higher baseband offsets, where the node capacitors make the node impedance reactive (design review R8), and not the LO generator. The five seeds on the schematic core of commit 0269da4 gave 56.3 to 66.1 dB.
 
@@ -247,64 +257,60 @@ Every block works at every crossed corner. The bias block has since gained the s
 
 ### 4.6 CPU
 
-`/usr/bin/time bash .ci/run` on a clean clone of commit fa868ce, with an empty HOME on eight cores, reported 168.8 minutes of user CPU and 27.3 minutes of wall time, against the aim of 200 minutes and 30 minutes and the bar of 45 minutes. Of the wall time, pytest took 1.8 minutes, the hr_core configuration under a minute, the spec part of the pocmix configuration 21.9 minutes and its faults 3.1 minutes. The spec runs took the minutes of one core given below, read from the file times of each run folder. Every run is one ngspice thread, and numpy runs on one thread in the model benches.
+`/usr/bin/time bash .ci/run` on a clean clone of commit 2ec3271, with an empty HOME on eight cores, reported 187.7 minutes of user CPU and 31.6 minutes of wall time, against the aim of 200 minutes and 30 minutes and the bar of 45 minutes. Of the wall time, pytest took 2.5 minutes, the hr_core configuration under a minute, the spec part of the pocmix configuration 24.7 minutes and its faults 3.6 minutes. The spec runs took the minutes of one core given below, read from the file times of each run folder. Every run is one ngspice thread, and numpy runs on one thread in the model benches.
 
 | Bench | Runs | Core-minutes |
 |---|---|---|
-| gain | 6 (3 corners, 2 LOs) | 26.3 |
-| hr | 8 (3 corners, 5 seeds at tt) | 43.2 |
-| model | 6 (3 corners, 2 LOs) | 48.1 |
-| model_draws | 1 (tt) | 3.7 |
-| ring | 6 (3 corners, 2 clocks) | 20.4 |
-| loop | 3 | 12.7 |
+| gain | 6 (3 corners, 2 LOs) | 30.6 |
+| hr | 8 (3 corners, 5 seeds at tt) | 50.1 |
+| model | 6 (3 corners, 2 LOs) | 50.2 |
+| model_draws | 1 (tt) | 3.6 |
+| ring | 6 (3 corners, 2 clocks) | 21.9 |
+| loop | 3 | 14.7 |
 | startup | 3 | 5.4 |
-| ctrl_flow, ctrl_bench | 2 | 3.1 |
-| match, supply, tia_block | 9 | 1.3 |
-| total of the spec runs | 44 | 164.2 |
+| ctrl_flow, ctrl_bench | 2 | 3.0 |
+| match, supply, tia_block | 9 | 2.1 |
+| total of the spec runs | 44 | 181.6 |
 
-The faults took 3.3 minutes of runs: tia_miller_cap on tia_block at three corners (0.1), rnet_unit_node on model_draws at tt (3.1) and ctrl_settle_count (0.1). The file times of ctrl_flow count its wall time on two cores, and its user CPU was 3.2 minutes in a single run (`signoff sim signoff/pocmix.toml ctrl_flow` on the netlists of commit d5e6ec0, which also gave 2.2 minutes of user CPU for pytest, 0.8 for `signoff run signoff/hr_core.toml` and 0.1 for `make extract`).
+The faults took 3.6 minutes of wall time: tia_miller_cap on tia_block at three corners, rnet_unit_node on model_draws at tt and ctrl_settle_count. The file times of ctrl_flow count its wall time on two cores, and its user CPU was 3.2 minutes in a single run (`signoff sim signoff/pocmix.toml ctrl_flow` on the netlists of commit d5e6ec0). The whole-chain transients take about 15 % longer than in the third release's last run (fa868ce, 164.2 core-minutes of spec runs), from the wider switches and slices and the LNA's larger devices. The loop bench at ss_cold took 8.3 minutes against 3.1 and 3.3 at the other corners. Its logs show gmin stepping at every corner and source stepping in two of the ss_cold runs, and where the rest of the time went was not read.
 
-The previous release took 331.7 minutes of user CPU and 68.8 minutes of wall time on its clean clone. The changes that brought it down were the chain setting of section 5 (the hr runs from 9.4 to 5.2 minutes each at tt), one two-tone transient a corner in the model bench in place of the separate iip3 and model_iip3 benches, and the faults on the short benches tia_block and model_draws in place of the loop and model benches. The model bench at 0.3 GHz LO is the longest run, and its rows come first among the rows of the project, so the short benches fill the cores behind it.
+The release before took 331.7 minutes of user CPU and 68.8 minutes of wall time on its clean clone. The changes that brought it down were the chain setting of section 5 (the hr runs from 9.4 to 5.2 minutes each at tt), one two-tone transient a corner in the model bench in place of the separate iip3 and model_iip3 benches, and the faults on the short benches tia_block and model_draws in place of the loop and model benches. The model bench at 0.3 GHz LO is the longest run, and its rows come first among the rows of the project, so the short benches fill the cores behind it.
 
 ### 4.7 Slice common mode
 
-The slices' net DC current flows through rnet and the TIA feedback resistors, so it moves the capacitor nodes away from vcm. The bias block holds it at zero with a servo. vbp is the gate of a PMOS diode at a quarter of a slice unit's density on vdd_mix, so the slice PMOS keeps its gate-source voltage when vdd_mix moves against vdd_bb. A fixed sink of five times ibias sets about 100 uA of its 120 uA, and a trim NMOS sets the rest. The servo senses the two rnet tie nodes, tie15 and tie37, which rest at the common mode of the nodes, through two ports of the bias block (cm_sense_a and cm_sense_b), one half of the sense side of each input pair on each. It drives the trim gate, an integrating node with 15 pF of cap_cmim.
+The slices' net DC current flows through rnet and the TIA feedback resistors, so it moves the capacitor nodes away from vcm. The bias block holds it at zero with a servo. vbp is the gate of a PMOS diode at a quarter of a slice unit's density on vdd_mix, so the slice PMOS keeps its gate-source voltage when vdd_mix moves against vdd_bb. A sink fed from the constant-gm reference that sets vbn (3/7 of its current, through a diode of its own) carries about 3/4 of the diode's current at ss_cold and 2/3 at ff_hot, so it follows the slice current over the corners, and a trim NMOS carries the rest, about 15 to 45 uA. The servo senses the two rnet tie nodes, tie15 and tie37, which rest at the common mode of the nodes, through two ports of the bias block (cm_sense_a and cm_sense_b), one half of the sense side of each input pair on each. It drives the trim gate, an integrating node with 15 pF of cap_cmim.
 
-vbp reaches the slice gates through the 1 Mohm and 3 pF gate networks, a pole near 50 kHz, so the loop crosses over near 20 kHz with settle low. Two transconductors share the integrating node. The slow one runs always on 0.25 uA. The fast one adds 20 uA while settle is high, when the bypass gates short the gate networks, and the loop crosses over near 1 MHz. Its tail follows settle_soft through an NMOS, so it fades over about 1 us, and its output leaves the integrating node through a switch that settle holds off. Each transconductor has a cascoded NMOS mirror sized for its own current, so that its input-side drain sits near the trim voltage and the offsets of both stay under about 1 mV. The tails mirror PMOS diodes of their own low density, and every device of the block that is biased on, apart from the two switches, is saturated at tt, ss_cold and ff_hot with settle low and high, in operating points of the supply deck's netlist of commit 18b955b with vdd_mix at vdd. The mirror of the slow stage is the exception at ff_hot, 1 to 3 mV under its saturation voltage, where its cascode holds both halves equal. With settle low the fast stage at ff_hot still leaks about 40 nA through its tail, which its output switch keeps off trim. The tail of the old servo ran in triode. Both new tails lie at least 0.13 V above their saturation voltage when they carry current.
+vbp reaches the slice gates through the 1 Mohm and 3 pF gate networks, a pole near 50 kHz, so the loop crosses over at 24 to 30 kHz with settle low. Two transconductors share the integrating node. The slow one runs always on 0.25 uA. The fast one adds 10 uA while settle is high, when the bypass gates short the gate networks, and the loop crosses over near 0.75 MHz. At 12.5 uA and more the fast loop fell into a limit cycle of about 0.5 us with the TIAs' common-mode loops at ss_cold, in which the slice common mode and both TIA output common modes swung from rail to rail while settle was high (failure note on the servo limit cycle). The loop bench reads this loop as stable at every current tried, so the cycle is large-signal: the slices' common-mode current then exceeds what the TIA output stages take, and the servo slews across its range before the nodes return. The fast tail follows settle_soft through an NMOS, so it fades over about 1 us, and its output leaves the integrating node through a switch that settle holds off. Each transconductor has a cascoded NMOS mirror, so that the offsets stay under about 1 mV. The earlier sink gated by vbn itself closed a positive loop through the slices' gate-drain capacitance while settle ties the slice gates to vbn, which is why the sink has a diode of its own (failure note on the operating point with two beta multipliers for the reference's start-up).
 
-The following table gives the slice common-mode loop in `signoff sim signoff/pocmix.toml loop --corner C` on commit 18b955b. The output loads do not reach this loop, and on commit 3fc9598 its loaded and unloaded figures agreed within 0.02 degrees at every corner, so the bench runs it loaded only. The loop bench then makes as many AC runs as it made before the servo, and it took 4.1 minutes at tt while other runs shared the cores. The least margin of every loop, pm_worst_deg, stays with the Q TIA's common-mode loop.
+The following table gives the slice common-mode loop in the loop bench of the clean-clone run of commit 2ec3271 (section 1). The least margin of every loop, pm_worst_deg, is now the Q TIA's differential loop with its real loads.
 
 | Corner | Settle low, margin (deg) | Settle low, crossover (kHz) | Settle high, margin (deg) | Settle high, crossover (MHz) | pm_worst_deg (deg) |
 |---|---|---|---|---|---|
-| tt | 64.76 | 21.5 | 84.31 | 0.941 | 60.83 |
-| ss_cold | 59.79 | 22.5 | 83.13 | 1.059 | 57.98 |
-| ff_hot | 70.19 | 20.0 | 86.42 | 0.803 | 59.59 |
+| tt | 58.10 | 27.3 | 80.22 | 0.774 | 52.39 |
+| ss_cold | 57.18 | 24.3 | 77.15 | 0.713 | 52.17 |
+| ff_hot | 60.08 | 30.0 | 82.66 | 0.791 | 52.06 |
 
-With settle high the phase of the loop gain falls through -180 degrees past the bypassed gate networks, near 5.4 to 5.9 MHz, where the gain lies 11.9, 10.6 and 13.5 dB under unity at tt, ss_cold and ff_hot (the injection files of the same runs).
+On the servo of commit 18b955b, before this release's bias, the bias_block deck stood the capacitor nodes in with one node of 175 ohm and 80 pF against a vcm-level source and breaks the loop at the sense inputs. `make block DECK=bias_block` on commit 18b955b at tt gave a margin of 62.2 degrees at 23.5 kHz with settle low and 74.8 degrees at 0.96 MHz with settle high, servo_offset_mv -0.04 and settle_us 1.16.
 
-The bias_block deck stands the capacitor nodes in with one node of 175 ohm and 80 pF against a vcm-level source and breaks the loop at the sense inputs. `make block DECK=bias_block` on commit 18b955b at tt gave a margin of 62.2 degrees at 23.5 kHz with settle low and 74.8 degrees at 0.96 MHz with settle high, servo_offset_mv -0.04 and settle_us 1.16.
-
-The supply bench holds the whole chain at its operating point with lo_rst high and the clock stopped, once with vdd_mix 60 mV above vdd_bb and once 60 mV below. It prints the error of each group output (sa, sb, sc in hr_core) from vcm, and cm_error_mv, the largest magnitude of the six, for the row slice_cm_error_mv (at most 10 mV). It also prints the least switch overdrive of the three closed switches and phase0_held, which is 1 when lo0 lies within 20 mV of vdd_lo and lo1 to lo7 below 20 mV in both cases (row supply_phase0_held). The following table gives `signoff sim signoff/pocmix.toml supply --corner C` on commit 18b955b.
+The supply bench holds the whole chain at its operating point with lo_rst high and the clock stopped, once with vdd_mix 60 mV above vdd_bb and once 60 mV below. It prints the error of each group output (sa, sb, sc in hr_core) from vcm, and cm_error_mv, the largest magnitude of the six, for the row slice_cm_error_mv (at most 10 mV). It also prints the least switch overdrive of the three closed switches and phase0_held, which is 1 when lo0 lies within 20 mV of vdd_lo and lo1 to lo7 below 20 mV in both cases (row supply_phase0_held). The following table gives the supply bench in the clean-clone run of commit 2ec3271.
 
 | Corner | Worst group error, vdd_mix high (mV) | Worst group error, vdd_mix low (mV) | Tie nodes, high and low (mV) | vbp, high and low (V) | cm_error_mv | Least switch overdrive (V) | phase0_held |
 |---|---|---|---|---|---|---|---|
-| tt | -0.83 | -0.90 | -0.02, -0.06 | 0.645, 0.522 | 0.898 | 0.375 | 1 |
-| ss_cold | -0.08 | -0.14 | +0.07, +0.03 | 0.526, 0.403 | 0.141 | 0.249 | 1 |
-| ff_hot | -3.07 | -3.26 | -0.75, -0.88 | 0.780, 0.657 | 3.258 | 0.510 | 1 |
+| tt | +0.04 | +0.01 | +0.06, +0.03 | 0.684, 0.561 | 0.044 | 0.373 | 1 |
+| ss_cold | +0.72 | +0.69 | +0.16, +0.14 | 0.596, 0.473 | 0.721 | 0.247 | 1 |
+| ff_hot | -1.86 | -1.96 | -0.74, -0.82 | 0.777, 0.654 | 1.965 | 0.508 | 1 |
 
 Group B, which sits on node 0 in phase 0, lies furthest from vcm at every corner. Five mismatch draws of the supply bench at tt (`--samples 5`, on the netlists of commit 18b955b) gave cm_error_mv from 1.59 to 5.69 mV, with the tie nodes 1.11 mV from vcm in one sigma. With the replica servo of the earlier releases the same held point at tt put the group outputs at 0.72 to 0.83 V and at 0.19 to 0.21 V for these offsets (the supply deck at tt on the netlists of commit d5e6ec0). The five mismatch seeds of the hr bench were not run on the supply bench, and the mismatch draws were run at tt only.
 
-The startup bench judges the slice common mode (the mean of the two tie nodes) and the servo node with the other bias nodes. The following table gives `signoff sim signoff/pocmix.toml startup --corner C` on commit 18b955b, each settling time the later of the ramp run and the latch run, with the time of the whole command while other runs shared the cores.
+The startup bench judges the slice common mode (the mean of the two tie nodes) and the servo node with the other bias nodes. The following table gives the startup bench in the clean-clone run of commit 2ec3271, each settling time the later of the ramp run and the latch run, with the time of the whole command while other runs shared the cores.
 
 | Corner | settle_us (us) | Slice common mode settles (us) | Servo node settles (us) | Slice common mode, largest move after the release (%) | Time (s) |
 |---|---|---|---|---|---|
-| tt | 1.296 | 1.088 | 1.296 | 0.870 | 105 |
-| ss_cold | 1.823 | 1.568 | 1.612 | 0.736 | 121 |
-| ff_hot | 1.342 | 1.091 | 1.342 | 0.859 | 85 |
+| tt | 1.501 | 1.305 | 1.383 | 0.819 | 94 |
+| ss_cold | 2.556 | 2.057 | 2.158 | 0.623 | 150 |
+| ff_hot | 1.322 | 1.201 | 1.265 | 0.888 | 83 |
 
-The slowest node is a TIA's CMFB control in the ramp runs at tt and ss_cold and the servo node in the other runs. The slice common mode moves by up to 0.88 % after the settle release. A scratch copy of the run at tt on an earlier state of this servo, with the slice gates probed, showed the cause: the PMOS half of the gate bypass switches in slice_bias turns off with an inverter edge when settle_soft crosses about 0.6 V, and leaves about 0.8 mV on the PMOS gates, which the slices turn into about 4 mV of common mode. The gates return through their 3 us networks. The fade of the fast tail moved vcm by at most 0.13 % in these runs.
-
-The servo leaves the rest of the chain where it was. `signoff sim signoff/pocmix.toml gain --corner tt --at flo=300e6` on commit 18b955b gave gain_db 25.71 dB, nf_db 4.64 dB and power_mw 30.33 mW, against 25.72 dB, 4.64 dB and 30.50 mW in the sign-off run of section 1, in 7.2 minutes while other runs shared the cores. The match bench at tt on commit d8dc3e0, whose netlists differ from 18b955b only in the size of the slow servo mirror, gave s11_band_db -12.181 dB, and the same deck on the netlists of commit d5e6ec0 also gave -12.181 dB. The model bench at tt and 0.1 GHz LO on commit 9d691a0, with the replica in its slice fixture, gave gain_error_db 0.44 dB, a model gain of 25.61 dB and nf_model_db 4.60 dB, against 0.45, 25.61 and 4.59 dB in the sign-off run.
+The slowest node is a TIA's CMFB control at every corner. At ss_cold it settles at 2.556 us against the 2 us row, which stands on the pending list: the fast servo at the 10 uA that avoids the limit cycle brings the slice common mode in only after 2.06 us there, and the TIA common mode follows it. In the third release the same bench gave 1.30 to 1.82 us. The slice common mode moves by up to 0.89 % after the settle release, from the charge that the PMOS half of the gate bypass switches in slice_bias leaves on the slice PMOS gates, as in the third release.
 
 ## 5 Layout
 
@@ -439,18 +445,20 @@ The bench prints iip3_dbm, hr3_advantage_db and gain_error_db for the locked row
 
 The command bench model_draws (`python3 -m pocmix.model_bench draws`) runs only the switch, rnet, slice, baseband and phase_gen decks, with the offset phase_gen run, and the 200 draws. It runs no front-end deck, no TIA tones and no chain transient, and prints the same medians, nominal HR and sigmas. Its row hr3_advantage_blocks_db at tt is the target of the model's fault. At tt and 0.3 GHz LO it gave the same 32.58 dB as the model bench, in 3.7 minutes of wall time against 15.1 for the model bench, on commit e365a18 while other runs shared the machine. Run again on commit 016747d, with the configuration that judges the new rows, the model bench gave the same figures at tt and ss_cold in 16.4 and 16.3 minutes, and signoff judged iip3_transistor_dbm missed at both and model_iip3_agreement_db met at tt and missed at ss_cold.
 
-The following table gives the model bench's figures. The rows at 0.3 GHz LO are from `signoff sim signoff/pocmix.toml model --corner C --at flo=300e6 --samples 0` on commit e365a18, three corners run side by side while other runs shared the machine, with wall times of 15.1, 14.7 and 14.9 minutes at tt, ss_cold and ff_hot, of which the two-tone chain transient took 9.4, 9.1 and 9.0 minutes. The rows at 0.1 GHz LO are from the sign-off run of section 1, whose chain transient at that LO is the single-tone transient the bench still runs. The transistor gain is that of the bench's own transient.
+The following table gives the model bench's figures in the clean-clone run of commit 2ec3271 (section 1), where the model bench at 0.3 GHz LO took 11.2 to 11.6 minutes a corner while other runs shared the cores. The transistor gain is that of the bench's own transient.
 
 | Corner | LO (GHz) | Model gain (dB) | Transistor gain (dB) | Error (dB) | Model NF (dB) | Model IIP3 (dBm) | Median HR3, this design (dB) | Median HR3, single-stage (dB) | Advantage (dB) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0.1 | 25.61 | 26.06 | 0.45 | 4.59 | | | | |
-| tt | 0.3 | 25.47 | 25.69 | 0.22 | 4.78 | -13.08 | 65.76 | 33.17 | 32.58 |
-| ss_cold | 0.1 | 27.02 | 27.61 | 0.59 | 3.47 | | | | |
-| ss_cold | 0.3 | 26.71 | 26.94 | 0.23 | 3.69 | -16.27 | 62.67 | 33.08 | 29.58 |
-| ff_hot | 0.1 | 23.49 | 23.88 | 0.40 | 6.42 | | | | |
-| ff_hot | 0.3 | 23.45 | 23.68 | 0.23 | 6.57 | -11.65 | 66.62 | 32.63 | 33.99 |
+| tt | 0.1 | 25.50 | 25.88 | 0.38 | 4.55 | | | | |
+| tt | 0.3 | 25.18 | 25.30 | 0.11 | 4.91 | -11.73 | 65.46 | 30.93 | 34.53 |
+| ss_cold | 0.1 | 24.41 | 24.81 | 0.40 | 4.45 | | | | |
+| ss_cold | 0.3 | 23.81 | 23.87 | 0.06 | 4.97 | -15.23 | 63.36 | 32.27 | 31.09 |
+| ff_hot | 0.1 | 26.06 | 26.51 | 0.45 | 4.97 | | | | |
+| ff_hot | 0.3 | 25.99 | 26.14 | 0.15 | 5.21 | -8.34 | 64.97 | 29.55 | 35.42 |
 
-The same runs hold the model's intercept against the transistor chain's, as the next table shows. The model's parts are the LNA at its output and the slices with their switches and nodes, both from the held front deck, and the TIAs from their own two-tone deck.
+The third release's figures at 0.3 GHz LO, on commit e365a18, were -13.08, -16.27 and -11.65 dBm of model IIP3 and advantages of 32.58, 29.58 and 33.99 dB at tt, ss_cold and ff_hot. The tables below give its intercept parts and drain swings.
+
+The third release's runs held the model's intercept against the transistor chain's, as the next table shows. The model's parts are the LNA at its output and the slices with their switches and nodes, both from the held front deck, and the TIAs from their own two-tone deck.
 
 | Corner | Model IIP3 (dBm) | LNA part (dBm) | Slice part (dBm) | TIA part (dBm) | Transistor IIP3 (dBm) | iip3_error_db (dB) |
 |---|---|---|---|---|---|---|
@@ -475,6 +483,14 @@ The operating point is the same in both (LNA output within 1 mV at every corner)
 
 In the held deck the tones reach the nodes at the RF, where the 10 pF node capacitors hold the nodes and, through the closed switches, the drains. In the clocked chain the drains follow the nodes' baseband voltage, which the node and switch resistance set, and they also step between nodes at every LO edge. At ss_cold the clocked drains therefore swing 1.7 to 1.9 times as far as the held ones and reach 0.198 V, at the saturation voltage of the slice NMOS that the design review of the third release gives for ss_cold (0.197 V, finding T2). The model takes its slice part from the held deck and cannot see this, which fits its reading 2.7 dB high there, although no run has yet shown that the drain swing alone accounts for the whole 2.7 dB. At ff_hot the drains keep more than 0.3 V, the two products on the outputs differ by 3.5 dB (-5.59 and -9.14 dBm), and the model reads 2.5 dB low. Two mechanisms that partly cancel on the transistors fit this, since the model's cascade adds every part in phase, but no run has tested it. The model was not changed to follow the transistors. A slice part taken from a deck in which the drains carry the clocked chain's swing would follow the transistors for a physical reason, and is the next step.
 
-The single-stage mixer stays near 33 dB with no mismatch, because each group's output admittance (the slices' output resistance and the capacitance of the slices and their switch set) takes a share of the group's current that depends on the node voltage it sees, which differs by 45 degrees between groups A and C and group B. The model's test mixer with parameters near those at tt gives 33.1 dB for the single-stage HR3 with that admittance, 37.7 and 39.2 dB with one of its two parts, and above 100 dB with neither. The model's nominal HR of this design (71.9, 74.7 and 69.8 dB at tt, ss_cold and ff_hot) lies 2 to 14 dB above the hr bench's nominal figures for the mixer alone (section 4.4), which the model does not explain, so its medians of this design may read high; it is held to the transistors on gain and intercept only.
+The tables above are from the third release. With the front end of section 4.3, the clean-clone run of commit 2ec3271 gave the figures in the next table. The transistor chain gained 9.4 dB at ss_cold, and the model's held slice part far less, so the model now reads 4.7 to 5.5 dB under the transistors at tt and ss_cold and 2.0 dB under them at ff_hot, where the row misses by 0.02 dB. In moderate inversion the slices' gm moves more with the gate voltage, which the held deck weighs at the RF, while in the clocked chain the drains hold the headroom that the design now keeps. The model was not changed, and rows iip3_dbm (met at ff_hot only, -8.34 dBm) and model_iip3_agreement_db stay on the pending list.
+
+| Corner | Model IIP3 (dBm) | LNA part (dBm) | Slice part (dBm) | TIA part (dBm) | Transistor IIP3 (dBm) | iip3_error_db (dB) |
+|---|---|---|---|---|---|---|
+| tt | -11.73 | -0.27 | -11.35 | +7.30 | -7.07 | 4.66 |
+| ss_cold | -15.23 | -1.81 | -15.01 | +8.18 | -9.76 | 5.48 |
+| ff_hot | -8.34 | -0.36 | -7.21 | +3.29 | -6.32 | 2.02 |
+
+The single-stage mixer stays near 33 dB with no mismatch, because each group's output admittance (the slices' output resistance and the capacitance of the slices and their switch set) takes a share of the group's current that depends on the node voltage it sees, which differs by 45 degrees between groups A and C and group B. The model's test mixer with parameters near those at tt gives 33.1 dB for the single-stage HR3 with that admittance, 37.7 and 39.2 dB with one of its two parts, and above 100 dB with neither. The model's nominal HR of this design (70.1, 73.4 and 67.1 dB at tt, ss_cold and ff_hot in the run of section 1) lies from 1.5 dB under to 6.8 dB above the hr bench's worst nominal figures for the mixer alone (section 4.4), which the model does not explain, so its medians of this design may read high; it is held to the transistors on gain and intercept only.
 
 The sigmas at tt are 0.52 % for a unit slice's gm, 1.71 mV for a switch's threshold, and 0.34 ps and 0.45 ps for an LO rise and fall, which exceed the plan's 0.15 ps (failure note on the random edge skew). A summing unit 40 % wide, tried first as the model's fault, moved the median of this design by only 4 dB, because the first stage has already taken about 30 dB off the third harmonic that the second stage sees. The fault rnet_unit_node (`tests/faults/rnet_unit_node.patch`) wires one unit of the Q+ group to node 0 in place of node 1. In the sign-off run of section 1 the advantage fell to 11.4, 13.0 and 11.1 dB at tt, ss_cold and ff_hot on the model bench. The fault now aims at row hr3_advantage_blocks_db of the short bench model_draws. With the patch applied to a copy of commit 5e96aac, `signoff sim signoff/pocmix.toml model_draws --corner tt --at flo=300e6 --samples 0` gave 11.38 dB (median HR3 44.53 dB against 33.15 dB for the single-stage mixer), so the row fails, in 3.8 minutes of wall time.
