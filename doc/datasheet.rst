@@ -306,7 +306,9 @@ The items below are not met or not shown.
 
 * The model's in-band IIP3 misses -10 dBm at ss_cold (-15.23 dBm) and tt
   (-11.73 dBm), and lies 2.0 to 5.5 dB under the transistor chain, which meets
-  -10 dBm at every corner (-9.76 dBm at ss_cold, 0.24 dB to spare).
+  -10 dBm at every corner in the bench's window. At ss_cold (-9.76 dBm) a window
+  1.5 to 3 LO periods later reads -10.1 dBm, so that figure is not settled
+  within its margin.
 * Start-up takes 2.556 us at ss_cold against 2 us. The slice common-mode
   servo's fast path runs slower than the 2 us needs, because faster it fell
   into a limit cycle with the TIAs' common-mode loops.

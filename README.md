@@ -53,7 +53,7 @@ The table below gives the figures of `.ci/run` on a clean clone of commit 2ec327
 | TIA returns to its operating point from outputs at vdd | at least 1 | 1 |  | every corner | met, schematic |
 | Largest deviation of the eight LO lines' extracted capacitance from their mean (hr_core) | at most 0.5 | 0.075 | % | one extraction | met, extracted core |
 
-The noise figure is an estimate from .noise with phase 0 held, because ngspice has no periodic noise analysis (section 4.1), and its check with seeded noise passed on an earlier netlist (section 4.2). Four rows are missed, each on the pending list: the in-band IIP3 of the model, which reads -15.2 dBm at ss_cold while the transistor chain meets -10 dBm at every corner (-9.76 dBm at ss_cold, section 4.3), the model's agreement with the transistor intercept (section 8), the start-up time at ss_cold (2.556 us, section 4.7) and the non-overlap gap at ss_cold and 2.4 GHz, with three recorded attempts. The stretch rows of the five seeds and of the wide-band S11 are missed too. The conversion gain spans 23.9 to 26.5 dB over the corners and both LOs, flatter than before but above the plan's 25 dB at tt and ff_hot (section 4.3). The drawn core measures 0.0726 mm2 (section 5). Every planted fault was caught: tia_miller_cap (row tia_pm_deg, 28.1 to 37.1 deg at the three corners), rnet_unit_node (row hr3_advantage_blocks_db, 11.47 dB), lo_line_load in the hr_core configuration (0.75 %) and ctrl_settle_count (172 failures).
+The noise figure is an estimate from .noise with phase 0 held, because ngspice has no periodic noise analysis (section 4.1), and its check with seeded noise passed on an earlier netlist (section 4.2). Four rows are missed, each on the pending list: the in-band IIP3 of the model, which reads -15.2 dBm at ss_cold while the transistor chain meets -10 dBm at every corner in the bench's window (-9.76 dBm at ss_cold, which a later window puts at -10.1 dBm, section 4.3), the model's agreement with the transistor intercept (section 8), the start-up time at ss_cold (2.556 us, section 4.7) and the non-overlap gap at ss_cold and 2.4 GHz, with three recorded attempts. The stretch rows of the five seeds and of the wide-band S11 are missed too. The conversion gain spans 23.9 to 26.5 dB over the corners and both LOs, flatter than before but above the plan's 25 dB at tt and ff_hot (section 4.3). The drawn core measures 0.0726 mm2 (section 5). Every planted fault was caught: tia_miller_cap (row tia_pm_deg, 28.1 to 37.1 deg at the three corners), rnet_unit_node (row hr3_advantage_blocks_db, 11.47 dB), lo_line_load in the hr_core configuration (0.75 %) and ctrl_settle_count (172 failures).
 
 The rows still open, with their reasons, are in `signoff/pending`, which CI prints after every run. The run took 31.6 minutes on eight cores and 187.7 minutes of user CPU (section 4.6).
 
@@ -201,7 +201,7 @@ The following table gives the intercept by part, in dBm, before and after, with 
 | TIAs, model | not read | +7.30 | -1.85 | +8.18 |
 | Conversion gain of the transient (dB) | not read | 25.30 | 26.90 | 23.87 |
 
-At ff_hot, iip3_transistor_dbm reads -6.32 dBm on the upper product (-5.04 on the lower), so row iip3_transistor_dbm (at least -10 dBm) is met at every corner, at ss_cold with 0.24 dB to spare. The plan's -8 dBm at tt is met. The capacitor nodes still set the upper product at ss_cold, and the TIAs lose about 1.2 dB between the nodes and the outputs there. The three structural attempts behind these figures, with the runs on the way, are the failure notes on iip3 attempts 1 to 3: the moderate-inversion slices on the constant-gm bias and the wider switches (attempt 1, kept), a slice PMOS in moderate inversion (attempt 2, not kept, because the upper product fell by 2.2 dB), and the LNA and TIA for the upper product (attempt 3, kept). Two runs by hand on attempt 1 showed that neither the LNA's own products nor the node swing set the upper product at ss_cold: with an ideal LNA of the same gain it stayed at -10.2 dBm, and with the node resistance at 150 ohm as well at -10.8 dBm.
+At ff_hot, iip3_transistor_dbm reads -6.32 dBm on the upper product (-5.04 on the lower), so row iip3_transistor_dbm (at least -10 dBm) is met at every corner in the bench's window, at ss_cold by 0.24 dB. The plan's -8 dBm at tt is met. The figure at ss_cold is not settled within its margin. The same chain deck of the ss_cold run folder, run again by hand with a record 10 ns longer, read the upper product at -10.13 dBm in a window 1.5 LO periods later and -10.09 dBm 3 LO periods later, against -9.76 dBm in the bench's window, and the sign-off record read with its window 1/3, 2/3 and 1.5 LO periods earlier gave -9.66, -9.53 and -9.35 dBm. The upper product at ss_cold therefore lies within about 0.1 dB of the -10 dBm row, on either side of it, and the pass of row iip3_transistor_dbm there is not a margin. The two-tone window starts 30 ns into the record, as the hr bench's did before the settling work that the next release does for both. The capacitor nodes still set the upper product at ss_cold, and the TIAs lose about 1.2 dB between the nodes and the outputs there. The three structural attempts behind these figures, with the runs on the way, are the failure notes on iip3 attempts 1 to 3: the moderate-inversion slices on the constant-gm bias and the wider switches (attempt 1, kept), a slice PMOS in moderate inversion (attempt 2, not kept, because the upper product fell by 2.2 dB), and the LNA and TIA for the upper product (attempt 3, kept). Two runs by hand on attempt 1 showed that neither the LNA's own products nor the node swing set the upper product at ss_cold: with an ideal LNA of the same gain it stayed at -10.2 dBm, and with the node resistance at 150 ohm as well at -10.8 dBm.
 
 The conversion gain spans 23.9 to 26.5 dB over the corners and both LOs against 23.7 to 27.6 dB in the third release (gain bench, section 1), and it now rises from ss_cold to ff_hot where it fell: the LNA's gain rises 0.8 dB (LNA block bench) and the rest of the chain 1.5 dB, so ff_hot reads 26.1 dB at 0.3 GHz LO and 26.5 dB at 0.1 GHz LO, and tt 25.3 and 25.9 dB, above the plan's 25 dB. The LNA load of 31 ohm took only 0.7 dB off at ss_cold and put S11 there at -9.7 dB at 312 MHz (LNA block bench), and a lower slice current loses intercept at ss_cold (attempt 1), so the gain stands above the plan at tt and ff_hot. The noise figure has 1.9 dB to spare at its worst corner.
 
@@ -257,7 +257,7 @@ Every block works at every crossed corner. The bias block has since gained the s
 
 ### 4.6 CPU
 
-`/usr/bin/time bash .ci/run` on a clean clone of commit 2ec3271, with an empty HOME on eight cores, reported 187.7 minutes of user CPU and 31.6 minutes of wall time, against the aim of 200 minutes and 30 minutes and the bar of 45 minutes. Of the wall time, pytest took 2.5 minutes, the hr_core configuration under a minute, the spec part of the pocmix configuration 24.7 minutes and its faults 3.6 minutes. The spec runs took the minutes of one core given below, read from the file times of each run folder. Every run is one ngspice thread, and numpy runs on one thread in the model benches.
+`/usr/bin/time bash .ci/run` on a clean clone of commit 2ec3271, with an empty HOME on eight cores, reported 187.7 minutes of user CPU and 31.6 minutes of wall time, against the aim of 200 minutes and 30 minutes and the bar of 45 minutes. The same command on a clean clone of commit 11ddfe8, whose netlists and decks are those of 2ec3271, reported 199.1 minutes of user CPU and 33.3 minutes of wall time, so the run now lies at the 200-minute aim, and a 6 % spread between two runs of the same netlists leaves no margin. Of the wall time of the first run, pytest took 2.5 minutes, the hr_core configuration under a minute, the spec part of the pocmix configuration 24.7 minutes and its faults 3.6 minutes. The spec runs took the minutes of one core given below, read from the file times of each run folder. Every run is one ngspice thread, and numpy runs on one thread in the model benches.
 
 | Bench | Runs | Core-minutes |
 |---|---|---|
