@@ -44,7 +44,7 @@ xcvcm    vcm     vss     cap_cmim w=58u l=58u                         $ 5 pF, 45
 * rppd sheet resistance like R_F of the TIAs and the conversion gain stays
 * flat over the corners. The slices run in moderate inversion, which keeps
 * their drains 0.25 V above saturation at ss_cold.
-xncg1    vbn     vbn     vss  vss  sg13_lv_nmos w=24u l=0.2u ng=6     $ 3/8 of a slice NMOS, about 150 uA at tt
+xncg1    vbn     vbn     vss  vss  sg13_lv_nmos w=24u l=0.2u ng=6     $ 3/8 of a slice NMOS, about 140 uA at tt
 xncg2    cgp     vbn     cgs  vss  sg13_lv_nmos w=384u l=0.2u ng=96   $ K = 16, flatter over the corners than 4
 xrcg     cgs     vss     vss       rppd w=2u l=6u                     $ 815 ohm
 xpcg1    vbn     cgp     vdd  vdd  sg13_lv_pmos w=20u l=1u ng=4       $ long for equal currents at 0.4 V drain difference
@@ -86,9 +86,8 @@ xcvbp    vdd_mix vbp     vdd_mix vdd_mix sg13_lv_pmos w=100u l=2u ng=10   $ abou
 * The fast one adds about 40 times its gm while settle shorts those networks.
 * At 12.5 uA and more the fast loop fell into a 0.5 us limit cycle with the
 * TIAs' common-mode loops at ss_cold, so it runs at 10 uA. Each has its own
-* cascoded mirror,
-* sized so that its input-side drain sits near trim at its own current, which
-* keeps both offsets under 1 mV and alike. A rise of the slice common mode
+* cascoded mirror, sized so that its input-side drain sits near trim at its
+* own current, which keeps both offsets under 1 mV and alike. A rise of the slice common mode
 * lowers trim, which raises vbp and lowers the slice PMOS current.
 xctrim   trim    vss     cap_cmim w=100u l=100u                       $ 15 pF; a MOS capacitor leaked 45 nA at ff_hot
 
