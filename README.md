@@ -183,9 +183,9 @@ Every case lies within 1 dB above its prediction, as the check requires, and wit
 
 The in-band intercept of the transistor chain is read from the model bench's chain transient at 0.3 GHz LO (section 8). Two tones of -40 dBm available each at LO + 12 and LO + 18 MHz give third-order products at 6 and 24 MHz, which are read on a 6 MHz grid in the last 167 ns of the record. The intercept is read on the outputs, on the LNA output at the RF and on the I sum of the capacitor nodes (5:7:5 weights on nodes 7, 0, 1 less nodes 3, 4, 5). The worse product on the outputs is judged by row iip3_transistor_dbm at every corner, so one transient a corner serves this row and the model's agreement.
 
-In the third release the slice drains followed the RF current through the switch and the node, and at ss_cold they swung from 0.18 to 0.66 V at -40 dBm against a saturation voltage of 0.20 V. The front end of this release keeps that swing away from the NMOS saturation voltage and the gain flat:
+In the third release the slice drains followed the RF current through the switch and the node, and at ss_cold they swung from 0.18 to 0.66 V at -40 dBm against a saturation voltage of 0.20 V (the model bench's chain deck by hand on the schematic core of commit 287f164, failure note on iip3 attempt 1). The front end of this release keeps that swing away from the NMOS saturation voltage and the gain flat:
 
-- The slice NMOS is four times wider (64 um in 16 fingers) and runs in moderate inversion at 0.24 mA at ss_cold, 0.36 mA at tt and 0.54 mA at ff_hot. Its saturation voltage is 0.12 V at ss_cold, and the gain bench prints its headroom over it, slice_headroom_v (0.265 V at ss_cold, 0.257 V at tt, 0.247 V at ff_hot), and the least drain voltage of the three groups in the window less that voltage, slice_headroom_min_v (0.18 to 0.20 V).
+- The slice NMOS is four times wider (64 um in 16 fingers) and runs in moderate inversion at 0.24 mA at ss_cold, 0.36 mA at tt and 0.54 mA at ff_hot (operating points of the bias block with one slice NMOS at vcm, by hand). Its saturation voltage is 0.12 V at ss_cold, and the gain bench prints its headroom over it, slice_headroom_v (0.265 V at ss_cold, 0.257 V at tt, 0.247 V at ff_hot), and the least drain voltage of the three groups in the window less that voltage, slice_headroom_min_v (0.18 to 0.20 V).
 - The slice NMOS bias comes from a beta multiplier with an rppd resistor (K = 16), and the LNA's current from one of its own, so each stage's gm follows 1/R of the kit's rppd like R_F and R_L.
 - The switches are 72 um wide (16 fingers), with 38.5 ohm of R_on at ss_cold in the model bench's switch deck (24.0 ohm at tt), against 67.9 ohm with the 40 um switches. phase_gen's last stage is 1.75 times wider for the load (section 5 and the failure note on the switch load).
 - The LNA is NMOS-heavy (NMOS 1200 um, PMOS 600 um) on its own constant-gm bias, and the TIAs have a wider output stage and a 0.4 pF Miller capacitor.
