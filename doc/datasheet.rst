@@ -110,43 +110,48 @@ extracted (the other blocks schematics), from one on schematics alone, or from
 the logic flow. Limits in parentheses are the project's own rows, and a row
 marked stretch gates nothing.
 
-=====================================================  ==============  ==========  ===================  ================
-Characteristic                                         Limit           Worst       At                   Source
-=====================================================  ==============  ==========  ===================  ================
-Conversion gain, RF pin to differential I (dB)         at least 18     23.88       ss_cold, 0.3 GHz LO  extracted core
-Model against transistor gain (dB)                     at most 1       0.45        ff_hot, 0.1 GHz LO   model
-Worst HR3 and HR5, five mismatch seeds (dB)            at least 45     55.05       tt, seed 3           extracted core
-Same, stretch (dB)                                     at least 60     55.05       tt, seed 3           extracted core
-Worst HR3 and HR5, nominal devices (dB)                at least 45     71.02       ss_cold              extracted core
-Median HR3 advantage over a single-stage mixer (dB)    at least 15     31.09       ss_cold              model
-Noise figure, DSB estimate from 50 ohm (dB)            at most 7       5.13        ff_hot, 0.3 GHz LO   extracted core
-In-band IIP3, model (dBm)                              at least -10    -15.23      ss_cold              model
-In-band IIP3, transistor chain, two tones (dBm)        (at least -10)  -9.76       ss_cold              extracted core
-Model IIP3 against the transistor chain (dB)           (at most 2)     5.48        ss_cold              model
-Supply power (mW)                                      at most 40      30.93       tt, 0.3 GHz LO       extracted core
-Least phase margin of every loop (deg)                 at least 45     52.06       ff_hot               extracted core
-Start-up, ramp end to 1 % on every bias node (us)      at most 2       2.556       ss_cold              extracted core
-Worst S11 at the RF pin, 0.1 to 0.312 GHz (dB)         (at most -10)   -10.49      ss_cold              extracted core
-Worst S11, 0.05 to 1.5 GHz (dB), stretch               (at most -10)   -3.91       ff_hot               extracted core
-LO one-hot after a 1 us clock stop (cycles)            (at most 8)     2           ss_cold, 3 GHz       schematic
-LO non-overlap gap (ps)                                (5 to 25)       26.88       ss_cold, 2.4 GHz     schematic
-LO edge, 20 to 80 % (ps)                               (at most 40)    36.57       ss_cold, 2.4 GHz     schematic
-LO systematic phase spacing error (ps)                 (at most 0.1)   0.026       ff_hot, 3 GHz        schematic
-Slice common mode against vcm (mV)                     (at most 10)    1.96        ff_hot               extracted core
-LO line capacitance spread, drawn core (%)             (at most 0.5)   0.075       one extraction       extracted core
-pocmix_ctrl testbench failures                         at most 0       0           Icarus               logic
-pocmix_ctrl setup slack, slow and fast, 5 % derate     at least 0      6.171 ns    slow                 routed logic
-pocmix_ctrl hold slack, slow and fast, 5 % derate      at least 0      0.215 ns    fast                 routed logic
-pocmix_ctrl route violations                           at most 0       0           detailed route       routed logic
-=====================================================  ==============  ==========  ===================  ================
+=====================================================  ==============  ====================  ===================  ================
+Characteristic                                         Limit           Worst                 At                   Source
+=====================================================  ==============  ====================  ===================  ================
+Conversion gain, RF pin to differential I (dB)         at least 18     23.88                 ss_cold, 0.3 GHz LO  extracted core
+Model against transistor gain (dB)                     at most 1       0.45                  ff_hot, 0.1 GHz LO   model
+Worst HR3 and HR5, five mismatch seeds (dB)            at least 45     55.05                 tt, seed 3           extracted core
+Same, stretch (dB)                                     at least 60     55.05                 tt, seed 3           extracted core
+Worst HR3 and HR5, nominal devices (dB)                at least 45     71.02                 ss_cold              extracted core
+Median HR3 advantage over a single-stage mixer (dB)    at least 15     31.09                 ss_cold              model
+Noise figure, DSB estimate from 50 ohm (dB)            at most 7       5.13                  ff_hot, 0.3 GHz LO   extracted core
+In-band IIP3, model (dBm)                              at least -10    -15.23                ss_cold              model
+In-band IIP3, transistor chain, two tones (dBm)        (at least -10)  -9.76, unsettled      ss_cold              extracted core
+Model IIP3 against the transistor chain (dB)           (at most 2)     5.48                  ss_cold              model
+Supply power (mW)                                      at most 40      30.93                 tt, 0.3 GHz LO       extracted core
+Least phase margin of every loop (deg)                 at least 45     52.06                 ff_hot               extracted core
+Start-up, ramp end to 1 % on every bias node (us)      at most 2       2.556                 ss_cold              extracted core
+Worst S11 at the RF pin, 0.1 to 0.312 GHz (dB)         (at most -10)   -10.49                ss_cold              extracted core
+Worst S11, 0.05 to 1.5 GHz (dB), stretch               (at most -10)   -3.91                 ff_hot               extracted core
+LO one-hot after a 1 us clock stop (cycles)            (at most 8)     2                     ss_cold, 3 GHz       schematic
+LO non-overlap gap (ps)                                (5 to 25)       26.88                 ss_cold, 2.4 GHz     schematic
+LO edge, 20 to 80 % (ps)                               (at most 40)    36.57                 ss_cold, 2.4 GHz     schematic
+LO systematic phase spacing error (ps)                 (at most 0.1)   0.026                 ff_hot, 3 GHz        schematic
+Slice common mode against vcm (mV)                     (at most 10)    1.96                  ff_hot               extracted core
+LO line capacitance spread, drawn core (%)             (at most 0.5)   0.075                 one extraction       extracted core
+pocmix_ctrl testbench failures                         at most 0       0                     Icarus               logic
+pocmix_ctrl setup slack, slow and fast, 5 % derate     at least 0      6.171 ns              slow                 routed logic
+pocmix_ctrl hold slack, slow and fast, 5 % derate      at least 0      0.215 ns              fast                 routed logic
+pocmix_ctrl route violations                           at most 0       0                     detailed route       routed logic
+=====================================================  ==============  ====================  ===================  ================
 
 Four rows are missed and stand on the pending list of the sign-off
 configuration with their reasons: the in-band IIP3 of the model and its
 agreement with the transistor chain, the start-up time at ss_cold, and the
-non-overlap gap at ss_cold and 2.4 GHz (section 9). The transistor chain meets
--10 dBm of in-band IIP3 at every corner (-7.07 dBm at tt, -6.32 dBm at ff_hot).
+non-overlap gap at ss_cold and 2.4 GHz (section 9). The transistor chain's
+two-tone intercept fails -10 dBm at ss_cold once its record has settled. The
+bench reads it from 30 ns, before settling, so its figures (-9.76 dBm at
+ss_cold, -7.07 at tt, -6.32 at ff_hot) read high. Read from 120 ns on the
+worse of I and Q, the same deck gives -10.67 dBm at ss_cold, -8.14 at tt and
+-7.57 at ff_hot (the model bench's chain deck on commit 4470f42, which has the
+netlists of commit 2ec3271, run again by hand with a 287 ns record).
 The gain and noise figure against LO frequency and corner are given in the
-following table, from the same run.
+following table, from the clean-clone run of commit 2ec3271.
 
 =========  ========  =========  ==========  ==================  =============
 Corner     LO (GHz)  Gain (dB)  Model (dB)  Noise figure (dB)   Model NF (dB)
@@ -171,7 +176,8 @@ which the hr bench prints, so the mixer alone rejects that much less.
 
 The two-tone output spectrum of the model bench's chain transient at tt is
 drawn below, with the tones at LO + 12 and LO + 18 MHz and their third-order
-products at 6 and 24 MHz.
+products at 6 and 24 MHz, in the bench's window from 30 ns, before the chain
+has settled.
 
 .. image:: two_tone.png
    :alt: two-tone output spectrum at tt
@@ -186,7 +192,7 @@ at the RF, folded by the LO harmonics of the 29:41:29 staircase (k = 1.053),
 and noise behind them is referred to the input through the conversion gain
 measured in the same bench. The figure is double-sideband. The largest
 contributors at tt and 0.3 GHz LO are drawn below. The source resistor gives
-72 % of the ahead term and the LNA most of the rest, and the input pair and
+72.6 % of the ahead term and the LNA most of the rest, and the input pair and
 loads of the TIA give most of the behind term.
 
 .. image:: noise.png
@@ -214,9 +220,9 @@ resistor and the TIAs' transimpedance, input admittance, noise and intercept
 from block simulations at the corner of each run. Its conversion gain lies
 within 0.45 dB of the transistor chain at every corner and both LOs. Its
 intercept reads 4.7 to 5.5 dB under the two-tone figure of the transistors at
-tt and ss_cold and 2.0 dB under it at ff_hot, because its slice part comes
-from a held deck that the slices in moderate inversion no longer follow
-(section 9).
+tt and ss_cold and 2.0 dB under it at ff_hot, taken against the transistor
+figure read before settling, because its slice part comes from a held deck
+that the slices in moderate inversion no longer follow (section 9).
 
 The single-stage mixer of the comparison has the same switches, phases, node
 capacitors and node loads, and seven units of slice area in three slices
@@ -305,10 +311,10 @@ core is clean in the kit's DRC and matches its schematic in LVS.
 The items below are not met or not shown.
 
 * The model's in-band IIP3 misses -10 dBm at ss_cold (-15.23 dBm) and tt
-  (-11.73 dBm), and lies 2.0 to 5.5 dB under the transistor chain, which meets
-  -10 dBm at every corner in the bench's window. At ss_cold (-9.76 dBm) a window
-  1.5 to 3 LO periods later reads -10.1 dBm, so that figure is not settled
-  within its margin.
+  (-11.73 dBm). The transistor chain also fails -10 dBm at ss_cold once its
+  record has settled (-10.67 dBm from 120 ns, section 4). The model lies 2.0
+  to 5.5 dB under the transistor chain, figures taken against the transistor
+  figure read before settling.
 * Start-up takes 2.556 us at ss_cold against 2 us. The slice common-mode
   servo's fast path runs slower than the 2 us needs, because faster it fell
   into a limit cycle with the TIAs' common-mode loops.

@@ -431,9 +431,10 @@ A finding whose fix is not built yet says so.
      - The model bench's chain transient at 0.3 GHz LO is the two-tone
        transient at every corner, and the front end is redesigned in three
        recorded attempts (failure notes on iip3 attempts 1 to 3).
-     - Row iip3_transistor_dbm at every corner (met); rows iip3_dbm and
-       model_iip3_agreement_db (pending, the model's slice part); README
-       section 4.3.
+     - Row iip3_transistor_dbm at every corner, read from 30 ns on I: it
+       passes there, but fails -10 dBm at ss_cold once settled (-10.67 dBm
+       from 120 ns, README section 4.3); rows iip3_dbm and
+       model_iip3_agreement_db (pending, the model's slice part).
    * - T2
      - Held operating point: slice NMOS 0.18 V above its saturation voltage,
        switch R_on 67 ohm at ss_cold.

@@ -38,7 +38,7 @@ The table below gives the figures of `.ci/run` on a clean clone of commit 2ec327
 | Worst setup slack of the routed control logic, slow and fast, 5% derate | at least 0 | 6.171 | ns | slow | met, routed logic |
 | Worst hold slack of the routed control logic, slow and fast, 5% derate | at least 0 | 0.2146 | ns | fast | met, routed logic |
 | Violations left by the router in the control logic | at most 0 | 0 |  | detailed route | met, routed logic |
-| In-band IIP3 of the transistor chain at 0.3 GHz LO, two-tone transient, worse of both products | at least -10 | -9.758 (-9.758 to -6.318) | dBm | ss_cold 0.3 GHz LO | met, extracted core |
+| In-band IIP3 of the transistor chain at 0.3 GHz LO, two-tone transient, worse of both products | at least -10 | -9.758 (-9.758 to -6.318) | dBm | ss_cold 0.3 GHz LO | fails at ss_cold once settled; the bench's figure is unsettled |
 | Model IIP3 against the transistor chain's two-tone figure at -40 dBm | at most 2 | 5.476 (2.018 to 5.476) | dB | ss_cold 0.3 GHz LO | missed, model and extracted core |
 | Median HR3 advantage over 200 draws from the block fit alone, the short bench of the model's fault | at least 15 | 34.530 | dB | tt 0.3 GHz LO | met, model |
 | Worst S11 at the RF pin, 0.1 to 0.312 GHz | at most -10 | -10.491 (-11.653 to -10.491) | dB | ss_cold | met, extracted core |
@@ -53,7 +53,7 @@ The table below gives the figures of `.ci/run` on a clean clone of commit 2ec327
 | TIA returns to its operating point from outputs at vdd | at least 1 | 1 |  | every corner | met, schematic |
 | Largest deviation of the eight LO lines' extracted capacitance from their mean (hr_core) | at most 0.5 | 0.075 | % | one extraction | met, extracted core |
 
-The noise figure is an estimate from .noise with phase 0 held, because ngspice has no periodic noise analysis (section 4.1), and its check with seeded noise passed on an earlier netlist (section 4.2). Four rows are missed, each on the pending list: the in-band IIP3 of the model, which reads -15.2 dBm at ss_cold while the transistor chain meets -10 dBm at every corner in the bench's window (-9.76 dBm at ss_cold, which a later window puts at -10.1 dBm, section 4.3), the model's agreement with the transistor intercept (section 8), the start-up time at ss_cold (2.556 us, section 4.7) and the non-overlap gap at ss_cold and 2.4 GHz, with three recorded attempts. The stretch rows of the five seeds and of the wide-band S11 are missed too. The conversion gain spans 23.9 to 26.5 dB over the corners and both LOs, flatter than before but above the plan's 25 dB at tt and ff_hot (section 4.3). The drawn core measures 0.0726 mm2 (section 5). Every planted fault was caught: tia_miller_cap (row tia_pm_deg, 28.1 to 37.1 deg at the three corners), rnet_unit_node (row hr3_advantage_blocks_db, 11.47 dB), lo_line_load in the hr_core configuration (0.75 %) and ctrl_settle_count (172 failures).
+The noise figure is an estimate from .noise with phase 0 held, because ngspice has no periodic noise analysis (section 4.1), and its check with seeded noise passed on an earlier netlist (section 4.2). Four rows are missed, each on the pending list: the in-band IIP3 of the model, which reads -15.2 dBm at ss_cold, the model's agreement with the transistor intercept (section 8), the start-up time at ss_cold (2.556 us, section 4.7) and the non-overlap gap at ss_cold and 2.4 GHz, with three recorded attempts. The stretch rows of the five seeds and of the wide-band S11 are missed too. The transistor chain's two-tone intercept fails -10 dBm at ss_cold once its record has settled. The bench reads it from 30 ns, before settling, so its figures (-9.76 dBm at ss_cold, -7.07 at tt, -6.32 at ff_hot) read high. Sign-off judges row iip3_transistor_dbm met on them (section 4.3). The conversion gain spans 23.9 to 26.5 dB over the corners and both LOs, flatter than before but above the plan's 25 dB at tt and ff_hot (section 4.3). The drawn core measures 0.0726 mm2 (section 5). Every planted fault was caught: tia_miller_cap (row tia_pm_deg, 28.1 to 37.1 deg at the three corners), rnet_unit_node (row hr3_advantage_blocks_db, 11.47 dB), lo_line_load in the hr_core configuration (0.75 %) and ctrl_settle_count (172 failures).
 
 The rows still open, with their reasons, are in `signoff/pending`, which CI prints after every run. The run took 31.6 minutes on eight cores and 187.7 minutes of user CPU (section 4.6).
 
@@ -136,7 +136,7 @@ Every contributor of both listings is placed by its instance path, as the follow
 
 The bench prints nf_db (10 log10 F), nf_ssb_db (10 log10 2F), nf_ahead and nf_behind (the two terms as factors) and the five largest contributors of each term. It also prints nf_first_cut_db, the first cut's estimate, which scales the whole held figure on I at LO/25 by the measured static over conversion gain from the RF pin, and that ratio as static_over_conv_db. The first-cut figure charges the source's own noise the gain ratio, so it is printed and not judged.
 
-The table below gives the gain bench's figures in the sign-off run of section 1, with the extracted core, on commit b0ae98b.
+The table below gives the gain bench's figures on commit b0ae98b with the extracted core, an earlier netlist than section 1's: the slices, switches, bias, LNA and TIAs of this release came after it. Section 1 and the datasheet give nf_db of the run of section 1, at most 5.13 dB (ff_hot, 0.3 GHz LO); that run's other noise columns were not listed, except at tt and 0.3 GHz LO in the datasheet's noise plot.
 
 | Corner | LO (GHz) | nf_db | nf_ssb_db | nf_ahead | nf_behind | nf_first_cut_db | static_over_conv_db | gain_db |
 |---|---|---|---|---|---|---|---|---|
@@ -147,7 +147,7 @@ The table below gives the gain bench's figures in the sign-off run of section 1,
 | ff_hot | 0.3 | 6.39 | 9.40 | 1.614 | 2.741 | 14.04 | 9.11 | 23.69 |
 | ff_hot | 0.1 | 6.15 | 9.17 | 1.622 | 2.503 | 17.68 | 7.26 | 23.90 |
 
-The source resistor gives about 70 % of the ahead term and the LNA most of the rest. The input pair and first-stage loads of the Q TIA give most of the behind term, which reaches 2.74 times the source's converted noise at ff_hot and 0.3 GHz LO, above the plan's budget of 2.5, while nf_db stays under the plan's 6.5 dB. On the schematic core of commit 0269da4, with 10 pF slice couplings, the same term read 2.57. At ss_cold the held operating point converges with the 1 Tohm shunt of the bench.
+On commit b0ae98b the source resistor gave about 70 % of the ahead term and the LNA most of the rest, and the input pair and first-stage loads of the Q TIA gave most of the behind term, which reached 2.74 times the source's converted noise at ff_hot and 0.3 GHz LO, above the plan's budget of 2.5. In the run of section 1, at tt and 0.3 GHz LO, nf_db is 4.84 dB with an ahead term of 1.45 and a behind term of 1.60, the source resistor gives 72.6 % of the ahead term and the same TIA devices most of the behind term (datasheet section 5); nf_db stays under the plan's 6.5 dB at every corner and LO, and the behind term at ff_hot was not listed. At ss_cold the held operating point converges with the 1 Tohm shunt of the bench.
 
 ### 4.2 Seeded-noise check
 
@@ -181,7 +181,7 @@ Every case lies within 1 dB above its prediction, as the check requires, and wit
 
 ### 4.3 Linearity
 
-The in-band intercept of the transistor chain is read from the model bench's chain transient at 0.3 GHz LO (section 8). Two tones of -40 dBm available each at LO + 12 and LO + 18 MHz give third-order products at 6 and 24 MHz, which are read on a 6 MHz grid in the last 167 ns of the record. The intercept is read on the outputs, on the LNA output at the RF and on the I sum of the capacitor nodes (5:7:5 weights on nodes 7, 0, 1 less nodes 3, 4, 5). The worse product on the outputs is judged by row iip3_transistor_dbm at every corner, so one transient a corner serves this row and the model's agreement.
+The in-band intercept of the transistor chain is read from the model bench's chain transient at 0.3 GHz LO (section 8). Two tones of -40 dBm available each at LO + 12 and LO + 18 MHz give third-order products at 6 and 24 MHz, which are read on a 6 MHz grid in the last 167 ns of the record. The record is 197 ns long, so that window starts 30 ns in, before the chain has settled, and the bench reads differential I alone. The intercept is read on the outputs, on the LNA output at the RF and on the I sum of the capacitor nodes (5:7:5 weights on nodes 7, 0, 1 less nodes 3, 4, 5). The worse product on the outputs is judged by row iip3_transistor_dbm at every corner, so one transient a corner serves this row and the model's agreement.
 
 In the third release the slice drains followed the RF current through the switch and the node, and at ss_cold they swung from 0.18 to 0.66 V at -40 dBm against a saturation voltage of 0.20 V (the model bench's chain deck by hand on the schematic core of commit 287f164, failure note on iip3 attempt 1). The front end of this release keeps that swing away from the NMOS saturation voltage and the gain flat:
 
@@ -190,7 +190,7 @@ In the third release the slice drains followed the RF current through the switch
 - The switches are 72 um wide (16 fingers), with 38.5 ohm of R_on at ss_cold in the model bench's switch deck (24.0 ohm at tt), against 67.9 ohm with the 40 um switches. phase_gen's last stage is 1.75 times wider for the load (section 5 and the failure note on the switch load).
 - The LNA is NMOS-heavy (NMOS 1200 um, PMOS 600 um) on its own constant-gm bias, and the TIAs have a wider output stage and a 0.4 pF Miller capacitor.
 
-The following table gives the intercept by part, in dBm, before and after, with the conversion gain of the same transient. "Before" is the third release: the model bench by hand on commit e365a18 at tt, and the clean-clone run of commit fa868ce at ss_cold. "After" is the clean-clone run of section 1, on commit 2ec3271. The TIA's part is the model's cascade figure for the TIAs, referred to the RF pin.
+The following table gives the intercept by part, in dBm, before and after, with the conversion gain of the same transient. "Before" is the third release: the model bench by hand on commit e365a18 at tt, and the clean-clone run of commit fa868ce at ss_cold. "After" is the clean-clone run of section 1, on commit 2ec3271. The TIA's part is the model's cascade figure for the TIAs, referred to the RF pin. The rows above the last two are read in the bench's window from 30 ns, on I. The last two rows come from the chain deck of `signoff sim signoff/pocmix.toml model --corner C --at flo=300e6 --samples 0` on commit 4470f42 (the netlists of commit 2ec3271; it printed the same figures as the clean-clone run), run again by hand with a record of 287 ns and Q saved, and read from 120 ns to its end.
 
 | Part | tt before | tt after | ss_cold before | ss_cold after |
 |---|---|---|---|---|
@@ -200,8 +200,10 @@ The following table gives the intercept by part, in dBm, before and after, with 
 | LNA output, worse product | -0.37 | -0.02 | -6.82 | -0.96 |
 | TIAs, model | not read | +7.30 | -1.85 | +8.18 |
 | Conversion gain of the transient (dB) | not read | 25.30 | 26.90 | 23.87 |
+| Outputs, worse product of I and Q, window from 120 ns | not read | -8.14 | not read | -10.67 |
+| Capacitor nodes, worse product, window from 120 ns | not read | -6.88 | not read | -8.64 |
 
-At ff_hot, iip3_transistor_dbm reads -6.32 dBm on the upper product (-5.04 on the lower), so row iip3_transistor_dbm (at least -10 dBm) is met at every corner in the bench's window, at ss_cold by 0.24 dB. The plan's -8 dBm at tt is met. The figure at ss_cold is not settled within its margin. The same chain deck of the ss_cold run folder, run again by hand with a record 10 ns longer, read the upper product at -10.13 dBm in a window 1.5 LO periods later and -10.09 dBm 3 LO periods later, against -9.76 dBm in the bench's window, and the sign-off record read with its window 1/3, 2/3 and 1.5 LO periods earlier gave -9.66, -9.53 and -9.35 dBm. The upper product at ss_cold therefore lies within about 0.1 dB of the -10 dBm row, on either side of it, and the pass of row iip3_transistor_dbm there is not a margin. The two-tone window starts 30 ns into the record, as the hr bench's did before the settling work that the next release does for both. The capacitor nodes still set the upper product at ss_cold, and the TIAs lose about 1.2 dB between the nodes and the outputs there. The three structural attempts behind these figures, with the runs on the way, are the failure notes on iip3 attempts 1 to 3: the moderate-inversion slices on the constant-gm bias and the wider switches (attempt 1, kept), a slice PMOS in moderate inversion (attempt 2, not kept, because the upper product fell by 2.2 dB), and the LNA and TIA for the upper product (attempt 3, kept). Two runs by hand on attempt 1 showed that neither the LNA's own products nor the node swing set the upper product at ss_cold: with an ideal LNA of the same gain it stayed at -10.2 dBm, and with the node resistance at 150 ohm as well at -10.8 dBm.
+At ff_hot the bench reads -6.32 dBm on the upper product (-5.04 on the lower). Row iip3_transistor_dbm (at least -10 dBm) passes at every corner in the bench's window on I, where Q of the hand run reads -10.39 dBm at ss_cold, but the chain fails -10 dBm at ss_cold once settled, as the later windows of the same deck show: from 120 ns the upper product reads -10.67 dBm on I and -10.66 dBm on Q at ss_cold, -8.14 and -8.13 dBm at tt, and -7.57 and -7.50 dBm at ff_hot, the upper product setting the figure at every corner. Windows 1/3 and 2/3 of an LO period earlier read within 0.1 dB of these, but the ss_cold figure still fell 0.4 dB between the windows from 90 and 120 ns, so the settled figure may lie lower still. The plan's -8 dBm at tt is met in the bench's window only. Sign-off judges the row in the bench's window and prints it as met, and a row that sign-off judges met cannot stand on the pending list. From 120 ns the capacitor nodes read -8.64 dBm at ss_cold, so the outputs lie 2.0 dB under the nodes there, where the TIAs' part in the model (+8.18 dBm at the RF pin) would take 0.1 dB off. The three structural attempts behind these figures are the failure notes on iip3 attempts 1 to 3: the moderate-inversion slices on the constant-gm bias and the wider switches (attempt 1, kept), a slice PMOS in moderate inversion (attempt 2, not kept, because the upper product fell by 2.2 dB), and the LNA and TIA for the upper product (attempt 3, kept).
 
 The conversion gain spans 23.9 to 26.5 dB over the corners and both LOs against 23.7 to 27.6 dB in the third release (gain bench, section 1), and it now rises from ss_cold to ff_hot where it fell: the LNA's gain rises 0.8 dB (LNA block bench) and the rest of the chain 1.5 dB, so ff_hot reads 26.1 dB at 0.3 GHz LO and 26.5 dB at 0.1 GHz LO, and tt 25.3 and 25.9 dB, above the plan's 25 dB. The LNA load of 31 ohm took only 0.7 dB off at ss_cold and put S11 there at -9.7 dB at 312 MHz (LNA block bench), and a lower slice current loses intercept at ss_cold (attempt 1), so the gain stands above the plan at tt and ff_hot. The noise figure has 1.9 dB to spare at its worst corner.
 
@@ -483,9 +485,9 @@ The operating point is the same in both (LNA output within 1 mV at every corner)
 
 In the held deck the tones reach the nodes at the RF, where the 10 pF node capacitors hold the nodes and, through the closed switches, the drains. In the clocked chain the drains follow the nodes' baseband voltage, which the node and switch resistance set, and they also step between nodes at every LO edge. At ss_cold the clocked drains therefore swing 1.7 to 1.9 times as far as the held ones and reach 0.198 V, at the saturation voltage of the slice NMOS that the design review of the third release gives for ss_cold (0.197 V, finding T2). The model takes its slice part from the held deck and cannot see this, which fits its reading 2.7 dB high there, although no run has yet shown that the drain swing alone accounts for the whole 2.7 dB. At ff_hot the drains keep more than 0.3 V, the two products on the outputs differ by 3.5 dB (-5.59 and -9.14 dBm), and the model reads 2.5 dB low. Two mechanisms that partly cancel on the transistors fit this, since the model's cascade adds every part in phase, but no run has tested it. The model was not changed to follow the transistors. A slice part taken from a deck in which the drains carry the clocked chain's swing would follow the transistors for a physical reason, and is the next step.
 
-The tables above are from the third release. With the front end of section 4.3, the clean-clone run of commit 2ec3271 gave the figures in the next table. The transistor chain gained 9.4 dB at ss_cold, and the model's held slice part far less, so the model now reads 4.7 to 5.5 dB under the transistors at tt and ss_cold and 2.0 dB under them at ff_hot, where the row misses by 0.02 dB. In moderate inversion the slices' gm moves more with the gate voltage, which the held deck weighs at the RF, while in the clocked chain the drains hold the headroom that the design now keeps. The model was not changed, and rows iip3_dbm (met at ff_hot only, -8.34 dBm) and model_iip3_agreement_db stay on the pending list.
+The tables above are from the third release. With the front end of section 4.3, the clean-clone run of commit 2ec3271 gave the figures in the next table. In the bench's window the transistor chain gained 9.4 dB at ss_cold, and the model's held slice part far less, so the model now reads 4.7 to 5.5 dB under the transistors at tt and ss_cold and 2.0 dB under them at ff_hot, where the row misses by 0.02 dB. These agreement figures are taken against the transistor figure read before settling (section 4.3). Against the figures read from 120 ns there (-8.14, -10.67 and -7.57 dBm on I) the model would lie 3.59, 4.56 and 0.77 dB under the transistors at tt, ss_cold and ff_hot. In moderate inversion the slices' gm moves more with the gate voltage, which the held deck weighs at the RF, while in the clocked chain the drains hold the headroom that the design now keeps. The model was not changed, and rows iip3_dbm (met at ff_hot only, -8.34 dBm) and model_iip3_agreement_db stay on the pending list.
 
-| Corner | Model IIP3 (dBm) | LNA part (dBm) | Slice part (dBm) | TIA part (dBm) | Transistor IIP3 (dBm) | iip3_error_db (dB) |
+| Corner | Model IIP3 (dBm) | LNA part (dBm) | Slice part (dBm) | TIA part (dBm) | Transistor IIP3 from 30 ns (dBm) | iip3_error_db (dB) |
 |---|---|---|---|---|---|---|
 | tt | -11.73 | -0.27 | -11.35 | +7.30 | -7.07 | 4.66 |
 | ss_cold | -15.23 | -1.81 | -15.01 | +8.18 | -9.76 | 5.48 |

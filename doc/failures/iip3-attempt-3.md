@@ -30,4 +30,4 @@ The LNA and TIA each took about 0.5 dB off the upper product at ss_cold. The cap
 
 ## 4 Fix
 
-Kept. The upper product at ss_cold meets the row in the model bench's window (-9.76 dBm in the clean-clone run of commit 2ec3271) but not in a window 1.5 or 3 LO periods later on a record 10 ns longer (-10.13 and -10.09 dBm, the chain deck of that run folder by hand), so it lies within about 0.1 dB of the row and is not settled there. The 0.25 pF Miller capacitor of the TIA block gave 41 deg of phase margin in the whole chain at ss_cold, so 0.4 pF stands, with 52 deg.
+Kept. The upper product at ss_cold meets the row in the model bench's window (-9.76 dBm in the clean-clone run of commit 2ec3271) but not in a window 1.5 or 3 LO periods later on a record 10 ns longer (-10.13 and -10.09 dBm, the chain deck of that run folder by hand), and from 120 ns on a 287 ns record it reads -10.67 dBm (the model bench's chain deck on commit 4470f42 by hand), so the chain fails the row at ss_cold once settled. The 0.25 pF Miller capacitor of the TIA block gave 41 deg of phase margin in the whole chain at ss_cold, so 0.4 pF stands, with 52 deg.
